@@ -1,0 +1,5 @@
+* N device narrower than the model floor
+.SUBCKT inverter A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.41 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+.ENDS

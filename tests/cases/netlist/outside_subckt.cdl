@@ -1,0 +1,4 @@
+* Device card before any subcircuit
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.SUBCKT inverter A Y VPWR VGND VPB VNB
+.ENDS

@@ -1,0 +1,57 @@
+# nachain
+
+nachain is a small SKY130 cell library of soft-error-hardened storage cells and
+majority voters, and a study of which storage topology routes best in a dense
+register bank. Every cell starts from a hand-written CDL netlist and is drawn
+with klayout.db by our own Python package, `nachain`. The cells follow the
+sky130_fd_sc_hd template, so they abut the kit's cells and place in its rows.
+
+The library is young. One cell, `nachain_maj3m_1` (a mirror majority gate with
+an output inverter), is drawn and passes the drawn checks. Its placement and
+routes are written by hand in its layout script until the placer and router
+regenerate it. Everything not built yet is listed in `signoff/pending`.
+
+## Set-up
+
+We need the chip machine's tools on PATH (KLayout, Magic, Netgen, ngspice and
+`signoff`) and the SKY130 PDK under `$PDK_ROOT`. Make creates a Python
+environment in `build/venv` with klayout and pytest from PyPI.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of every cell (the main job until the register-bank study exists, when it becomes `make study`) |
+| `make check` | builds the views, runs the unit tests and `signoff run signoff/nachain.toml` |
+
+CI runs `.ci/run`, which installs what the build uses and calls `make check`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It judges the layouts,
+netlists and views (DRC with the kit's KLayout deck and Magic's full rules,
+abutment, LVS, extraction, LEF, originality against the kit, logic, Liberty and
+arcs, and the specification). The last line of its output decides. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing
+is on the pending list `signoff/pending`, and no release is made while that list
+holds a row. `make check` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+`signoff/nachain.limits.toml` is an exact copy of the locked specification
+(kit, corners and the single-node upset bound of 414 fC). It is copied by
+command and never edited.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `tech/sky130A.toml` | rule table: layers, widths, spacings, enclosures and the cell template |
+| `nachain/rules.py` | loads the rule table, derives the template pitches and checks its edges |
+| `nachain/netlist.py` | CDL reader |
+| `nachain/draw.py` | klayout.db writer |
+| `nachain/lef.py` | LEF abstract from the drawn GDS |
+| `cells/NAME/` | each cell's CDL and layout script |
+| `lef/`, `verilog/` | committed views; the LEF is generated and compared with the rebuilt one |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | cell descriptions and the design-review table |
+| `tests/` | unit tests, with inputs we write in `tests/cases/` |
+
+Generated files (GDS, extraction output, logs) go to `build/` and are never
+committed.
