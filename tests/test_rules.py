@@ -37,22 +37,23 @@ def test_gate_pitches():
     assert rules.uncontacted_gate_pitch == pytest.approx(0.36)
 
 
-@pytest.mark.parametrize("name, default, past, limit, words", [
-    ("ndiff_top", "0.885", "0.89", "0.885", ("licon.14", "N row")),
-    ("nwell_bottom", "1.305", "1.31", "1.305", ("difftap.8",)),
-    ("gate_contact_top", "1.245", "1.30", "1.295", ("licon.14", "P row")),
-    ("min_device_width", "0.42", "0.415", "0.42", ("min_device_width", "difftap.2")),
+@pytest.mark.parametrize("name, default, past, limit, words, absent", [
+    ("ndiff_top", "0.885", "0.89", "0.885", ("licon.14", "N row"), "difftap.9"),
+    ("nwell_bottom", "1.305", "1.31", "1.305", ("difftap.8",), "difftap.9"),
+    ("nwell_bottom", "1.305", "1.22", "1.225", ("difftap.9",), "difftap.8"),
+    ("gate_contact_top", "1.245", "1.30", "1.295", ("licon.14", "P row"), "difftap"),
+    ("min_device_width", "0.42", "0.415", "0.42", ("min_device_width", "difftap.2"), "licon"),
 ])
-def test_template_edges(tmp_path, name, default, past, limit, words):
+def test_template_edges(tmp_path, name, default, past, limit, words, absent):
     with pytest.raises(RuleError) as error:
         load_rules(variant(tmp_path, f"\n{name} = {default}\n", f"\n{name} = {past}\n"))
     message = str(error.value)
     for word in words:
         assert word in message
 
-    # One problem only; ndiff_top 0.89 still clears difftap.9 by 0.075
+    # One problem only
     assert message.count(";") == 0
-    assert "difftap.9" not in message
+    assert absent not in message
 
     load_rules(variant(tmp_path, f"\n{name} = {default}\n", f"\n{name} = {limit}\n"))
 
