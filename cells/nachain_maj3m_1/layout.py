@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nachain.draw import CellWriter  # noqa: E402
+from nachain.draw import CellWriter, DrawError  # noqa: E402
 from nachain.netlist import read_cell  # noqa: E402
 from nachain.rules import load_rules  # noqa: E402
 
@@ -87,7 +87,8 @@ def draw(rules, subckt):
     majority_cap = r.snap(p_majority_top + r["poly.8"])
     strap_top = r.snap(r.row_height - r.keepout_poly)
     strap_bottom = r.snap(strap_top - r["poly.1a"])
-    assert strap_bottom - majority_cap >= r["poly.2"] - 1e-9, "B strap too close to the gate ends"
+    if strap_bottom - majority_cap < r["poly.2"] - 1e-9:
+        raise DrawError(f"{NAME}: the B strap comes closer than poly.2 to the majority gate ends")
     for x in (g0, g2, g3):
         cell.gate(x, gate_bottom, majority_cap)
     for x in (g1, g4):
