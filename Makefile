@@ -34,23 +34,27 @@ build/lef/%.lef: build/gds/%.gds nachain/lef.py tech/sky130A.toml $(VENV)/instal
 	@mkdir -p build/lef
 	$(PYTHON) -m nachain.lef $< $* -o $@
 
-# Copy rebuilt views over the committed ones, after a deliberate change
-update-views: lef
+# Copy rebuilt views and reports over the committed ones, after a deliberate change
+update-views: lef pinaccess
 	cp $(LEF) lef/
+	cp $(PINACCESS_DIR)/pin_access_openroad.csv $(PINACCESS_DIR)/pin_access_openroad.md reports/
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR. The verdict
 # line is checked as well, so that a run that ends without one fails.
-signoff: views
+signoff: views showcase
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
 	$(SIGNOFF) run signoff/nachain.toml 2>&1 | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-check: views test signoff
+check: views test pinaccess showcase signoff
 
 clean:
 	rm -rf build
+
+include flow/pinaccess/pinaccess.mk
+include flow/showcase/showcase.mk

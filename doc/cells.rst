@@ -5,9 +5,12 @@ Every nachain cell follows the sky130_fd_sc_hd template, so it abuts the kit's
 cells and is placed in the same rows. A row is 2.72 um high and a cell is a
 whole number of unithd sites of 0.46 um, with the VPWR and VGND rails on met1
 over li1, body pins VPB on nwell and VNB on pwell, and no taps of its own.
-Signal pins are on li1 and each covers at least one of the platform's track
-points, so the router can reach it. The architecture, Cell template, gives
-every edge of the template.
+Signal pins are on li1. Each has at least two of OpenROAD's on-grid access
+points in different track rows, with no met1 of the cell within a via pad's
+clearance of them, because a pin the block router cannot reach makes the cell
+useless (design review P1 and P2). The architecture, Cell template, gives every
+edge of the template, and reports/pin_access_openroad.md gives OpenROAD's count
+for every pin.
 
 The latches use the pin names of sky130_fd_sc_hd__dlxtp_1 and the voters those
 of sky130_fd_sc_hd__maj3_1, so we can swap a storage cell in a block by name
@@ -66,17 +69,43 @@ gates are::
     N row:  N_C | A | VGND | B | N_AB | A | XB | C | N_C | B | VGND | XB | X
     P row:  P_C | A | VPWR | B | P_AB | A | XB | C | P_C | B | VPWR | XB | X
 
-The two A gates meet on li1 in the gate-contact channel, the two B gates on a
-poly strap above the P row, and XB reaches the inverter gate on met1. Taking XB
-on met1 keeps it off the li1 channel, and adjacent gate pads are 0.50 um apart,
-which clears the spacings found in design review R2. The P diffusion widens for
-the inverter pfet just before its gate.
+Every signal net is on li1 or poly. The two A gates meet on li1 in the
+gate-contact channel and the two B gates on a poly strap above the P row. XB
+crosses the channel at its own contacts and runs along the upper N track, above
+the N_C and VGND contacts, to the inverter's gate pad. N_C runs along the lower
+N track and P_C above the short majority pfets, so the VGND and VPWR contacts
+between their ends reach the rails through two short met1 stubs, which are part
+of the rail pins.
 
-The cell is 8 sites wide, and its area is 10.01 um2, the same as
-sky130_fd_sc_hd__maj3_1 (``signoff run signoff/nachain.toml`` at commit 6c52713,
-2026-12-19). Its
-placement and routes are written by hand in its layout script until the placer
-and router regenerate it.
+Each input pin reaches from its gate pad in the channel up into the P row on a
+li1 track column, so it has access points in the track rows at y = 1.19 um and
+y = 1.53 um. X runs over the whole height on the last track column. The pins
+are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - Pin
+     - Track columns (um)
+     - Shape
+   * - A
+     - 0.69
+     - Channel strip over both A pads, with a stem into the P row
+   * - B
+     - 2.53
+     - Pad on the right B gate, with a stem into the P row
+   * - C
+     - 2.07
+     - Pad and stem, beside XB's crossing of the channel
+   * - X
+     - 3.45
+     - Narrow strip from the N row to the top of the P row
+
+The nfets are 0.65 um wide, the majority pfets 0.64 um and the inverter pfet
+1.0 um. The cell is 8 sites wide (3.68 by 2.72 um), the same as
+sky130_fd_sc_hd__maj3_1. Its placement and routes are written by hand in its
+layout script until the placer and router regenerate it.
 
 nachain_maj3m_2 (not built yet)
 -------------------------------

@@ -3,16 +3,21 @@ Design review
 
 This table lists every finding of the design review with its failing case, its
 severity, the fix we made and the test or run that covers it now. Findings R1
-to R14 come from the review of the architecture, and S1 to S3 from a second
-review of the plan. Where the test comes with a later step of the
-architecture's Order of work, the row says that the finding is not covered yet
-and names the step.
+to R14 come from the review of the architecture, S1 to S3 from a second review
+of the plan, and P1 to P12 from probes of the plan's flows. Where the test
+comes with a later step of the architecture's Order of work, the row says that
+the finding is not covered yet and names the step.
 
 The second review found S1 to S3 by reading the plan and the specification.
 Nothing was simulated in that review, and we have not simulated the cases
 since, because the parts they concern are not built. Each case held on reading,
 its fix is now a rule in Cells (in the latch sections or in Characterisation
 rules), and each case is a row of signoff/pending until its part is built.
+
+Findings P1 to P12 come from probes of the plan's flows on the kit's cells
+and the first landed cell, made in the design review. Their figures (access
+point counts, utilization steps, error codes and times) are the review's and
+were not run again here, except where the last column names a run of ours.
 
 .. list-table::
    :header-rows: 1
@@ -70,9 +75,13 @@ rules), and each case is a row of signoff/pending until its part is built.
      - OpenROAD's repair steps may swap our voters for maj3_1 and our latches
        for dlxtp_1, so the showcase and the study measure the wrong cell.
      - medium
-     - Every flow sets dont_touch on storage and voter instances and reads
-       back each instance's master before a result is used.
-     - Not covered yet. Its check comes with the flow.
+     - Every flow lists our cells in DONT_USE_CELLS, and each flow result is
+       used only after its final database is read back and every instance
+       still has its intended master. A footprint of each cell's own comes
+       with the Liberty (P8).
+     - flow/showcase/readback.py reads back the showcase block in every
+       ``make check``, and tests/test_showcase.py gives it a swapped master,
+       a missing instance and an extra one, each of which fails.
    * - R6
      - In hold with D opposite the stored value, about 25 fC on a shared GATE
        inverter opens every transmission gate, which writes X1 and X3 together
@@ -140,6 +149,107 @@ rules), and each case is a row of signoff/pending until its part is built.
      - Trials are routed in order of area, the first that routes is kept, and
        the cell widens at most twice.
      - Not covered yet. It comes with the placer and router.
+   * - P1
+     - The first nachain_maj3m_1 ran XB over the B and C gate pads on met1,
+       and each input pin was a 0.17 um pad on the single channel row.
+       OpenROAD's pin_access found no access point for B (DRT-0073), so a
+       block with the cell stopped at global routing, while every drawn check
+       passed.
+     - high
+     - The cell is drawn again with every signal net on li1 or poly. Each
+       input pin reaches from the channel into the P row on a track column,
+       and the only met1 left is two short rail stubs away from the pins. CI
+       routes the cell in the showcase block and counts its access points
+       with OpenROAD.
+     - ``make pinaccess`` in every ``make check`` fails on a pin without two
+       on-grid rows, and reports/pin_access_openroad.md gives A 4, B 2, C 2
+       and X 6 on-grid points against maj3_1's A 4, B 2, C 2 and X 5. On the
+       LEF of commit 54dd0a6 the same flow finds no access point on B or C.
+       ``signoff`` routed passes on the showcase block.
+   * - P2
+     - A pin grown over two track rows still had no usable on-grid point once
+       a met1 wire of another net ran 0.21 um beside it, because the mcon's
+       met1 pad left 0.025 um against m1.2.
+     - high
+     - The template rule is two OnGrid access points in two rows, each with a
+       via pad's clearance from the cell's met1.
+     - tests/test_maj3m_1.py puts a met1 wire 0.21 um beside a point of C and
+       sees the point go. The check of ``make pinaccess`` takes OpenROAD's
+       own points, and tests/test_pinaccess_check.py fails a pin with one row.
+   * - P3
+     - Growing pins after routing finds no room: the landed cell's contacts
+       and straps blocked every second row for A, B and C.
+     - medium
+     - The router reserves two access points per pin before it routes any
+       net, and a trial that cannot reserve them counts as unroutable.
+     - The hand layout reserves them by construction. The router's test comes
+       with the placer and router.
+   * - P4
+     - A hold point has no D-to-Q delay to measure, because Q keeps its old
+       value.
+     - medium
+     - The delay rule is for setup only. A hold point passes with the right
+       value and Q's glitch below 10% of the swing.
+     - Not covered yet. It comes with the characteriser.
+   * - P5
+     - The 2-core characterisation budget passed its own 45-minute fallback
+       trigger, and model loading took longer than first measured.
+     - low
+     - The trigger is 55 minutes, and the process count stays at 16.
+     - Not covered yet. The characteriser measures its own time.
+   * - P6
+     - Striking a one-type node toward the other rail drives it tens of volts
+       past a rail, and a node at 0 was never struck below ground.
+     - high
+     - The sense follows the struck diffusion, both senses on a net with both
+       kinds, in every state, and one figure is checked by a second
+       simulation.
+     - Not covered yet. It comes with the SEU bench.
+   * - P7
+     - The study's seeds changed nothing, and a clean-or-not result ranked
+       the cells by when placement ran out of room.
+     - high
+     - One deterministic run per step, 1% steps at the knee, the failing stage
+       named, and the routing figures reported for every step.
+     - Not covered yet. It comes with the study.
+   * - P8
+     - set_dont_touch on the bank's latches stopped the flow with RSZ-3006,
+       because the resizer could not buffer the GATE nets in front of them.
+     - medium
+     - DONT_USE_CELLS and a footprint of each cell's own, with the
+       platform's MATCH_CELL_FOOTPRINT, and the read-back of every master.
+     - flow/showcase/config.mk lists every cell in DONT_USE_CELLS without
+       dont_touch, and the read-back of R5 runs in every ``make check``. The
+       footprint comes with the Liberty.
+   * - P9
+     - The 1 ps check of the SEU figure would fail a correct bench, because
+       the step size alone moves the figure by about 1%.
+     - medium
+     - The second simulation must flip at 1.05 times the figure and hold at
+       0.95 times it.
+     - Not covered yet. It comes with the SEU bench.
+   * - P10
+     - Striking every net of a hardened cell in two senses at five charges
+       cost twice the budgeted SEU time.
+     - medium
+     - Hardened cells are struck at 414 and 1,000 fC only, and swept lower
+       only where 414 fC flips.
+     - Not covered yet. It comes with the SEU bench.
+   * - P11
+     - The study's continuous figures were flat (global routing overflow) or
+       noisy (first-iteration violations) at the steps that route.
+     - high
+     - The study reports usage per layer and the placer's overflow estimate
+       too, takes each figure's scatter from neighbouring steps, and ranks
+       cells only on larger differences.
+     - Not covered yet. It comes with the study.
+   * - P12
+     - The top utilization steps failed on the flow's density guard
+       (FLW-0024), not on capacity.
+     - medium
+     - Each failing stage's error code is recorded, and the addon is set to 0
+       where the guard would trip.
+     - Not covered yet. It comes with the study.
    * - S1
      - With GATE low, stored 0 and D at 0, a 414 fC strike (about 6.4 mA peak)
        pulls the DICE's single D inverter output below ground to the junction

@@ -133,7 +133,18 @@ class CellWriter:
         if not (min(x0, x1) <= label_x <= max(x0, x1) and min(y0, y1) <= label_y <= max(y0, y1)):
             raise DrawError(f"{self.name}: label of pin {name} lies outside its pin shape")
         self.label("li1_label", name, label_x, label_y)
-        self.pins[name] = (x0, y0, x1, y1)
+        self.pins[name] = [(x0, y0, x1, y1)]
+
+    def pin_extension(self, name, x0, y0, x1, y1):
+        """More li1 pin shape for a pin already drawn.
+
+        It must touch the rest of the pin, or the LEF writer finds it unlabelled.
+        """
+        if name not in self.pins:
+            raise DrawError(f"{self.name}: pin {name} extended before it is drawn")
+        self.li1(x0, y0, x1, y1)
+        self.box("li1_pin", x0, y0, x1, y1)
+        self.pins[name].append((x0, y0, x1, y1))
 
     # Template
 

@@ -3,7 +3,8 @@
 The cell's GDS is read with klayout.db and its pins are found from the labels:
 li1 labels name the signal pins, met1 labels the rails, and the nwell and pwell
 labels the body pins. A pin's port is the whole merged drawing polygon under its
-pin shape; the rest of li1 and met1 is written as obstruction.
+pin shape; the rest of li1 and met1 is written as obstruction. Each signal pin
+carries the gate and diffusion area of its net for the flow's antenna repair.
 """
 
 import argparse
@@ -155,10 +156,48 @@ def _rect_lines(boxes, dbu, indent):
             f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;" for box in boxes]
 
 
-def _pin_block(name, direction, use, layer, boxes, dbu, abutment=False):
+def _antenna_areas(layout, cell, rules, port):
+    """Gate and diffusion area on the net of one li1 port, in square database units.
+
+    The net is followed from the port through licon to poly and to source or
+    drain diffusion, and through mcon and met1 to other li1, until it stops
+    growing. Gate area is its poly over diffusion; diffusion area is the
+    diffusion outside every gate that its contacts land on.
+    """
+    li1 = _region(layout, cell, rules, "li1").merged()
+    met1 = _region(layout, cell, rules, "met1").merged()
+    poly = _region(layout, cell, rules, "poly").merged()
+    diff = _region(layout, cell, rules, "diff").merged()
+    licon = _region(layout, cell, rules, "licon")
+    mcon = _region(layout, cell, rules, "mcon")
+    source_drain = diff - poly
+
+    net_li1 = li1.interacting(db.Region(port))
+    net_poly = db.Region()
+    net_source_drain = db.Region()
+    while True:
+        cuts = licon.interacting(net_li1)
+        net_poly = poly.interacting(cuts)
+        net_source_drain = source_drain.interacting(cuts)
+        net_met1 = met1.interacting(mcon.interacting(net_li1))
+        grown = (net_li1
+                 + li1.interacting(licon.interacting(net_poly + net_source_drain))
+                 + li1.interacting(mcon.interacting(net_met1))).merged()
+        if (grown ^ net_li1).is_empty():
+            break
+        net_li1 = grown
+    return (net_poly & diff).area(), net_source_drain.area()
+
+
+def _pin_block(name, direction, use, layer, boxes, dbu, abutment=False, antenna=(0, 0)):
     lines = [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
     if abutment:
         lines.append("    SHAPE ABUTMENT ;")
+    gate_area, diffusion_area = antenna
+    if gate_area:
+        lines.append(f"    ANTENNAGATEAREA {gate_area * dbu * dbu:.6f} ;")
+    if diffusion_area:
+        lines.append(f"    ANTENNADIFFAREA {diffusion_area * dbu * dbu:.6f} ;")
     lines += ["    PORT", f"      LAYER {layer} ;"]
     lines += _rect_lines(boxes, dbu, "        ")
     lines += ["    END", f"  END {name}"]
@@ -194,8 +233,9 @@ def lef_text(layout, cell, rules, directions=None):
     for name, polygon in signals.items():
         default = "OUTPUT" if name in OUTPUT_NAMES else "INPUT"
         boxes = _rectangles(cell, "li1", [polygon], dbu)
+        antenna = _antenna_areas(layout, cell, rules, polygon)
         blocks[name] = _pin_block(name, directions.get(name, default), "SIGNAL", "li1",
-                                  boxes, dbu)
+                                  boxes, dbu, antenna=antenna)
 
     # Rails
     met1 = _region(layout, cell, rules, "met1").merged()

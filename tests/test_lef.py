@@ -174,3 +174,56 @@ def test_missing_body_label(rules):
     clear(layout, cell, rules, "pwell_label")
     with pytest.raises(LefError, match="pwell_pin shape .* has no label"):
         lef_text(layout, cell, rules)
+
+
+def antenna_lines(text, pin):
+    block = text.split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}\n", 1)[0]
+    return [line.strip() for line in block.splitlines() if "ANTENNA" in line]
+
+
+def test_antenna_areas(rules):
+    layout, cell = build(rules)
+
+    # One transistor: gate 0.15 wide over 0.65 of diffusion, so 0.0975 um2 on A
+    add(layout, cell, rules, "diff", (0.25, 0.3, 0.85, 0.95))
+    add(layout, cell, rules, "poly", (0.4, 0.2, 0.55, 1.8), (0.1, 1.55, 0.55, 1.8))
+    add(layout, cell, rules, "licon", (0.145, 1.59, 0.315, 1.76))
+
+    # X contacts the drain right of the gate, 0.30 by 0.65 = 0.195 um2;
+    # the source left of the gate is on no pin
+    add(layout, cell, rules, "licon", (0.605, 0.515, 0.775, 0.685))
+
+    text = lef_text(layout, cell, rules)
+    assert antenna_lines(text, "A") == ["ANTENNAGATEAREA 0.097500 ;"]
+    assert antenna_lines(text, "X") == ["ANTENNADIFFAREA 0.195000 ;"]
+
+
+def test_antenna_through_met1(rules):
+    layout, cell = build(rules)
+
+    # Only pin A, which reaches its gate through mcon, met1 and a li1 island
+    for layer in ("li1", "li1_pin", "li1_label"):
+        clear(layout, cell, rules, layer)
+    add(layout, cell, rules, "li1", (0, -0.085, 0.92, 0.085), (0, 2.635, 0.92, 2.805))
+    add(layout, cell, rules, "li1", (0.145, 0.425, 0.315, 1.785))
+    add(layout, cell, rules, "li1_pin", (0.145, 1.105, 0.315, 1.275))
+    label(layout, cell, rules, "li1_label", "A", 0.23, 1.19)
+    add(layout, cell, rules, "mcon", (0.145, 1.6, 0.315, 1.77))
+    add(layout, cell, rules, "met1", (0.1, 1.57, 0.85, 1.8))
+    add(layout, cell, rules, "mcon", (0.62, 1.6, 0.79, 1.77))
+    add(layout, cell, rules, "li1", (0.62, 1.05, 0.79, 1.8))
+    add(layout, cell, rules, "licon", (0.62, 1.09, 0.79, 1.26))
+
+    # Gate 0.15 by 0.65 = 0.0975 um2, with its pad leg off the diffusion
+    add(layout, cell, rules, "diff", (0.25, 0.3, 0.85, 0.95))
+    add(layout, cell, rules, "poly", (0.4, 0.2, 0.55, 1.3), (0.4, 1.05, 0.85, 1.3))
+
+    text = lef_text(layout, cell, rules)
+    assert antenna_lines(text, "A") == ["ANTENNAGATEAREA 0.097500 ;"]
+
+
+def test_no_antenna_without_devices(rules):
+    layout, cell = build(rules)
+    text = lef_text(layout, cell, rules)
+    assert antenna_lines(text, "A") == []
+    assert antenna_lines(text, "X") == []

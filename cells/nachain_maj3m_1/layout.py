@@ -1,13 +1,19 @@
 """Layout of nachain_maj3m_1, placed and routed by hand on the template grid.
 
 Both rows hold one unbroken diffusion chain in the same gate order, so every
-gate is one straight poly column. The order is
+gate is one straight poly column:
 
     N row:  N_C | A | VGND | B | N_AB | A | XB | C | N_C | B | VGND | XB | X
     P row:  P_C | A | VPWR | B | P_AB | A | XB | C | P_C | B | VPWR | XB | X
 
-The two A gates meet on li1 in the gate-contact channel, the two B gates on a
-poly strap above the P row, and XB reaches the inverter gate on met1.
+Every signal net is on li1 or poly. The two A gates meet on li1 in the
+gate-contact channel and the two B gates on a poly strap above the P row. XB
+crosses the channel at its own contacts and runs along the N row above the
+N_C and VGND contacts to the inverter's gate pad. N_C runs low in the N row
+and P_C high above the short P devices, so the VGND and VPWR contacts between
+their ends reach the rails through short met1 stubs. Each input pin reaches
+from the channel into the P row on a li1 track column, which gives it access
+points in two track rows with no met1 nearby.
 """
 
 import argparse
@@ -17,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nachain.draw import CellWriter, DrawError  # noqa: E402
+from nachain.draw import CellWriter  # noqa: E402
 from nachain.netlist import read_cell  # noqa: E402
 from nachain.rules import load_rules  # noqa: E402
 
@@ -25,122 +31,146 @@ NAME = "nachain_maj3m_1"
 CDL = ROOT / "cells" / NAME / f"{NAME}.cdl"
 SITES = 8
 
-# The diffusion starts this far right of its keep-out so that the pads of B
-# and C each cover a track point.
-LEFT_SHIFT = 0.11
-
 
 def widths(subckt):
     return {device.name: device.w for device in subckt.devices}
+
+
+def next_track(rules, x):
+    """The first li1 track column at or right of x."""
+    index = 0
+    while rules.track_x(index) < x:
+        index += 1
+    return rules.track_x(index)
 
 
 def draw(rules, subckt):
     r = rules
     w = widths(subckt)
     cell = CellWriter(r, NAME, SITES)
+    snap = r.snap
 
     # Named distances
     contact_step = r.contacted_gate_pitch / 2
-    pad_pitch = max(r.li1_pad_long + r["li.3"], r.poly_pad_short + r["poly.2"])
     pad_to_gate = r.poly_pad_short / 2 + r["poly.2"] + r.gate_length / 2
+    pad_pitch = r.poly_pad_short + r["poly.2"]
     end_contact = r["licon.5a"] + r["licon.1"] / 2
     half_licon = r["licon.1"] / 2
     half_li = r["li.1"] / 2
     wide_li = r.li1_pad_long / 2
-    met1_half = r["ct.1"] / 2 + r["m1.4"]
+    li_clear = half_li + r["li.3"] + half_li
+    wide_clear = wide_li + r["li.3"] + wide_li
+
+    # Contact rows
+    n_low = snap(r.ndiff_bottom + r["licon.5c"] + half_licon)
+    n_high = snap(n_low + r["licon.1"] + r["li.3"])
+    p_low = snap(r.pdiff_bottom + r["licon.5c"] + half_licon)
+    p_high = snap(p_low + r["licon.1"] + r["li.3"])
+    p_top = snap(p_high + r["licon.1"] + r["li.3"])
+    channel = snap((r.gate_contact_bottom + r.gate_contact_top) / 2)
+    pin_row = r.track_y(4)
 
     # Columns, left to right
-    left = r.snap(r.keepout_diff + LEFT_SHIFT)
-    c0 = r.snap(left + end_contact)
-    g0 = r.snap(c0 + contact_step)
-    c1 = r.snap(g0 + contact_step)
-    g1 = r.snap(c1 + contact_step)
-    g2 = r.snap(g1 + pad_to_gate)
-    g3 = r.snap(g2 + pad_pitch)
-    g4 = r.snap(g3 + pad_pitch)
-    g5 = r.snap(g4 + pad_pitch)
-    c3 = r.snap((g2 + g3) / 2)
-    c4 = r.snap((g3 + g4) / 2)
-    c5 = r.snap((g4 + g5) / 2)
-    c6 = r.snap(cell.width - r.keepout_diff - end_contact)
-    right = r.snap(c6 + end_contact)
+    left = snap(r.keepout_diff)
+    c0 = snap(left + end_contact)
+    g0 = snap(c0 + contact_step)
+    c1 = snap(g0 + contact_step)
+    g1 = snap(c1 + contact_step)
+    g2 = snap(g1 + pad_to_gate)
+    c3 = snap(g2 + li_clear)
+    c_column = next_track(r, c3 + li_clear)
+    b_column = next_track(r, c_column + li_clear)
+    c_pad = snap(b_column - pad_pitch)
+    g3 = c_pad
+    g4 = b_column
+    c4 = snap(g3 + contact_step)
+    c5 = snap(max(c4 + wide_clear, g4 + contact_step))
+    g5 = snap(max(c5 + contact_step, g4 + pad_pitch))
+    x_column = r.track_x(SITES - 1)
+    c6 = snap(max(g5 + li_clear, x_column - half_li))
+    right = snap(c6 + end_contact)
+    a_column = r.track_x(1)
 
-    # Contact rows, one li1 track pitch apart
-    n_low = r.snap(r.ndiff_bottom + r["licon.5c"] + half_licon)
-    n_high = r.snap(n_low + r["licon.1"] + r["li.3"])
-    p_low = r.snap(r.pdiff_bottom + r["licon.5c"] + half_licon)
-    p_high = r.snap(p_low + r["licon.1"] + r["li.3"])
-    p_top = r.snap(p_high + r["licon.1"] + r["li.3"])
-    channel = r.snap((r.gate_contact_bottom + r.gate_contact_top) / 2)
-
-    # Diffusion
-    n_top = r.snap(r.ndiff_bottom + w["MN_C"])
-    p_majority_top = r.snap(r.pdiff_bottom + w["MP_C"])
-    p_inverter_top = r.snap(r.pdiff_bottom + w["MP_X"])
-    p_step = r.snap(g5 - r.gate_length / 2 - r["poly.7"])
+    # Diffusion, with the P row widened for the inverter just before its gate
+    n_top = snap(r.ndiff_bottom + w["MN_C"])
+    p_majority_top = snap(r.pdiff_bottom + w["MP_C"])
+    p_inverter_top = snap(r.pdiff_bottom + w["MP_X"])
+    p_step = snap(g5 - r.gate_length / 2 - r["poly.7"])
     cell.diffusion(left, r.ndiff_bottom, right, n_top)
     cell.diffusion(left, r.pdiff_bottom, p_step, p_majority_top)
     cell.diffusion(p_step, r.pdiff_bottom, right, p_inverter_top)
 
-    # Gates
-    gate_bottom = r.snap(r.ndiff_bottom - r["poly.8"])
-    majority_cap = r.snap(p_majority_top + r["poly.8"])
-    strap_top = r.snap(r.row_height - r.keepout_poly)
-    strap_bottom = r.snap(strap_top - r["poly.1a"])
-    if strap_bottom - majority_cap < r["poly.2"] - 1e-9:
-        raise DrawError(f"{NAME}: the B strap comes closer than poly.2 to the majority gate ends")
+    # Gates, with the B strap above the short P devices
+    gate_bottom = snap(r.ndiff_bottom - r["poly.8"])
+    majority_cap = snap(p_majority_top + r["poly.8"])
+    strap_top = snap(r.row_height - r.keepout_poly)
+    strap_bottom = snap(strap_top - r["poly.1a"])
     for x in (g0, g2, g3):
         cell.gate(x, gate_bottom, majority_cap)
     for x in (g1, g4):
         cell.gate(x, gate_bottom, strap_top)
-    cell.gate(g5, gate_bottom, r.snap(p_inverter_top + r["poly.8"]))
+    cell.gate(g5, gate_bottom, snap(p_inverter_top + r["poly.8"]))
     cell.poly(g1 - r.gate_length / 2, strap_bottom, g4 + r.gate_length / 2, strap_top)
 
-    # Gate contacts
-    for x in (g0, g2, g3, g4, g5):
-        cell.gate_contact(x)
+    # Gate pads; the narrow ones leave room for XB beside A and C
+    cell.gate_contact(g0)
+    cell.gate_contact(g2, spread="v")
+    cell.gate_contact(g3, pad_x=c_pad, spread="v")
+    cell.gate_contact(g4, pad_x=b_column)
+    cell.gate_contact(g5, spread="v")
+
+    # A: both pads joined in the channel, with a stem into the P row
     pad_bottom = r.gate_contact_bottom
     pad_top = r.gate_contact_top
-    cell.pin("A", g0 - wide_li, pad_bottom, g2 + wide_li, pad_top, r.track_x(1), channel)
-    cell.pin("C", g3 - wide_li, pad_bottom, g3 + wide_li, pad_top, r.track_x(4), channel)
-    cell.pin("B", g4 - wide_li, pad_bottom, g4 + wide_li, pad_top, r.track_x(5), channel)
+    stem_top = snap(pin_row + half_li)
+    cell.pin("A", g0 - wide_li, pad_bottom, g2 + half_li, pad_top, a_column, channel)
+    cell.pin_extension("A", a_column - half_li, pad_top, a_column + half_li, stem_top)
 
-    # N_C and P_C along the low tracks
+    # C and B: pads with stems on their track columns
+    cell.pin("C", c_column - half_li, snap(channel - wide_li), c_column + half_li, stem_top,
+             c_column, channel)
+    cell.pin("B", b_column - wide_li, pad_bottom, b_column + wide_li, pad_top, b_column, channel)
+    cell.pin_extension("B", b_column - half_li, pad_top, b_column + half_li, stem_top)
+
+    # N_C along the low N track, under the VGND and XB contacts
     for x in (c0, c4):
         cell.diff_contact(x, n_low, "h")
-        cell.diff_contact(x, p_low, "h")
     cell.li1(c0 - wide_li, n_low - half_licon, c4 + wide_li, n_low + half_licon)
-    cell.li1(c0 - wide_li, p_low - half_licon, c4 + wide_li, p_low + half_licon)
 
-    # VGND, on met1 at c1 because N_C passes below on li1
+    # P_C along the top of the short P devices, over the VPWR and XB contacts
+    for x in (c0, c4):
+        cell.diff_contact(x, p_high, "v")
+        cell.li1(x - half_li, snap(p_high - wide_li), x + half_li, p_top + half_licon)
+    cell.li1(c0 - half_li, p_top - half_licon, c4 + half_li, p_top + half_licon)
+
+    # VGND and VPWR at c1 through met1 stubs, since N_C and P_C pass them
     cell.diff_contact(c1, n_high, "h")
     cell.mcon(c1, n_high, "v")
-    cell.met1(c1 - met1_half, 0, c1 + met1_half, n_high)
-    cell.diff_contact(c5, n_low, "v")
-    cell.diff_contact(c5, n_high, "h")
-    cell.li1(c5 - half_li, 0, c5 + half_li, n_high)
+    cell.met1(c1 - half_licon - r["m1.4"], 0, c1 + half_licon + r["m1.4"], n_high)
+    cell.diff_contact(c1, p_high, "h")
+    cell.mcon(c1, p_high, "v")
+    cell.met1(c1 - half_licon - r["m1.4"], p_high, c1 + half_licon + r["m1.4"], r.row_height)
 
-    # VPWR
-    for x in (c1, c5):
-        cell.diff_contact(x, p_high, "h")
-        cell.li1(x - half_li, p_high, x + half_li, r.row_height)
+    # VGND and VPWR at c5 straight to the rails on li1
+    cell.diff_contact(c5, n_low, "h")
+    cell.li1(c5 - half_li, 0, c5 + half_li, n_low)
+    cell.diff_contact(c5, p_high, "h")
+    cell.li1(c5 - half_li, p_high, c5 + half_li, r.row_height)
 
-    # XB to the inverter gate on met1
+    # XB: through the channel at c3, then along the high N track to the inverter pad
     cell.diff_contact(c3, n_high, "h")
     cell.diff_contact(c3, p_high, "h")
-    cell.mcon(c3, n_high, "v")
-    cell.mcon(c3, p_high, "v")
-    cell.met1(c3 - met1_half, n_high, c3 + met1_half, p_high)
-    cell.mcon(g5, channel, "h")
-    cell.met1(c3 - met1_half, channel - met1_half, g5, channel + met1_half)
+    cell.li1(c3 - half_li, n_high, c3 + half_li, p_high)
+    cell.li1(c3 - wide_li, n_high - half_licon, g5 + half_li, n_high + half_licon)
+    cell.li1(g5 - half_li, n_high, g5 + half_li, channel)
 
-    # X, wide over the rows and narrow through the channel
-    for y in (n_low, n_high, p_low, p_high, p_top):
-        cell.diff_contact(c6, y, "h")
-    cell.li1(c6 - wide_li, n_low - half_licon, c6 + wide_li, n_high + half_licon)
-    cell.li1(c6 - wide_li, p_low - half_licon, c6 + wide_li, p_top + half_licon)
+    # X, narrow beside the inverter pad and wide at its ends, clear of the rails
+    for y in (n_high, p_low, p_high):
+        cell.licon(c6, y)
+    cell.diff_contact(c6, n_low, "h")
+    cell.diff_contact(c6, p_top, "h")
     cell.pin("X", c6 - half_li, n_low - half_licon, c6 + half_li, p_top + half_licon,
-             r.track_x(7), r.track_y(1))
+             c6, r.track_y(1))
 
     cell.finish()
     return cell

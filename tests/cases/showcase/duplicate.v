@@ -1,0 +1,4 @@
+module showcase (input [2:0] a, output [1:0] x);
+    nachain_maj3m_1 voter (.A(a[0]), .B(a[1]), .C(a[2]), .X(x[0]));
+    nachain_maj3m_1 voter (.A(a[0]), .B(a[1]), .C(a[2]), .X(x[1]));
+endmodule

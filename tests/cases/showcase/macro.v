@@ -1,0 +1,4 @@
+`define VOTER nachain_maj3m_1
+module showcase (input [2:0] a, output x);
+    `VOTER voter (.A(a[0]), .B(a[1]), .C(a[2]), .X(x));
+endmodule

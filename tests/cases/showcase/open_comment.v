@@ -1,0 +1,4 @@
+module showcase (input [2:0] a, output x);
+    /* the voter below is
+    nachain_maj3m_1 voter (.A(a[0]), .B(a[1]), .C(a[2]), .X(x));
+endmodule

@@ -7,20 +7,30 @@ with klayout.db by our own Python package, `nachain`. The cells follow the
 sky130_fd_sc_hd template, so they abut the kit's cells and place in its rows.
 
 The library is young. One cell, `nachain_maj3m_1` (a mirror majority gate with
-an output inverter), is drawn and passes the drawn checks. Its placement and
-routes are written by hand in its layout script until the placer and router
-regenerate it. Everything not built yet is listed in `signoff/pending`.
+an output inverter), is drawn, passes the drawn checks and is placed and routed
+in a small block, the showcase, that `signoff` judges as the library's routed
+block. Its placement and routes are written by hand in its layout script until
+the placer and router regenerate it. Everything not built yet is listed in
+`signoff/pending`.
 
 ## Set-up
 
-We need the chip machine's tools on PATH (KLayout, Magic, Netgen, ngspice and
-`signoff`) and the SKY130 PDK under `$PDK_ROOT`. Make creates a Python
-environment in `build/venv` with klayout and pytest from PyPI.
+We need the chip machine's tools on PATH (KLayout, Magic, Netgen, ngspice,
+OpenROAD, Yosys and `signoff`), the SKY130 PDK under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME`. Make creates a Python environment in
+`build/venv` with klayout and pytest from PyPI.
 
 | command | what it does |
 |---|---|
 | `make` | builds every view of every cell (the main job until the register-bank study exists, when it becomes `make study`) |
-| `make check` | builds the views, runs the unit tests and `signoff run signoff/nachain.toml` |
+| `make check` | builds the views, runs the unit tests, the pin-access check and the showcase block, then `signoff run signoff/nachain.toml` |
+
+Two more targets run parts of `make check` on their own.
+
+| command | what it does |
+|---|---|
+| `make pinaccess` | runs OpenROAD's pin_access on every cell beside the kit's maj3_1 and dlxtp_1, writes `build/pinaccess/pin_access_openroad.md` and fails when a pin of ours lacks two on-grid access points in two track rows |
+| `make showcase` | places and routes the showcase block with ORFS in `build/showcase` and checks that every nachain instance kept its master |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make check`.
 
@@ -49,6 +59,9 @@ command and never edited.
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
 | `cells/NAME/` | each cell's CDL and layout script |
 | `lef/`, `verilog/` | committed views; the LEF is generated and compared with the rebuilt one |
+| `flow/pinaccess/` | OpenROAD pin-access report and its check |
+| `flow/showcase/` | the showcase block for ORFS and the read-back of its masters |
+| `reports/` | generated reports, compared with the rebuilt ones by `signoff` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | cell descriptions and the design-review table |
 | `tests/` | unit tests, with inputs we write in `tests/cases/` |
