@@ -156,7 +156,15 @@ def _rect_lines(boxes, dbu, indent):
             f"{box.right * dbu:.3f} {box.top * dbu:.3f} ;" for box in boxes]
 
 
-def _antenna_areas(layout, cell, rules, port):
+def _connection_layers(layout, cell, rules):
+    """The merged layers that carry a net from a li1 port to its devices."""
+    layers = {name: _region(layout, cell, rules, name).merged()
+              for name in ("li1", "met1", "poly", "diff", "licon", "mcon")}
+    layers["source_drain"] = layers["diff"] - layers["poly"]
+    return layers
+
+
+def _antenna_areas(layers, port):
     """Gate and diffusion area on the net of one li1 port, in square database units.
 
     The net is followed from the port through licon to poly and to source or
@@ -164,29 +172,20 @@ def _antenna_areas(layout, cell, rules, port):
     growing. Gate area is its poly over diffusion; diffusion area is the
     diffusion outside every gate that its contacts land on.
     """
-    li1 = _region(layout, cell, rules, "li1").merged()
-    met1 = _region(layout, cell, rules, "met1").merged()
-    poly = _region(layout, cell, rules, "poly").merged()
-    diff = _region(layout, cell, rules, "diff").merged()
-    licon = _region(layout, cell, rules, "licon")
-    mcon = _region(layout, cell, rules, "mcon")
-    source_drain = diff - poly
-
+    li1, licon, mcon = layers["li1"], layers["licon"], layers["mcon"]
     net_li1 = li1.interacting(db.Region(port))
-    net_poly = db.Region()
-    net_source_drain = db.Region()
     while True:
         cuts = licon.interacting(net_li1)
-        net_poly = poly.interacting(cuts)
-        net_source_drain = source_drain.interacting(cuts)
-        net_met1 = met1.interacting(mcon.interacting(net_li1))
+        net_poly = layers["poly"].interacting(cuts)
+        net_source_drain = layers["source_drain"].interacting(cuts)
+        net_met1 = layers["met1"].interacting(mcon.interacting(net_li1))
         grown = (net_li1
                  + li1.interacting(licon.interacting(net_poly + net_source_drain))
                  + li1.interacting(mcon.interacting(net_met1))).merged()
         if (grown ^ net_li1).is_empty():
             break
         net_li1 = grown
-    return (net_poly & diff).area(), net_source_drain.area()
+    return (net_poly & layers["diff"]).area(), net_source_drain.area()
 
 
 def _pin_block(name, direction, use, layer, boxes, dbu, abutment=False, antenna=(0, 0)):
@@ -217,7 +216,8 @@ def lef_text(layout, cell, rules, directions=None):
     blocks = {}
 
     # Signal pins
-    li1 = _region(layout, cell, rules, "li1").merged()
+    connection = _connection_layers(layout, cell, rules)
+    li1 = connection["li1"]
     li1_pins = _pin_shapes(layout, cell, rules, "li1_pin", "li1_label")
     reserved = sorted({name for name, _ in li1_pins} & (set(RAILS) | set(BODIES)))
     if reserved:
@@ -233,12 +233,12 @@ def lef_text(layout, cell, rules, directions=None):
     for name, polygon in signals.items():
         default = "OUTPUT" if name in OUTPUT_NAMES else "INPUT"
         boxes = _rectangles(cell, "li1", [polygon], dbu)
-        antenna = _antenna_areas(layout, cell, rules, polygon)
+        antenna = _antenna_areas(connection, polygon)
         blocks[name] = _pin_block(name, directions.get(name, default), "SIGNAL", "li1",
                                   boxes, dbu, antenna=antenna)
 
     # Rails
-    met1 = _region(layout, cell, rules, "met1").merged()
+    met1 = connection["met1"]
     met1_pins = _pin_shapes(layout, cell, rules, "met1_pin", "met1_label")
     strange = sorted({name for name, _ in met1_pins} - set(RAILS))
     if strange:

@@ -139,7 +139,7 @@ def draw(rules, subckt):
 
     # P_C along the top of the short P devices, over the VPWR and XB contacts
     for x in (c0, c4):
-        cell.diff_contact(x, p_high, "v")
+        cell.licon(x, p_high)
         cell.li1(x - half_li, snap(p_high - wide_li), x + half_li, p_top + half_licon)
     cell.li1(c0 - half_li, p_top - half_licon, c4 + half_li, p_top + half_licon)
 
