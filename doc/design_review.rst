@@ -4,9 +4,15 @@ Design review
 This table lists every finding of the design review with its failing case, its
 severity, the fix we made and the test or run that covers it now. Findings R1
 to R14 come from the review of the architecture, S1 to S3 from a second review
-of the plan, and P1 to P12 from probes of the plan's flows. Where the test
-comes with a later step of the architecture's Order of work, the row says that
-the finding is not covered yet and names the step.
+of the plan, P1 to P12 from probes of the plan's flows, and C1 to C3 from a
+read of the project's own checks at commit 54dd0a6. Where the test comes with
+a later step of the architecture's Order of work, the row says that the
+finding is not covered yet and names the step.
+
+A figure in the Failing case column comes from the review of the plan and was
+not run here, unless the row names a run, script, test or hand calculation of
+ours. Runs named as ``make check`` or ``make pinaccess`` are repeated by CI on
+every commit.
 
 The second review found S1 to S3 by reading the plan and the specification.
 Nothing was simulated in that review, and we have not simulated the cases
@@ -17,7 +23,7 @@ rules), and each case is a row of signoff/pending until its part is built.
 Findings P1 to P12 come from probes of the plan's flows on the kit's cells
 and the first landed cell, made in the design review. Their figures (access
 point counts, utilization steps, error codes and times) are the review's and
-were not run again here, except where the last column names a run of ours.
+were not run again here, except where the row names a run of ours.
 
 .. list-table::
    :header-rows: 1
@@ -29,33 +35,36 @@ were not run again here, except where the last column names a run of ours.
      - Fix or reason for none
      - Test or run that covers it
    * - R1
-     - The first plan's diffusion rows broke difftap.9 and difftap.8 at the
+     - The first plan's diffusion rows broke diff/tap.9 and diff/tap.8 at the
        nwell edge and left 0.52 um between the rows, where a gate contact
-       needs 0.55 um (licon.14).
+       needs 0.55 um (licon.14 on both sides of a 0.17 um contact, a hand
+       calculation). The 0.52 um is the review's reading of the first plan.
      - high
      - The rows and the gate-contact channel moved to the edges in the
        architecture's Cell template, and the rule table checks them when it
        loads.
-     - nachain/rules.py checks difftap.8, difftap.9 and licon.14 at load time,
-       and tests/test_rules.py moves the N row, nwell and gate-contact edges
-       just past each of the three rules.
+     - nachain/rules.py checks diff/tap.8, diff/tap.9, licon.14 and
+       licon.9 + psdm.5a at load time, and tests/test_rules.py sets each
+       template edge just inside and just past each rule.
        ``signoff run signoff/nachain.toml`` DRC with the KLayout deck and
-       Magic's full rules passes on nachain_maj3m_1.
+       Magic's full rules passes on nachain_maj3m_1 in ``make check``.
    * - R2
      - On a 0.21 um grid the maj3m_1 XB strap came 0.04 um from the inverter's
        gate pad on li1 (li.3 needs 0.17 um), and neighbouring gate pads came
-       0.15 um apart on poly (poly.2 needs 0.21 um).
+       0.15 um apart on poly (poly.2 needs 0.21 um). These figures are the
+       review's and were not run here.
      - high
      - Every grid node carries its real shape and a conflict set that other
        nets may not use, and a gate pad may move to a free neighbouring column.
-     - The hand layout of nachain_maj3m_1 keeps adjacent gate pads 0.50 um
-       apart and takes XB to the inverter on met1, off the channel, and
-       ``signoff`` DRC passes on it. The router's conflict sets and their test
-       come with the placer and router.
+     - The hand layout of nachain_maj3m_1 spaces its gate pads by poly.2 at
+       least and runs XB to the inverter on li1 along the N row, and
+       ``signoff`` DRC passes on it in ``make check``. The router's conflict
+       sets and their test come with the placer and router.
    * - R3
      - One ngspice process per transient, with about 4 s of model loading
        each, put characterisation of the central cells over 100 minutes on
-       2 cores before setup, hold and side states were counted.
+       2 cores before setup, hold and side states were counted. These times
+       are the review's and were not measured here.
      - high
      - One ngspice process per table or per cell and corner, constraints on
        the kit's 3 by 3 grid, a recounted budget, and 5 of the 7 index points
@@ -85,7 +94,8 @@ were not run again here, except where the last column names a run of ours.
    * - R6
      - In hold with D opposite the stored value, about 25 fC on a shared GATE
        inverter opens every transmission gate, which writes X1 and X3 together
-       in the DICE and all three latches in the TMR latch.
+       in the DICE and all three latches in the TMR latch. The 25 fC is the
+       review's estimate and was not simulated here.
      - high
      - Each DICE transmission gate and each TMR latch gets its own GATE
        inverter, and the SEU bench strikes every internal net.
@@ -99,7 +109,9 @@ were not run again here, except where the last column names a run of ours.
      - Not covered yet. Its test comes with the characteriser.
    * - R8
      - Requiring the via's li1 enclosure inside the pin gives maj3_1 pin A no
-       access points, where OpenROAD finds 4.
+       access points, where OpenROAD finds 4. The review found the first
+       figure and it was not run here. The 4 on-grid points are in
+       reports/pin_access_openroad.md from ``make pinaccess``.
      - medium
      - Access points follow OpenROAD's OnGrid kind, matched first on dlxtp_1
        and maj3_1.
@@ -113,16 +125,22 @@ were not run again here, except where the last column names a run of ours.
      - Not covered yet. It comes with the study.
    * - R10
      - The kit's nfet_01v8 has no model below 0.42 um, so ngspice stops on a
-       device at the user's 0.36 um floor.
+       device at the user's 0.36 um floor. tests/test_model_width.py finds no
+       model 5 nm below 0.42 um for nfet_01v8 and pfet_01v8_hvt in the kit's
+       combined models, which the characteriser uses. The same deck against
+       libs.tech/ngspice/sky130.lib.spice found models at 0.36 and 0.415 um
+       (run on 2026-12-19, not kept), so the floor is the combined models'.
      - high
      - Every device has W of at least 0.42 um, which still meets that floor.
-     - nachain/netlist.py rejects W below 0.42 um, and tests/test_netlist.py
-       checks that 0.419 fails and 0.42 passes. nachain/rules.py checks the
-       template's least device width, and tests/test_rules.py sets it below
-       the floor.
+     - The floor is model.width in the rule table. nachain/netlist.py rejects
+       W below it, and tests/test_netlist.py checks that 0.419 fails and 0.42
+       passes. nachain/rules.py checks the template's least device width
+       against it, and tests/test_rules.py sets it below the floor.
+       tests/test_model_width.py runs ngspice on both sides of it.
    * - R11
      - About 560 strike runs with 5 s of model loading each, and a fault
        build that remade the whole library, would cost tens of core-minutes.
+       These counts and times are the review's and were not run here.
      - medium
      - All strikes of one cell and corner run in one ngspice process, and the
        fault build remakes only the DICE cell.
@@ -130,21 +148,24 @@ were not run again here, except where the last column names a run of ours.
    * - R12
      - The kit mux tree is the most crowded region of every bank, so 5% steps
        with one seed are likely to tie, and utilization alone favours the
-       largest cell.
+       largest cell. This comes from the review and was not run here.
      - medium
      - The study refines the knee in 1% steps over three seeds, reports core
        area per stored bit, and says where leftover violations lie.
      - Not covered yet. It comes with the study.
    * - R13
      - The locked bound said 400 fC, but 40 MeV cm2/mg over 1 um of silicon
-       deposits 414 fC.
+       deposits 414 fC. By hand, 40 MeV cm2/mg at 2.33 g/cm3 is 9.32 MeV per
+       um, and at 3.6 eV for each electron-hole pair that is 2.59 million
+       pairs, or 414 fC.
      - medium
      - The locked rows say 414 fC.
      - signoff/nachain.limits.toml is a copy of the locked file with 414 fC,
        and the lock check of ``signoff run`` compares the two.
    * - R14
      - Re-annealing every trial at each widening step adds about 640
-       core-seconds on the DICE and TMR cells.
+       core-seconds on the DICE and TMR cells. This is the review's estimate
+       and was not run here.
      - low
      - Trials are routed in order of area, the first that routes is kept, and
        the cell widens at most twice.
@@ -164,7 +185,8 @@ were not run again here, except where the last column names a run of ours.
      - ``make pinaccess`` in every ``make check`` fails on a pin without two
        on-grid rows, and reports/pin_access_openroad.md gives A 4, B 2, C 2
        and X 6 on-grid points against maj3_1's A 4, B 2, C 2 and X 5. On the
-       LEF of commit 54dd0a6 the same flow finds no access point on B or C.
+       LEF of commit 54dd0a6 the same flow finds no access point on B or C
+       (``flow/pinaccess/pin_access.py`` with that LEF, run on 2026-12-19).
        ``signoff`` routed passes on the showcase block.
    * - P2
      - A pin grown over two track rows still had no usable on-grid point once
@@ -251,9 +273,9 @@ were not run again here, except where the last column names a run of ours.
        where the guard would trip.
      - Not covered yet. It comes with the study.
    * - S1
-     - With GATE low, stored 0 and D at 0, a 414 fC strike (about 6.4 mA peak)
-       pulls the DICE's single D inverter output below ground to the junction
-       clamp. The off nfets of both transmission gates then conduct, and X2
+     - With GATE low, stored 0 and D at 0, a 414 fC strike (about 6.4 mA peak,
+       the review's estimate) pulls the DICE's single D inverter output below
+       ground to the junction clamp. The off nfets of both transmission gates then conduct, and X2
        and X4 fall together, a pair the DICE cannot recover from.
      - high
      - X2 and X4 each get their own D inverter, and every strike runs with D
@@ -274,9 +296,35 @@ were not run again here, except where the last column names a run of ours.
        characteriser.
    * - S3
      - Setup bisected on the stored value alone lands at the metastable edge,
-       where Q resolves about 200 ps late, so a path timed with the table's
-       D-to-Q delay fails.
+       where Q resolves about 200 ps late (the review's estimate), so a path
+       timed with the table's D-to-Q delay fails.
      - medium
      - A setup point passes only when the stored value is right and the D-to-Q
        delay is within 10% of its value at a long setup.
      - Not covered yet. It comes with the characteriser.
+   * - C1
+     - The rule table loaded gate_contact_top = 1.295 um, 0.19 um from the P
+       row, because it held licon.14 only. Magic's full rules then found 37
+       errors in the drawn cell (the read of commit 54dd0a6, not run here).
+     - high
+     - The table holds Magic's poly contact to P diffusion rule, licon.9 +
+       psdm.5a (0.235 um), and nachain/rules.py checks the channel against it.
+     - tests/test_rules.py loads the table with the channel one grid step
+       inside and past the rule, and with 1.295 um.
+   * - C2
+     - A wrong rule value that keeps the template consistent, such as
+       li.3 = 0.10 um, loaded without an error.
+     - medium
+     - Every rule names the deck that states it, or carries its own reason,
+       and nachain/decks.py compares the table with both decks.
+     - tests/test_rule_decks.py finds li.3 = 0.10 um. A value that a deck
+       states for another device kind (licon.11 = 0.04 um, SRAM) still passes
+       and is a listed miss of that test.
+   * - C3
+     - Of 24 faults planted in nachain/ one at a time, 23 left the unit tests
+       green (the read of commit 54dd0a6, not run here).
+     - high
+     - Every check of rules.py, netlist.py, draw.py, lef.py and decks.py has
+       tests on both sides of its limit and for each error path.
+     - tests/mutants.md lists the planted faults, and ``signoff`` plants each
+       one in a copy of the project in ``make check``.

@@ -1,8 +1,8 @@
 """klayout.db writer for nachain cells.
 
-A CellWriter takes shapes in micrometres from a cell's layout script (and
-later from the placer and router) and draws them on the layers of the rule
-table. finish() adds what every cell of the template carries: rails, wells,
+A CellWriter takes shapes in integer database units of 1 nm from a cell's
+layout script (and later from the placer and router) and draws them on the
+layers of the rule table. finish() adds what every cell of the template carries: rails, wells,
 implants, hvtp, npc, the standard-cell marker and the body pins.
 """
 
@@ -10,22 +10,31 @@ from pathlib import Path
 
 import klayout.db as db
 
+from nachain.rules import um
+
 
 class DrawError(ValueError):
     """A shape that the writer refuses to draw."""
 
 
+def _share_edge(first, second):
+    """True when two boxes overlap or share an edge of some length, not just a corner."""
+    overlap_x = min(first.right, second.right) - max(first.left, second.left)
+    overlap_y = min(first.top, second.top) - max(first.bottom, second.bottom)
+    return overlap_x >= 0 and overlap_y >= 0 and (overlap_x > 0 or overlap_y > 0)
+
+
 class CellWriter:
     def __init__(self, rules, name, sites):
-        if sites <= 0 or int(sites) != sites:
+        if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
             raise DrawError(f"{name}: width must be a whole number of sites, not {sites}")
         self.rules = rules
         self.name = name
-        self.sites = int(sites)
-        self.width = rules.snap(self.sites * rules.site_width)
+        self.sites = sites
+        self.width = sites * rules.site_width
         self.height = rules.row_height
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = rules.dbu
         self.cell = self.layout.create_cell(name)
         self._layers = {}
         self.pins = {}
@@ -33,13 +42,17 @@ class CellWriter:
 
     # Units and layers
 
-    def dbu(self, value):
-        units = value / self.layout.dbu
-        if abs(units - round(units)) > 1e-6:
-            raise DrawError(f"{self.name}: coordinate {value} is off the database grid")
+    def units(self, value):
+        """A coordinate as whole database units on the manufacturing grid."""
+        if isinstance(value, float) and value.is_integer():
+            value = int(value)
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise DrawError(f"{self.name}: coordinate {value!r} is not a whole number of "
+                            f"database units")
         if not self.rules.on_grid(value):
-            raise DrawError(f"{self.name}: coordinate {value} is off the {self.rules.grid} um grid")
-        return int(round(units))
+            raise DrawError(f"{self.name}: coordinate {um(value)} is off the "
+                            f"{um(self.rules.grid)} um grid")
+        return value
 
     def layer_index(self, name):
         if name not in self._layers:
@@ -49,18 +62,22 @@ class CellWriter:
 
     # Plain shapes
 
+    def checked_box(self, layer, x0, y0, x1, y1):
+        """A box in database units, refused when empty; db.Box orders the corners."""
+        shape = db.Box(*map(self.units, (x0, y0, x1, y1)))
+        if shape.width() == 0 or shape.height() == 0:
+            raise DrawError(f"{self.name}: empty {layer} box from ({um(shape.left)}, "
+                            f"{um(shape.bottom)}) to ({um(shape.right)}, {um(shape.top)})")
+        return shape
+
     def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        if x1 - x0 <= 0 or y1 - y0 <= 0:
-            raise DrawError(f"{self.name}: empty {layer} box {x0},{y0} {x1},{y1}")
-        shape = db.Box(self.dbu(x0), self.dbu(y0), self.dbu(x1), self.dbu(y1))
+        shape = self.checked_box(layer, x0, y0, x1, y1)
         self.cell.shapes(self.layer_index(layer)).insert(shape)
         return shape
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layer_index(layer)).insert(
-            db.Text(text, db.Trans(self.dbu(x), self.dbu(y))))
+            db.Text(text, db.Trans(self.units(x), self.units(y))))
 
     def li1(self, x0, y0, x1, y1):
         return self.box("li1", x0, y0, x1, y1)
@@ -77,27 +94,33 @@ class CellWriter:
         return self.box("diff", x0, y0, x1, y1)
 
     def gate(self, x, y0, y1):
+        x = self.units(x)
         half = self.rules.gate_length / 2
         return self.poly(x - half, y0, x + half, y1)
 
     # Contacts
 
+    def _spread(self, spread):
+        if spread not in ("h", "v"):
+            raise DrawError(f"{self.name}: enclosure direction must be 'h' or 'v', not {spread!r}")
+        return spread
+
     def _enclosed(self, layer, x, y, size, spread, short, long):
         half = size / 2
         if spread == "h":
             return self.box(layer, x - half - long, y - half - short, x + half + long, y + half + short)
-        if spread == "v":
-            return self.box(layer, x - half - short, y - half - long, x + half + short, y + half + long)
-        raise DrawError(f"{self.name}: enclosure direction must be 'h' or 'v', not {spread!r}")
+        return self.box(layer, x - half - short, y - half - long, x + half + short, y + half + long)
 
     def licon(self, x, y):
+        x, y = self.units(x), self.units(y)
         half = self.rules["licon.1"] / 2
         return self.box("licon", x - half, y - half, x + half, y + half)
 
     def diff_contact(self, x, y, spread="v"):
         """A diffusion contact centred at x, y with its li1, widened along spread."""
+        x, y, spread = self.units(x), self.units(y), self._spread(spread)
         self.licon(x, y)
-        self._enclosed("li1", x, y, self.rules["licon.1"], spread, 0.0, self.rules["li.5"])
+        self._enclosed("li1", x, y, self.rules["licon.1"], spread, 0, self.rules["li.5"])
 
     def gate_contact(self, x, pad_x=None, spread="h"):
         """A poly contact in the gate-contact channel on the gate at x.
@@ -106,21 +129,24 @@ class CellWriter:
         the gate, so that its li1 lands on a track.
         """
         r = self.rules
-        pad_x = x if pad_x is None else pad_x
-        pad_half = r.poly_pad_short / 2
-        if abs(pad_x - x) > pad_half - r.gate_length / 2 + 1e-9:
-            raise DrawError(f"{self.name}: gate pad at {pad_x} does not cover the gate at {x}")
-        y = r.snap((r.gate_contact_bottom + r.gate_contact_top) / 2)
+        x = self.units(x)
+        pad_x = x if pad_x is None else self.units(pad_x)
+        spread = self._spread(spread)
+        if 2 * abs(pad_x - x) > r.poly_pad_short - r.gate_length:
+            raise DrawError(f"{self.name}: gate pad at {um(pad_x)} does not cover the gate "
+                            f"at {um(x)}")
+        y = r.gate_contact_centre
         self.licon(pad_x, y)
         self._enclosed("poly", pad_x, y, r["licon.1"], "v", r["licon.8"], r["licon.8a"])
-        self._enclosed("li1", pad_x, y, r["licon.1"], spread, 0.0, r["li.5"])
+        self._enclosed("li1", pad_x, y, r["licon.1"], spread, 0, r["li.5"])
 
     def mcon(self, x, y, spread="v"):
         """An mcon centred at x, y with its met1, widened along spread."""
         r = self.rules
-        half = r["ct.1"] / 2
+        x, y, spread = self.units(x), self.units(y), self._spread(spread)
+        half = r["ct.1_a"] / 2
         self.box("mcon", x - half, y - half, x + half, y + half)
-        self._enclosed("met1", x, y, r["ct.1"], spread, r["m1.4"], r["m1.5"])
+        self._enclosed("met1", x, y, r["ct.1_a"], spread, r["met1.4"], r["m1.5"])
 
     # Pins
 
@@ -128,12 +154,12 @@ class CellWriter:
         """A signal pin on li1: pin shape, label, and the li1 under both."""
         if name in self.pins:
             raise DrawError(f"{self.name}: pin {name} drawn twice")
-        self.li1(x0, y0, x1, y1)
-        self.box("li1_pin", x0, y0, x1, y1)
-        if not (min(x0, x1) <= label_x <= max(x0, x1) and min(y0, y1) <= label_y <= max(y0, y1)):
+        shape = self.checked_box("li1_pin", x0, y0, x1, y1)
+        label = db.Point(self.units(label_x), self.units(label_y))
+        if not shape.contains(label):
             raise DrawError(f"{self.name}: label of pin {name} lies outside its pin shape")
-        self.label("li1_label", name, label_x, label_y)
-        self.pins[name] = [(x0, y0, x1, y1)]
+        self._pin_shape(name, shape)
+        self.label("li1_label", name, label.x, label.y)
 
     def pin_extension(self, name, x0, y0, x1, y1):
         """More li1 pin shape for a pin already drawn.
@@ -142,9 +168,17 @@ class CellWriter:
         """
         if name not in self.pins:
             raise DrawError(f"{self.name}: pin {name} extended before it is drawn")
-        self.li1(x0, y0, x1, y1)
-        self.box("li1_pin", x0, y0, x1, y1)
-        self.pins[name].append((x0, y0, x1, y1))
+        shape = self.checked_box("li1_pin", x0, y0, x1, y1)
+        if not any(_share_edge(shape, db.Box(*part)) for part in self.pins[name]):
+            raise DrawError(f"{self.name}: extension of pin {name} from ({um(shape.left)}, "
+                            f"{um(shape.bottom)}) to ({um(shape.right)}, {um(shape.top)}) "
+                            f"does not touch the pin")
+        self._pin_shape(name, shape)
+
+    def _pin_shape(self, name, shape):
+        for layer in ("li1", "li1_pin"):
+            self.cell.shapes(self.layer_index(layer)).insert(shape)
+        self.pins.setdefault(name, []).append((shape.left, shape.bottom, shape.right, shape.top))
 
     # Template
 
@@ -159,14 +193,14 @@ class CellWriter:
 
         # Supply rails on met1, li1 under them, mcons on the site pitch
         li_half = r["li.1"] / 2
-        for net, y in (("VGND", 0.0), ("VPWR", h)):
+        for net, y in (("VGND", 0), ("VPWR", h)):
             self.met1(0, y - half_rail, w, y + half_rail)
             self.box("met1_pin", 0, y - half_rail, w, y + half_rail)
             self.label("met1_label", net, r.track_x(0), y)
             self.li1(0, y - li_half, w, y + li_half)
             for index in range(self.sites):
                 x = r.track_x(index)
-                half = r["ct.1"] / 2
+                half = r["ct.1_a"] / 2
                 self.box("mcon", x - half, y - half, x + half, y + half)
 
         # N-well with its body pin
@@ -179,16 +213,16 @@ class CellWriter:
 
         # P-well body pin
         self.box("pwell_pin", x - pin_half, -pin_half, x + pin_half, pin_half)
-        self.label("pwell_label", "VNB", x, 0.0)
+        self.label("pwell_label", "VNB", x, 0)
 
         # Implants, each reaching the neighbouring row's edge so that rows merge
-        self.box("nsdm", 0, -overhang, w, r.snap(r.ndiff_top + r["nsd.5a"]))
-        self.box("psdm", 0, r.snap(r.pdiff_bottom - r["psd.5a"]), w, r.nwell_top)
-        self.box("hvtp", 0, r.snap(r.pdiff_bottom - r["hvtp.3"]), w, h)
+        self.box("nsdm", 0, -overhang, w, r.ndiff_top + r["nsd.5a"])
+        self.box("psdm", 0, r.pdiff_bottom - r["psd.5a"], w, r.nwell_top)
+        self.box("hvtp", 0, r.pdiff_bottom - r["hvtp.3"], w, h)
 
         # Nitride cut around the gate-contact channel
-        self.box("npc", 0, r.snap(r.gate_contact_bottom - r["licon.15"]),
-                 w, r.snap(r.gate_contact_top + r["licon.15"]))
+        self.box("npc", 0, r.gate_contact_bottom - r["licon.15"],
+                 w, r.gate_contact_top + r["licon.15"])
 
         # Markers
         self.box("areaid_sc", 0, 0, w, h)
@@ -199,8 +233,11 @@ class CellWriter:
         if not self.finished:
             raise DrawError(f"{self.name}: write() before finish()")
         path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
-        self.layout.write(str(path), options)
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            self.layout.write(str(path), options)
+        except (OSError, RuntimeError) as error:
+            raise DrawError(f"{path}: cannot write the GDS ({error})") from None
         return path

@@ -5,6 +5,8 @@ li1 labels name the signal pins, met1 labels the rails, and the nwell and pwell
 labels the body pins. A pin's port is the whole merged drawing polygon under its
 pin shape; the rest of li1 and met1 is written as obstruction. Each signal pin
 carries the gate and diffusion area of its net for the flow's antenna repair.
+All geometry stays in integer database units, so a layout whose unit is not the
+rule table's 1 nm is refused.
 """
 
 import argparse
@@ -64,17 +66,15 @@ def _boundary(layout, cell, rules):
                        f"is not a rectangle")
 
     box = shapes[0].bbox()
-    site = round(rules.site_width / dbu)
-    height = round(rules.row_height / dbu)
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{cell.name}: the areaid_sc box starts at {_point(box.p1, dbu)}, "
                        f"not at the origin")
-    if box.width() % site != 0:
+    if box.width() % rules.site_width != 0:
         raise LefError(f"{cell.name}: cell width {box.width() * dbu:.3f} is not a whole "
-                       f"number of {rules.site_width:.3f} sites")
-    if box.height() != height:
+                       f"number of {rules.site_width * dbu:.3f} sites")
+    if box.height() != rules.row_height:
         raise LefError(f"{cell.name}: cell height {box.height() * dbu:.3f} is not the row "
-                       f"height {rules.row_height:.3f}")
+                       f"height {rules.row_height * dbu:.3f}")
     return box
 
 
@@ -212,6 +212,9 @@ def _require(cell, found, names, layer):
 def lef_text(layout, cell, rules, directions=None):
     """Return the LEF abstract of a cell in a klayout.db layout."""
     dbu = layout.dbu
+    if dbu != rules.dbu:
+        raise LefError(f"{cell.name}: the layout's database unit is {dbu:g} um, "
+                       f"not the rule table's {rules.dbu:g} um")
     boundary = _boundary(layout, cell, rules)
     blocks = {}
 
@@ -252,19 +255,21 @@ def lef_text(layout, cell, rules, directions=None):
 
     # Body pins
     nwell = _region(layout, cell, rules, "nwell").merged()
-    bodies = {}
     for pin_layer, label_layer, expected in (("nwell_pin", "nwell_label", "VPB"),
                                              ("pwell_pin", "pwell_label", "VNB")):
-        for name, pin in _pin_shapes(layout, cell, rules, pin_layer, label_layer):
+        body_pins = _pin_shapes(layout, cell, rules, pin_layer, label_layer)
+        for name, pin in body_pins:
             if name != expected:
                 raise LefError(f"{cell.name}: label {name!r} on {label_layer} should be "
                                f"{expected}")
-            bodies[name] = pin
-        _require(cell, bodies, [expected], label_layer)
+            if name == "VPB" and not (db.Region(pin) - nwell).is_empty():
+                raise LefError(f"{cell.name}: VPB pin shape at {_box(pin.bbox(), dbu)} "
+                               f"is not covered by nwell")
+            if name == "VNB" and not (db.Region(pin) & nwell).is_empty():
+                raise LefError(f"{cell.name}: VNB pin shape at {_box(pin.bbox(), dbu)} "
+                               f"overlaps nwell")
+        _require(cell, {name for name, _ in body_pins}, [expected], label_layer)
 
-    if not (db.Region(bodies["VPB"]) - nwell).is_empty():
-        raise LefError(f"{cell.name}: VPB pin shape at {_box(bodies['VPB'].bbox(), dbu)} "
-                       f"is not covered by nwell")
     pwell = db.Region(boundary) - nwell
     blocks["VPB"] = _pin_block("VPB", "INOUT", "POWER", "nwell",
                                _rectangles(cell, "nwell", list(nwell.each()), dbu), dbu)

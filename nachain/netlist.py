@@ -3,25 +3,27 @@
 The reader accepts the small part of CDL that our cells use: subcircuits,
 SKY130 MOSFET cards and subcircuit instances. It joins continuation lines,
 then parses one card at a time and rejects anything else, so a netlist the
-writer cannot build fails here with its file and line.
+writer cannot build fails here with its file and line. Device W and L are
+read exactly as whole nanometres and checked against the rule table.
 """
 
 import re
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
-from .rules import MODEL_WIDTH_FLOOR
+from .rules import load_rules
+from .tracks import NM_PER_UM, format_um
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": "n",
     "sky130_fd_pr__pfet_01v8_hvt": "p",
 }
 
-GATE_LENGTH = 0.15
-
 DEVICE_KEYS = ("w", "l", "m")
 
-_NUMBER = re.compile(r"(\d+(?:\.\d*)?|\.\d+)([un]?)", re.IGNORECASE)
+# ASCII digits only. Python's \d and Fraction also accept digits of other scripts.
+_LENGTH = re.compile(r"([0-9]+(?:\.[0-9]*)?|\.[0-9]+)([un]?)", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -36,8 +38,8 @@ class Device:
     gate: str
     source: str
     body: str
-    w: float
-    l: float
+    w: int
+    l: int
     m: int
     line: int
 
@@ -64,15 +66,20 @@ class Subckt:
     line: int = 0
 
 
-def _micrometres(text):
-    """Convert a length such as 0.42, 0.42u or 420n to micrometres."""
-    match = _NUMBER.fullmatch(text)
+def _nanometres(text):
+    """Convert a length such as 0.42, 0.42u or 420n to whole nanometres, exactly."""
+    match = _LENGTH.fullmatch(text)
     if not match:
         raise ValueError(f"not a length: {text!r}")
-    value = float(match.group(1))
-    if match.group(2).lower() == "n":
-        value /= 1000
-    return round(value, 6)
+
+    # Fraction keeps every digit, where Decimal's 28-digit context would round
+    # 0.42000000000000000000000000001 to a whole 420 nm.
+    value = Fraction(match.group(1))
+    if match.group(2).lower() != "n":
+        value *= NM_PER_UM
+    if value.denominator != 1:
+        raise ValueError(f"{text!r} is not a whole number of nanometres")
+    return int(value)
 
 
 def _cards(path, text):
@@ -116,7 +123,7 @@ def _split(path, line, tokens):
     return fields, parameters
 
 
-def _device(path, line, tokens):
+def _device(path, line, tokens, rules):
     fields, parameters = _split(path, line, tokens)
     if len(fields) != 6:
         raise NetlistError(
@@ -136,16 +143,20 @@ def _device(path, line, tokens):
             raise NetlistError(f"{path}:{line}: {name} has no {key.upper()}")
 
     try:
-        w = _micrometres(parameters["w"])
-        l = _micrometres(parameters["l"])
+        w = _nanometres(parameters["w"])
+        l = _nanometres(parameters["l"])
     except ValueError as error:
         raise NetlistError(f"{path}:{line}: {name}: {error}") from None
 
-    if w < MODEL_WIDTH_FLOOR - 1e-9:
+    floor = rules["model.width"]
+    if w < floor:
         raise NetlistError(
-            f"{path}:{line}: {name} has W={w} um, below the {MODEL_WIDTH_FLOOR} um model floor")
-    if abs(l - GATE_LENGTH) > 1e-9:
-        raise NetlistError(f"{path}:{line}: {name} has L={l} um, only {GATE_LENGTH} um is allowed")
+            f"{path}:{line}: {name} has W={format_um(w)} um, "
+            f"below the {format_um(floor)} um model floor")
+    if l != rules.gate_length:
+        raise NetlistError(
+            f"{path}:{line}: {name} has L={format_um(l)} um, "
+            f"only {format_um(rules.gate_length)} um is allowed")
 
     multiplier = parameters.get("m", "1")
     if not re.fullmatch(r"[0-9]+", multiplier) or int(multiplier) < 1:
@@ -180,10 +191,16 @@ def _subckt(path, line, tokens):
     return Subckt(name, tuple(ports), path=Path(path), line=line)
 
 
-def read_cdl(path):
-    """Read every subcircuit in a CDL file, keyed by name in file order."""
+def read_cdl(path, rules=None):
+    """Read every subcircuit in a CDL file, keyed by name in file order.
+
+    W and L are checked against rules, the default rule table when None.
+    """
+    if rules is None:
+        rules = load_rules()
+
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         reason = getattr(error, "strerror", None) or str(error)
         raise NetlistError(f"{path}:0: cannot read the netlist ({reason})") from None
@@ -220,7 +237,7 @@ def read_cdl(path):
 
         # Devices and instances
         if keyword.startswith("M"):
-            element = _device(path, line, tokens)
+            element = _device(path, line, tokens, rules)
             current.devices.append(element)
         elif keyword.startswith("X"):
             element = _instance(path, line, tokens)
@@ -237,9 +254,9 @@ def read_cdl(path):
     return cells
 
 
-def read_cell(path, name):
+def read_cell(path, name, rules=None):
     """Read one subcircuit from a CDL file."""
-    cells = read_cdl(path)
+    cells = read_cdl(path, rules)
     if name not in cells:
         raise NetlistError(f"{path}:0: no subckt named {name}")
     return cells[name]

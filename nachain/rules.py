@@ -1,18 +1,41 @@
 """Rule table and cell template.
 
-The table in tech/sky130A.toml holds every layer and rule value the writer
-uses. Loading it derives the template pitches and checks the template edges
-against the rules, so a wrong edit fails before any layout is drawn.
+tech/sky130A.toml holds every layer and rule value the writer uses, in
+micrometres. Loading it converts each value once to integer database units of
+1 nm (nm^2 for areas), derives the template pitches, and checks the template's
+rows, wells, gate-contact channel, tracks and rails against the rules in
+_check. A rule value that keeps the template consistent still loads;
+tests/test_rule_decks.py compares every value with the deck that states it.
 """
 
-import math
 import tomllib
 from dataclasses import dataclass, field
+from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "tech" / "sky130A.toml"
 
-RULE_KINDS = {"width", "spacing", "enclosure", "extension", "area"}
+NM_PER_UM = 1000
+DATABASE_UNIT_UM = 0.001
+
+TOP_KEYS = {"grid", "layers", "rules", "template"}
+
+# Keys of a rule besides kind, layer, value, about, deck and own
+RULE_KINDS = {
+    "width": (),
+    "size": (),
+    "area": (),
+    "spacing": ("to",),
+    "enclosure": ("of",),
+    "extension": ("past",),
+}
+REQUIRED_OTHER = {"enclosure": "of", "extension": "past"}
+COMMON_KEYS = {"kind", "layer", "value", "about", "deck", "own"}
+DECKS = {"klayout", "magic"}
+
+# Layers a rule may name that the writer derives rather than draws
+DERIVED_LAYERS = {"ndiff", "pdiff", "gate", "pfet"}
 
 REQUIRED_LAYERS = (
     "nwell", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin", "diff",
@@ -21,13 +44,13 @@ REQUIRED_LAYERS = (
 )
 
 REQUIRED_RULES = (
-    "nwell.1", "difftap.1", "difftap.2", "difftap.3", "difftap.8", "difftap.9",
-    "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
+    "nwell.1", "difftap.1_a", "diff/tap.2", "difftap.3", "diff/tap.8", "diff/tap.9",
+    "model.width", "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8",
     "licon.1", "licon.2", "licon.4", "licon.5a", "licon.5c", "licon.8",
-    "licon.8a", "licon.11", "licon.14", "licon.15",
-    "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2",
-    "m1.1", "m1.2", "m1.4", "m1.5", "m1.6",
-    "nsd.1", "psd.1", "nsd.5a", "psd.5a", "hvtp.1", "hvtp.3", "npc.1",
+    "licon.8a", "licon.9 + psdm.5a", "licon.11", "licon.14", "licon.15",
+    "li.1", "li.3", "li.5", "li.6", "ct.1_a", "ct.2",
+    "m1.1", "m1.2", "met1.4", "m1.5", "met1.6",
+    "nsdm.2", "psdm.2", "nsd.5a", "psd.5a", "hvtp.1", "hvtp.3", "npc.1",
 )
 
 REQUIRED_TEMPLATE = (
@@ -36,9 +59,6 @@ REQUIRED_TEMPLATE = (
     "gate_contact_bottom", "gate_contact_top", "track_x0", "track_y0",
     "track_pitch_x", "track_pitch_y", "gate_length", "min_device_width",
 )
-
-# The kit's nfet_01v8 has no model below this width (design review R10).
-MODEL_WIDTH_FLOOR = 0.42
 
 
 class RuleError(ValueError):
@@ -50,24 +70,32 @@ class Rule:
     name: str
     kind: str
     layer: str
-    value: float
+    value: int
     other: str = ""
     about: str = ""
+    deck: str = ""
+    own: str = ""
 
 
 @dataclass
 class Rules:
-    """Loaded rule table with the derived template."""
+    """Loaded rule table with the derived template, all in integer nm."""
 
     path: Path
-    grid: float
+    grid: int
     layers: dict
     rules: dict
     template: dict
     derived: dict = field(default_factory=dict)
+    dbu: float = DATABASE_UNIT_UM
 
     def __getitem__(self, name):
-        return self.rules[name].value
+        return self.rule(name).value
+
+    def rule(self, name):
+        if name not in self.rules:
+            raise RuleError(f"{self.path}: no rule named {name!r}")
+        return self.rules[name]
 
     def layer(self, name):
         if name not in self.layers:
@@ -81,46 +109,70 @@ class Rules:
                 return values[name]
         raise AttributeError(name)
 
-    def snap(self, value):
-        """Round a coordinate to the manufacturing grid."""
-        return round(round(value / self.grid) * self.grid, 6)
-
     def on_grid(self, value):
-        return abs(value / self.grid - round(value / self.grid)) < 1e-6
+        return isinstance(value, int) and value % self.grid == 0
 
     def track_x(self, index):
-        return self.snap(self.track_x0 + index * self.track_pitch_x)
+        return self.track_x0 + index * self.track_pitch_x
 
     def track_y(self, index):
-        return self.snap(self.track_y0 + index * self.track_pitch_y)
+        return self.track_y0 + index * self.track_pitch_y
 
 
-def _number(path, where, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+def um(value):
+    """Write integer nm as micrometres, exactly."""
+    return f"{Decimal(value) / NM_PER_UM:f}"
+
+
+def _units(path, where, value, scale=NM_PER_UM):
+    """Convert a positive table number to whole database units, exactly."""
+    if isinstance(value, bool) or not isinstance(value, (int, Decimal)):
         raise RuleError(f"{path}: {where} is not a number: {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise RuleError(f"{path}: {where} must be a positive number, not {value!r}")
-    return float(value)
+    value = Decimal(value)
+    if not value.is_finite() or value <= 0:
+        raise RuleError(f"{path}: {where} must be a positive number, not {value}")
+
+    # Fraction, not Decimal arithmetic, which rounds past 28 digits
+    units = Fraction(value) * scale
+    if units.denominator != 1:
+        raise RuleError(f"{path}: {where} = {value} is not a whole number of nm")
+    return int(units)
+
+
+def _on_grid(path, grid, where, value):
+    if value % grid:
+        raise RuleError(f"{path}: {where} = {um(value)} is off the {um(grid)} um grid")
+    return value
 
 
 def _read_table(path):
-    path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise RuleError(f"{path}: cannot read the rule table ({error.strerror})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise RuleError(f"{path}: cannot read the rule table ({reason})") from None
     try:
-        return tomllib.loads(text)
+        table = tomllib.loads(text, parse_float=Decimal)
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: not a readable TOML table ({error})") from None
+    unknown = sorted(set(table) - TOP_KEYS)
+    if unknown:
+        raise RuleError(f"{path}: unknown key {unknown[0]!r}")
+    return table
+
+
+def _section(path, table, name):
+    section = table.get(name)
+    if not isinstance(section, dict):
+        raise RuleError(f"{path}: no [{name}] table")
+    return section
 
 
 def _parse_layers(path, table):
-    layers = table.get("layers")
-    if not isinstance(layers, dict):
-        raise RuleError(f"{path}: no [layers] table")
     parsed = {}
-    for name, value in layers.items():
+    for name, value in _section(path, table, "layers").items():
+        if name not in REQUIRED_LAYERS:
+            raise RuleError(f"{path}: unknown layer {name!r} in [layers]")
         if (not isinstance(value, list) or len(value) != 2
                 or not all(isinstance(v, int) and not isinstance(v, bool) and 0 <= v < 65536
                            for v in value)):
@@ -132,38 +184,80 @@ def _parse_layers(path, table):
     return parsed
 
 
-def _parse_rules(path, table, layers):
-    entries = table.get("rules")
-    if not isinstance(entries, dict):
-        raise RuleError(f"{path}: no [rules] table")
-    parsed = {}
-    for name, entry in entries.items():
-        if not isinstance(entry, dict):
-            raise RuleError(f"{path}: rule {name} must be a table")
-        kind = entry.get("kind")
-        if kind not in RULE_KINDS:
-            raise RuleError(f"{path}: rule {name} has unknown kind {kind!r}")
-        layer = entry.get("layer")
-        if not isinstance(layer, str) or not layer:
-            raise RuleError(f"{path}: rule {name} names no layer")
-        value = _number(path, f"rule {name}", entry.get("value"))
-        other = entry.get("to") or entry.get("of") or entry.get("past") or ""
-        parsed[name] = Rule(name, kind, layer, value, other, entry.get("about", ""))
+def _text(path, where, value):
+    if not isinstance(value, str) or not value.strip():
+        raise RuleError(f"{path}: {where} must be a non-empty string, not {value!r}")
+    return value
+
+
+def _parse_rule(path, grid, layers, name, entry):
+    if not isinstance(entry, dict):
+        raise RuleError(f"{path}: rule {name} must be a table")
+
+    kind = entry.get("kind")
+    if kind not in RULE_KINDS:
+        raise RuleError(f"{path}: rule {name} has unknown kind {kind!r}")
+    allowed = COMMON_KEYS | set(RULE_KINDS[kind])
+    unknown = sorted(set(entry) - allowed)
+    if unknown:
+        raise RuleError(f"{path}: rule {name} has unknown key {unknown[0]!r} for a {kind} rule")
+    needed = REQUIRED_OTHER.get(kind)
+    if needed and needed not in entry:
+        raise RuleError(f"{path}: {kind} rule {name} names no {needed!r} layer")
+
+    # Layers
+    if "layer" not in entry:
+        raise RuleError(f"{path}: rule {name} names no layer")
+    known = set(layers) | DERIVED_LAYERS
+    for key in ("layer",) + RULE_KINDS[kind]:
+        if key in entry and entry[key] not in known:
+            raise RuleError(f"{path}: rule {name} key {key!r} names unknown layer {entry[key]!r}")
+
+    # Source
+    if ("deck" in entry) == ("own" in entry):
+        raise RuleError(f"{path}: rule {name} needs either 'deck' or 'own', not both or neither")
+    deck = entry.get("deck", "")
+    if "deck" in entry and deck not in DECKS:
+        raise RuleError(f"{path}: rule {name} names unknown deck {deck!r}")
+    own = _text(path, f"rule {name} key 'own'", entry["own"]) if "own" in entry else ""
+    about = _text(path, f"rule {name} key 'about'", entry["about"]) if "about" in entry else ""
+
+    # Value
+    where = f"rule {name}"
+    if kind == "area":
+        value = _units(path, where, entry.get("value"), NM_PER_UM * NM_PER_UM)
+    else:
+        value = _on_grid(path, grid, where, _units(path, where, entry.get("value")))
+
+    other = "".join(entry.get(key, "") for key in RULE_KINDS[kind])
+    return Rule(name, kind, entry["layer"], value, other, about, deck, own)
+
+
+def _parse_rules(path, grid, table, layers):
+    parsed = {name: _parse_rule(path, grid, layers, name, entry)
+              for name, entry in _section(path, table, "rules").items()}
     missing = [name for name in REQUIRED_RULES if name not in parsed]
     if missing:
         raise RuleError(f"{path}: missing rules: {', '.join(missing)}")
     return parsed
 
 
-def _parse_template(path, table):
-    entries = table.get("template")
-    if not isinstance(entries, dict):
-        raise RuleError(f"{path}: no [template] table")
+def _parse_template(path, grid, table):
+    entries = _section(path, table, "template")
+    unknown = sorted(set(entries) - set(REQUIRED_TEMPLATE))
+    if unknown:
+        raise RuleError(f"{path}: unknown template value {unknown[0]!r}")
     missing = [name for name in REQUIRED_TEMPLATE if name not in entries]
     if missing:
         raise RuleError(f"{path}: missing template values: {', '.join(missing)}")
-    return {name: _number(path, f"template value {name}", entries[name])
+    return {name: _on_grid(path, grid, name, _units(path, f"template value {name}", entries[name]))
             for name in REQUIRED_TEMPLATE}
+
+
+def _half_up(rules, value):
+    """Half a spacing, rounded up to the grid so that keep-outs never shrink."""
+    grid = rules.grid
+    return -(-value // (2 * grid)) * grid
 
 
 def _derive(rules):
@@ -175,25 +269,26 @@ def _derive(rules):
     d["contacted_gate_pitch"] = r["poly.1a"] + 2 * r["licon.11"] + r["licon.1"]
     d["uncontacted_gate_pitch"] = r["poly.1a"] + r["poly.2"]
     d["end_extension"] = r["licon.11"] + r["licon.1"] + r["licon.5a"]
-    d["diffusion_break_pitch"] = (r["poly.1a"] + 2 * d["end_extension"] + r["difftap.3"])
-
-    # Routing tracks
-    d["li1_track_pitch"] = t["track_pitch_y"]
-    d["met1_track_pitch"] = t["track_pitch_y"]
+    d["diffusion_break_pitch"] = r["poly.1a"] + 2 * d["end_extension"] + r["difftap.3"]
 
     # Poly contact pad and its li1
     d["poly_pad_short"] = r["licon.1"] + 2 * r["licon.8"]
     d["poly_pad_long"] = r["licon.1"] + 2 * r["licon.8a"]
     d["li1_pad_long"] = r["licon.1"] + 2 * r["li.5"]
 
-    # Side keep-outs, half the same-layer spacing
-    d["keepout_diff"] = r["difftap.3"] / 2
-    d["keepout_poly"] = r["poly.2"] / 2
-    d["keepout_li1"] = r["li.3"] / 2
-    d["keepout_met1"] = r["m1.2"] / 2
+    # Gate-contact channel centre
+    twice = t["gate_contact_bottom"] + t["gate_contact_top"]
+    if twice % (2 * r.grid):
+        raise RuleError(f"{r.path}: the gate-contact channel from {um(t['gate_contact_bottom'])} "
+                        f"to {um(t['gate_contact_top'])} has its centre off the "
+                        f"{um(r.grid)} um grid")
+    d["gate_contact_centre"] = twice // 2
 
-    for name, value in d.items():
-        d[name] = r.snap(value)
+    # Side keep-outs, half the same-layer spacing
+    d["keepout_diff"] = _half_up(r, r["difftap.3"])
+    d["keepout_poly"] = _half_up(r, r["poly.2"])
+    d["keepout_li1"] = _half_up(r, r["li.3"])
+    d["keepout_met1"] = _half_up(r, r["m1.2"])
     return d
 
 
@@ -208,69 +303,70 @@ def _check(rules):
         if not ok:
             problems.append(message)
 
-    eps = 1e-9
-
-    # Grid
-    for name, value in list(t.items()) + list(d.items()):
-        need(r.on_grid(value), f"{name} = {value} is off the {r.grid} um grid")
-
-    # Rows inside the cell and in order
-    need(0 < t["ndiff_bottom"] < t["ndiff_top"] < t["gate_contact_bottom"]
-         < t["gate_contact_top"] < t["pdiff_bottom"] < t["pdiff_top"] < t["row_height"],
-         "template rows are not in order from VGND to VPWR")
-
     # Device widths (R10)
-    floor = max(r["difftap.2"], MODEL_WIDTH_FLOOR)
-    need(t["min_device_width"] + eps >= floor,
-         f"min_device_width {t['min_device_width']} is below {floor} (difftap.2 and the model floor)")
-    need(t["ndiff_top"] - t["ndiff_bottom"] + eps >= t["min_device_width"],
-         "the N row is narrower than the least device width")
-    need(t["pdiff_top"] - t["pdiff_bottom"] + eps >= t["min_device_width"],
-         "the P row is narrower than the least device width")
+    floor = max(r["diff/tap.2"], r["model.width"])
+    need(t["min_device_width"] >= floor,
+         f"min_device_width {um(t['min_device_width'])} is below {um(floor)} "
+         f"(diff/tap.2 and model.width)")
+    need(t["ndiff_top"] - t["ndiff_bottom"] >= t["min_device_width"],
+         "the N row is narrower than min_device_width")
+    need(t["pdiff_top"] - t["pdiff_bottom"] >= t["min_device_width"],
+         "the P row is narrower than min_device_width")
 
     # Well edges (R1)
-    need(t["nwell_bottom"] - t["ndiff_top"] + eps >= r["difftap.9"],
-         f"N diffusion at {t['ndiff_top']} is closer than {r['difftap.9']} to the nwell at "
-         f"{t['nwell_bottom']} (difftap.9)")
-    need(t["pdiff_bottom"] - t["nwell_bottom"] + eps >= r["difftap.8"],
-         f"nwell encloses P diffusion by {t['pdiff_bottom'] - t['nwell_bottom']:.3f}, "
-         f"less than {r['difftap.8']} (difftap.8)")
-    need(t["nwell_top"] - t["pdiff_top"] + eps >= r["difftap.8"],
-         "nwell does not enclose the P row at the top by difftap.8")
-    need(t["nwell_top"] - t["nwell_bottom"] + eps >= r["nwell.1"], "nwell narrower than nwell.1")
+    need(t["nwell_bottom"] - t["ndiff_top"] >= r["diff/tap.9"],
+         f"N diffusion at {um(t['ndiff_top'])} is closer than {um(r['diff/tap.9'])} to the "
+         f"nwell at {um(t['nwell_bottom'])} (diff/tap.9)")
+    need(t["pdiff_bottom"] - t["nwell_bottom"] >= r["diff/tap.8"],
+         f"nwell encloses the P row at the bottom by "
+         f"{um(t['pdiff_bottom'] - t['nwell_bottom'])}, less than {um(r['diff/tap.8'])} "
+         f"(diff/tap.8)")
+    need(t["nwell_top"] - t["pdiff_top"] >= r["diff/tap.8"],
+         f"nwell encloses the P row at the top by {um(t['nwell_top'] - t['pdiff_top'])}, "
+         f"less than {um(r['diff/tap.8'])} (diff/tap.8)")
+    need(t["nwell_top"] - t["nwell_bottom"] >= r["nwell.1"], "nwell narrower than nwell.1")
 
     # Gate contacts between the rows (R1)
-    need(t["gate_contact_top"] - t["gate_contact_bottom"] + eps >= r["licon.1"],
+    need(t["gate_contact_top"] - t["gate_contact_bottom"] >= r["licon.1"],
          "the gate-contact channel is lower than one contact (licon.1)")
-    need(t["gate_contact_bottom"] - t["ndiff_top"] + eps >= r["licon.14"],
-         f"gate contacts at {t['gate_contact_bottom']} are closer than {r['licon.14']} to the "
-         f"N row at {t['ndiff_top']} (licon.14)")
-    need(t["pdiff_bottom"] - t["gate_contact_top"] + eps >= r["licon.14"],
-         f"gate contacts at {t['gate_contact_top']} are closer than {r['licon.14']} to the "
-         f"P row at {t['pdiff_bottom']} (licon.14)")
-    need(d["poly_pad_long"] / 2 - r["licon.1"] / 2 + t["gate_contact_top"]
-         + r["poly.4"] <= t["pdiff_bottom"] + eps,
+    need(t["gate_contact_bottom"] - t["ndiff_top"] >= r["licon.14"],
+         f"gate contacts at {um(t['gate_contact_bottom'])} are closer than "
+         f"{um(r['licon.14'])} to the N row at {um(t['ndiff_top'])} (licon.14)")
+    need(t["pdiff_bottom"] - t["gate_contact_top"] >= r["licon.14"],
+         f"gate contacts at {um(t['gate_contact_top'])} are closer than "
+         f"{um(r['licon.14'])} to the P row at {um(t['pdiff_bottom'])} (licon.14)")
+    need(t["pdiff_bottom"] - t["gate_contact_top"] >= r["licon.9 + psdm.5a"],
+         f"gate contacts at {um(t['gate_contact_top'])} are closer than "
+         f"{um(r['licon.9 + psdm.5a'])} to the P row at {um(t['pdiff_bottom'])} "
+         f"(licon.9 + psdm.5a)")
+
+    # Gate pads beside the rows, in doubled units so that halves stay whole
+    pad_top_twice = 2 * d["gate_contact_centre"] + d["poly_pad_long"]
+    pad_bottom_twice = 2 * d["gate_contact_centre"] - d["poly_pad_long"]
+    need(pad_top_twice + 2 * r["poly.4"] <= 2 * t["pdiff_bottom"],
          "a gate pad in the channel comes closer than poly.4 to the P row")
+    need(pad_bottom_twice - 2 * r["poly.4"] >= 2 * t["ndiff_top"],
+         "a gate pad in the channel comes closer than poly.4 to the N row")
 
     # Gate length
-    need(abs(t["gate_length"] - r["poly.1a"]) < eps, "gate_length differs from poly.1a")
+    need(t["gate_length"] == r["poly.1a"], "gate_length differs from poly.1a")
 
-    # Diffusion beyond an end gate (poly.7)
-    need(d["end_extension"] + eps >= r["poly.7"],
-         f"a contacted end of diffusion extends {d['end_extension']} past the gate, "
-         f"less than {r['poly.7']} (poly.7)")
+    # Diffusion beyond an end gate
+    need(d["end_extension"] >= r["poly.7"],
+         f"a contacted end of diffusion extends {um(d['end_extension'])} past the gate, "
+         f"less than {um(r['poly.7'])} (poly.7)")
 
     # Tracks
-    need(t["track_pitch_y"] + eps >= r["li.1"] + r["li.3"], "li1 track pitch below li.1 + li.3")
-    need(t["track_pitch_y"] + eps >= r["m1.1"] + r["m1.2"], "met1 track pitch below m1.1 + m1.2")
-    need(t["track_pitch_x"] + eps >= r["li.1"] + r["li.3"], "vertical track pitch below li.1 + li.3")
-    need(abs(t["track_pitch_x"] - t["site_width"]) < eps, "vertical tracks are not on the site pitch")
+    need(t["track_pitch_y"] >= r["li.1"] + r["li.3"], "li1 track pitch below li.1 + li.3")
+    need(t["track_pitch_y"] >= r["m1.1"] + r["m1.2"], "met1 track pitch below m1.1 + m1.2")
+    need(t["track_pitch_x"] >= r["li.1"] + r["li.3"], "vertical track pitch below li.1 + li.3")
+    need(t["track_pitch_x"] == t["site_width"], "vertical tracks are not on the site pitch")
 
     # Rails and the rows beside them
-    need(t["rail_width"] + eps >= r["m1.1"], "rail narrower than m1.1")
-    need(t["ndiff_bottom"] - r["poly.8"] + eps >= d["keepout_poly"],
+    need(t["rail_width"] >= r["m1.1"], "rail narrower than m1.1")
+    need(t["ndiff_bottom"] - r["poly.8"] >= d["keepout_poly"],
          "poly end caps below the N row cross the cell's bottom keep-out")
-    need(t["row_height"] - t["pdiff_top"] - r["poly.8"] + eps >= d["keepout_poly"],
+    need(t["row_height"] - t["pdiff_top"] - r["poly.8"] >= d["keepout_poly"],
          "poly end caps above the P row cross the cell's top keep-out")
 
     if problems:
@@ -281,10 +377,10 @@ def load_rules(path=DEFAULT_TABLE):
     """Load and check a rule table. Raises RuleError on any fault."""
     path = Path(path)
     table = _read_table(path)
-    grid = _number(path, "grid", table.get("grid"))
+    grid = _units(path, "grid", table.get("grid"))
     layers = _parse_layers(path, table)
-    rules = _parse_rules(path, table, layers)
-    template = _parse_template(path, table)
+    rules = _parse_rules(path, grid, table, layers)
+    template = _parse_template(path, grid, table)
     loaded = Rules(path=path, grid=grid, layers=layers, rules=rules, template=template)
     loaded.derived = _derive(loaded)
     _check(loaded)

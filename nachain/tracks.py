@@ -11,6 +11,7 @@ in database units of 1 nm, so no comparison needs a tolerance.
 import math
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
+from fractions import Fraction
 
 NM_PER_UM = 1000
 ORIENTATIONS = ("R0", "MX")
@@ -27,12 +28,14 @@ class TrackError(ValueError):
 def parse_um(text, where="value"):
     """Return a length in micrometres as whole nanometres, exactly."""
     try:
-        value = Decimal(text.strip()) * NM_PER_UM
+        value = Decimal(text.strip())
     except InvalidOperation:
         raise TrackError(f"{where}: {text!r} is not a number") from None
-    if not value.is_finite() or value != value.to_integral_value():
+
+    # Fraction, not Decimal arithmetic, which rounds past 28 digits
+    if not value.is_finite() or (Fraction(value) * NM_PER_UM).denominator != 1:
         raise TrackError(f"{where}: {text!r} is not a whole number of nanometres")
-    return int(value)
+    return int(Fraction(value) * NM_PER_UM)
 
 
 def format_um(nm):

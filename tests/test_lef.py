@@ -1,7 +1,12 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from nachain.lef import LefError, lef_text, write_lef
+from nachain.lef import LefError, lef_text, main, write_lef
 from nachain.rules import load_rules
 
 CELL = "test_cell"
@@ -227,3 +232,450 @@ def test_no_antenna_without_devices(rules):
     text = lef_text(layout, cell, rules)
     assert antenna_lines(text, "A") == []
     assert antenna_lines(text, "X") == []
+
+
+# Mutations of the built cell
+
+def replace(layer, *boxes):
+    def mutate(layout, cell, rules):
+        clear(layout, cell, rules, layer)
+        add(layout, cell, rules, layer, *boxes)
+    return mutate
+
+
+def extra(layer, *boxes):
+    def mutate(layout, cell, rules):
+        add(layout, cell, rules, layer, *boxes)
+    return mutate
+
+
+def extra_polygon(layer, *points):
+    def mutate(layout, cell, rules):
+        shape = db.DPolygon([db.DPoint(x, y) for x, y in points])
+        cell.shapes(layout.layer(*rules.layer(layer))).insert(shape)
+    return mutate
+
+
+def extra_pin(layer, name, box):
+    """Add a pin shape on layer_pin with its label at the centre."""
+    def mutate(layout, cell, rules):
+        add(layout, cell, rules, f"{layer}_pin", box)
+        label(layout, cell, rules, f"{layer}_label", name,
+              (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    return mutate
+
+
+def extra_label(layer, name, x, y):
+    def mutate(layout, cell, rules):
+        label(layout, cell, rules, layer, name, x, y)
+    return mutate
+
+
+def relabel(layer, *labels):
+    """Replace every label on a layer by (name, x, y) labels."""
+    def mutate(layout, cell, rules):
+        clear(layout, cell, rules, layer)
+        for name, x, y in labels:
+            label(layout, cell, rules, layer, name, x, y)
+    return mutate
+
+
+def drop(*layers):
+    def mutate(layout, cell, rules):
+        for layer in layers:
+            clear(layout, cell, rules, layer)
+    return mutate
+
+
+def keep_rail(name, bottom):
+    """Leave the pin and label of one rail only."""
+    def mutate(layout, cell, rules):
+        clear(layout, cell, rules, "met1_pin")
+        clear(layout, cell, rules, "met1_label")
+        add(layout, cell, rules, "met1_pin", (0, bottom, 0.92, bottom + 0.48))
+        label(layout, cell, rules, "met1_label", name, 0.46, bottom + 0.24)
+    return mutate
+
+
+def both(*mutations):
+    def mutate(layout, cell, rules):
+        for mutation in mutations:
+            mutation(layout, cell, rules)
+    return mutate
+
+
+def chamfered(x, y, width, height, cut):
+    """Corners of a rectangle with its top right corner cut at 45 degrees."""
+    return ((x, y), (x + width, y), (x + width, y + height - cut),
+            (x + width - cut, y + height), (x, y + height))
+
+
+REFUSED = [
+    # Cell boundary
+    pytest.param(drop("areaid_sc"),
+                 "areaid_sc must hold exactly one rectangle, found 0 shapes", id="areaid-missing"),
+    pytest.param(extra("areaid_sc", (0.92, 0, 1.38, 2.72)),
+                 "areaid_sc must hold exactly one rectangle, found 2 shapes", id="areaid-two"),
+    pytest.param(both(drop("areaid_sc"),
+                      extra_polygon("areaid_sc", (0, 0), (0.92, 0), (0.92, 2.72), (0.46, 2.72),
+                                    (0.46, 2.0), (0, 2.0))),
+                 "the areaid_sc shape at (0.000, 0.000)-(0.920, 2.720) is not a rectangle",
+                 id="areaid-not-rectangle"),
+    pytest.param(replace("areaid_sc", (0.005, 0, 0.925, 2.72)),
+                 "the areaid_sc box starts at (0.005, 0.000), not at the origin",
+                 id="origin-right"),
+    pytest.param(replace("areaid_sc", (-0.005, 0, 0.915, 2.72)),
+                 "the areaid_sc box starts at (-0.005, 0.000), not at the origin",
+                 id="origin-left"),
+    pytest.param(replace("areaid_sc", (0, 0.005, 0.92, 2.725)),
+                 "the areaid_sc box starts at (0.000, 0.005), not at the origin", id="origin-up"),
+    pytest.param(replace("areaid_sc", (0, -0.005, 0.92, 2.715)),
+                 "the areaid_sc box starts at (0.000, -0.005), not at the origin",
+                 id="origin-down"),
+    pytest.param(replace("areaid_sc", (0, 0, 0.925, 2.72)),
+                 "cell width 0.925 is not a whole number of 0.460 sites", id="width-over"),
+    pytest.param(replace("areaid_sc", (0, 0, 0.915, 2.72)),
+                 "cell width 0.915 is not a whole number of 0.460 sites", id="width-under"),
+    pytest.param(replace("areaid_sc", (0, 0, 0.92, 2.725)),
+                 "cell height 2.725 is not the row height 2.720", id="height-over"),
+    pytest.param(replace("areaid_sc", (0, 0, 0.92, 2.715)),
+                 "cell height 2.715 is not the row height 2.720", id="height-under"),
+
+    # Labels and pin shapes
+    pytest.param(extra_label("li1_label", "B", 0.32, 1.19),
+                 "label 'B' at (0.320, 1.190) has no li1_pin shape under it",
+                 id="label-beside-pin"),
+    pytest.param(extra_label("met1_label", "VPWR", 0.46, 1.5),
+                 "label 'VPWR' at (0.460, 1.500) has no met1_pin shape under it",
+                 id="met1-label-without-pin"),
+    pytest.param(extra("li1_pin", (0.145, 1.955, 0.435, 2.125)),
+                 "li1_pin shape at (0.145, 1.955)-(0.435, 2.125) has no label",
+                 id="li1-pin-unlabelled"),
+    pytest.param(extra("met1_pin", (0.14, 0.76, 0.78, 0.9)),
+                 "met1_pin shape at (0.140, 0.760)-(0.780, 0.900) has no label",
+                 id="met1-pin-unlabelled"),
+    pytest.param(drop("nwell_label"),
+                 "nwell_pin shape at (0.145, 2.635)-(0.315, 2.805) has no label",
+                 id="nwell-pin-unlabelled"),
+    pytest.param(extra_label("li1_label", "B", 0.2, 1.2),
+                 "li1_pin shape at (0.145, 1.105)-(0.315, 1.275) carries different labels: A, B",
+                 id="pin-two-labels"),
+    pytest.param(extra_label("li1_label", "0", 0.2, 1.2),
+                 "li1_pin shape at (0.145, 1.105)-(0.315, 1.275) carries different labels: 0, A",
+                 id="pin-two-labels-reversed"),
+
+    # Pin shapes on their drawing
+    pytest.param(extra("li1_pin", (0.145, 1.105, 0.32, 1.275)),
+                 "pin shape of A at (0.145, 1.105)-(0.320, 1.275) is not covered by li1 drawing",
+                 id="pin-past-li1"),
+    pytest.param(extra("met1_pin", (0, -0.245, 0.92, 0.24)),
+                 "pin shape of VGND at (0.000, -0.245)-(0.920, 0.240) is not covered by met1 "
+                 "drawing", id="pin-past-met1"),
+    pytest.param(extra_pin("li1", "B", (0.145, 1.5, 0.315, 1.67)),
+                 "labels A and B are on one connected li1 shape at (0.145, 0.425)-(0.435, 1.785)",
+                 id="two-labels-one-shape"),
+    pytest.param(extra_pin("li1", "B", (0.145, 0.8, 0.315, 0.97)),
+                 "labels B and A are on one connected li1 shape at (0.145, 0.425)-(0.435, 1.785)",
+                 id="two-labels-one-shape-reversed"),
+    pytest.param(extra("li1", (0.3, 1.0, 0.62, 1.1)),
+                 "labels A and X are on one connected li1 shape at (0.145, 0.425)-(0.775, 2.295)",
+                 id="li1-bridge"),
+    pytest.param(extra("met1", (0.85, 0, 0.92, 2.72)),
+                 "labels VGND and VPWR are on one connected met1 shape at "
+                 "(0.000, -0.240)-(0.920, 2.960)", id="met1-bridge"),
+    pytest.param(relabel("li1_label", ("A", 0.23, 1.19), ("A", 0.69, 1.53)),
+                 "pin A is on 2 disconnected li1 shapes at (0.145, 0.425)-(0.435, 1.785), "
+                 "(0.605, 0.425)-(0.775, 2.295)", id="pin-on-two-shapes"),
+    pytest.param(both(replace("li1_pin", (0.145, 1.105, 0.315, 1.275), (0.605, 0.5, 0.775, 0.67)),
+                      relabel("li1_label", ("A", 0.23, 1.19), ("A", 0.69, 0.585))),
+                 "pin A is on 2 disconnected li1 shapes at (0.145, 0.425)-(0.435, 1.785), "
+                 "(0.605, 0.425)-(0.775, 2.295)", id="pin-on-two-shapes-lower-pin-right"),
+    pytest.param(extra_pin("met1", "VPWR", (0.14, 0.76, 0.78, 0.9)),
+                 "pin VPWR is on 2 disconnected met1 shapes at (0.140, 0.760)-(0.780, 0.900), "
+                 "(0.000, 2.480)-(0.920, 2.960)", id="rail-on-two-shapes"),
+
+    # Shapes that cannot be cut into rectangles
+    pytest.param(extra_polygon("li1", *chamfered(0.145, 2.25, 0.29, 0.2, 0.09)),
+                 "li1 shape at (0.145, 2.250)-(0.435, 2.450) is not rectilinear", id="li1-obs-45"),
+    pytest.param(extra_polygon("li1", (0.435, 0.425), (0.535, 0.425), (0.435, 0.525)),
+                 "li1 shape at (0.145, 0.425)-(0.535, 1.785) is not rectilinear", id="li1-pin-45"),
+    pytest.param(extra_polygon("met1", *chamfered(0.14, 1.2, 0.64, 0.3, 0.1)),
+                 "met1 shape at (0.140, 1.200)-(0.780, 1.500) is not rectilinear",
+                 id="met1-obs-45"),
+    pytest.param(extra_polygon("met1", (0.92, -0.24), (1.0, -0.24), (0.92, -0.16)),
+                 "met1 shape at (0.000, -0.240)-(1.000, 0.240) is not rectilinear", id="rail-45"),
+    pytest.param(extra_polygon("nwell", (1.11, 2.0), (1.31, 2.0), (1.11, 2.2)),
+                 "nwell shape at (-0.190, 1.305)-(1.310, 2.910) is not rectilinear",
+                 id="nwell-45"),
+
+    # Pin names
+    pytest.param(relabel("li1_label", ("A", 0.23, 1.19), ("VPWR", 0.69, 1.53)),
+                 "li1 labels use supply names: VPWR", id="li1-VPWR"),
+    pytest.param(relabel("li1_label", ("A", 0.23, 1.19), ("VGND", 0.69, 1.53)),
+                 "li1 labels use supply names: VGND", id="li1-VGND"),
+    pytest.param(relabel("li1_label", ("VPB", 0.23, 1.19), ("X", 0.69, 1.53)),
+                 "li1 labels use supply names: VPB", id="li1-VPB"),
+    pytest.param(relabel("li1_label", ("A", 0.23, 1.19), ("VNB", 0.69, 1.53)),
+                 "li1 labels use supply names: VNB", id="li1-VNB"),
+    pytest.param(relabel("li1_label", ("VPWR", 0.23, 1.19), ("VGND", 0.69, 1.53)),
+                 "li1 labels use supply names: VGND, VPWR", id="li1-two-supplies"),
+    pytest.param(extra_pin("met1", "A", (0.14, 0.76, 0.78, 0.9)),
+                 "met1 labels other than VPWR and VGND: A", id="met1-signal"),
+    pytest.param(extra_pin("met1", "VPB", (0.14, 0.76, 0.78, 0.9)),
+                 "met1 labels other than VPWR and VGND: VPB", id="met1-body"),
+    pytest.param(keep_rail("VPWR", 2.48), "no VGND label on met1", id="no-VGND"),
+    pytest.param(keep_rail("VGND", -0.24), "no VPWR label on met1", id="no-VPWR"),
+    pytest.param(relabel("nwell_label", ("VNB", 0.23, 2.72)),
+                 "label 'VNB' on nwell_label should be VPB", id="nwell-VNB"),
+    pytest.param(relabel("nwell_label", ("VDD", 0.23, 2.72)),
+                 "label 'VDD' on nwell_label should be VPB", id="nwell-VDD"),
+    pytest.param(relabel("pwell_label", ("VPB", 0.23, 0)),
+                 "label 'VPB' on pwell_label should be VNB", id="pwell-VPB"),
+    pytest.param(drop("nwell_pin", "nwell_label"), "no VPB label on nwell_label", id="no-VPB"),
+    pytest.param(drop("pwell_pin", "pwell_label"), "no VNB label on pwell_label", id="no-VNB"),
+
+    # Body pin off the nwell
+    pytest.param(both(replace("nwell_pin", (0.145, 2.75, 0.315, 2.915)),
+                      relabel("nwell_label", ("VPB", 0.23, 2.8))),
+                 "VPB pin shape at (0.145, 2.750)-(0.315, 2.915) is not covered by nwell",
+                 id="VPB-past-nwell"),
+    pytest.param(extra_pin("nwell", "VPB", (0.6, 2.8, 0.77, 2.92)),
+                 "VPB pin shape at (0.600, 2.800)-(0.770, 2.920) is not covered by nwell",
+                 id="second-VPB-above-nwell"),
+    pytest.param(extra_pin("nwell", "VPB", (0.6, 1.2, 0.77, 1.4)),
+                 "VPB pin shape at (0.600, 1.200)-(0.770, 1.400) is not covered by nwell",
+                 id="second-VPB-below-nwell"),
+    pytest.param(extra_pin("pwell", "VNB", (0.6, 1.2, 0.77, 1.4)),
+                 "VNB pin shape at (0.600, 1.200)-(0.770, 1.400) overlaps nwell",
+                 id="second-VNB-in-nwell"),
+    pytest.param(extra_pin("pwell", "VNB", (0.6, 1.2, 0.77, 1.31)),
+                 "VNB pin shape at (0.600, 1.200)-(0.770, 1.310) overlaps nwell",
+                 id="second-VNB-into-nwell"),
+    pytest.param(drop("nwell"),
+                 "VPB pin shape at (0.145, 2.635)-(0.315, 2.805) is not covered by nwell",
+                 id="no-nwell"),
+]
+
+
+@pytest.mark.parametrize("mutate, message", REFUSED)
+def test_refused(rules, mutate, message):
+    layout, cell = build(rules)
+    mutate(layout, cell, rules)
+    with pytest.raises(LefError) as caught:
+        lef_text(layout, cell, rules)
+    assert str(caught.value) == f"{CELL}: {message}"
+
+
+@pytest.mark.parametrize("directions, message", [
+    ({"B": "INPUT"}, "direction given for B, which is not a signal pin"),
+    ({"VPWR": "INOUT"}, "direction given for VPWR, which is not a signal pin"),
+    ({"A": "SIDEWAYS"}, "pin A has unknown direction 'SIDEWAYS'"),
+    ({"A": "input"}, "pin A has unknown direction 'input'"),
+    ({"A": "INPUT", "X": ""}, "pin X has unknown direction ''"),
+])
+def test_refused_direction(rules, directions, message):
+    layout, cell = build(rules)
+    with pytest.raises(LefError) as caught:
+        lef_text(layout, cell, rules, directions)
+    assert str(caught.value) == f"{CELL}: {message}"
+
+
+def directions_of(text):
+    return {block.split("\n", 1)[0]: block.split("DIRECTION ", 1)[1].split(" ;", 1)[0]
+            for block in text.split("  PIN ")[1:]}
+
+
+def test_directions(rules):
+    layout, cell = build(rules)
+    text = lef_text(layout, cell, rules, {"A": "INOUT", "X": "INPUT"})
+    assert directions_of(text) == {"A": "INOUT", "VGND": "INOUT", "VNB": "INOUT",
+                                   "VPB": "INOUT", "VPWR": "INOUT", "X": "INPUT"}
+
+
+@pytest.mark.parametrize("width", [0.46, 1.38])
+def test_whole_sites(rules, width):
+    layout, cell = build(rules)
+    replace("areaid_sc", (0, 0, width, 2.72))(layout, cell, rules)
+    assert f"  SIZE {width:.3f} BY 2.720 ;\n" in lef_text(layout, cell, rules)
+
+
+def test_label_on_pin_edge(rules):
+    layout, cell = build(rules)
+    label(layout, cell, rules, "li1_label", "A", 0.315, 1.275)
+    assert lef_text(layout, cell, rules) == EXPECTED
+
+
+def test_pin_order(rules):
+    # Y is left of B and is the default output
+    layout, cell = build(rules)
+    relabel("li1_label", ("Y", 0.23, 1.19), ("B", 0.69, 1.53))(layout, cell, rules)
+    text = lef_text(layout, cell, rules)
+    assert list(directions_of(text).items()) == [
+        ("B", "INPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"), ("VPB", "INOUT"),
+        ("VPWR", "INOUT"), ("Y", "OUTPUT")]
+
+
+def rect_lines(text, start, end):
+    block = text.split(start, 1)[1].split(end, 1)[0]
+    return [line.strip() for line in block.splitlines() if line.strip().startswith("RECT ")]
+
+
+def test_rectangle_order(rules):
+    layout, cell = build(rules)
+
+    # A becomes a U, which klayout cuts legs first; a tall li1 obstruction
+    # that starts low comes after the shorter ones in klayout's order
+    add(layout, cell, rules, "li1", (0.38, 0.425, 0.435, 1.0), (0.82, 0.2, 0.92, 2.5))
+
+    text = lef_text(layout, cell, rules)
+    assert rect_lines(text, "  PIN A\n", "  END A\n") == [
+        "RECT 0.145 0.425 0.435 0.595 ;",
+        "RECT 0.145 0.595 0.315 1.785 ;",
+        "RECT 0.380 0.595 0.435 1.000 ;",
+    ]
+    obstruction = text.split("  OBS\n", 1)[1]
+    assert rect_lines(obstruction, "    LAYER li1 ;\n", "    LAYER met1 ;\n") == [
+        "RECT 0.000 -0.085 0.920 0.085 ;",
+        "RECT 0.820 0.200 0.920 2.500 ;",
+        "RECT 0.145 1.955 0.435 2.125 ;",
+        "RECT 0.000 2.635 0.920 2.805 ;",
+    ]
+
+
+# Database unit
+
+@pytest.mark.parametrize("dbu", [0.0005, 0.01])
+def test_other_database_unit(rules, dbu):
+    layout, cell = build(rules)
+    layout.dbu = dbu
+    with pytest.raises(LefError) as caught:
+        lef_text(layout, cell, rules)
+    assert str(caught.value) == (f"{CELL}: the layout's database unit is {dbu:g} um, "
+                                 f"not the rule table's 0.001 um")
+
+
+def test_gds_database_unit(rules, tmp_path):
+    # klayout.db must read 0.001 back exactly, since the writer compares units with ==
+    layout, _ = build(rules)
+    layout.write(str(tmp_path / "cell.gds"))
+    read = db.Layout()
+    read.read(str(tmp_path / "cell.gds"))
+    assert read.dbu == rules.dbu == 0.001
+
+    layout.dbu = 0.0005
+    layout.write(str(tmp_path / "fine.gds"))
+    with pytest.raises(LefError) as caught:
+        write_lef(tmp_path / "fine.gds", CELL, rules)
+    assert str(caught.value) == (f"{CELL}: the layout's database unit is 0.0005 um, "
+                                 f"not the rule table's 0.001 um")
+
+
+# Files
+
+CASES = Path(__file__).parent / "cases" / "lef"
+
+
+@pytest.fixture
+def gds(rules, tmp_path):
+    layout, _ = build(rules)
+    path = tmp_path / f"{CELL}.gds"
+    layout.write(str(path))
+    return path
+
+
+def truncated(gds):
+    path = gds.with_name("truncated.gds")
+    path.write_bytes(gds.read_bytes()[:gds.stat().st_size // 2])
+    return path
+
+
+@pytest.mark.parametrize("broken", [
+    pytest.param(lambda gds: CASES / "not_gds.txt", id="garbage"),
+    pytest.param(lambda gds: gds.with_name("missing.gds"), id="missing"),
+    pytest.param(truncated, id="truncated"),
+    pytest.param(lambda gds: gds.parent, id="directory"),
+])
+def test_unreadable_gds(rules, gds, broken):
+    path = broken(gds)
+    with pytest.raises(LefError) as caught:
+        write_lef(path, CELL, rules)
+    message = str(caught.value)
+    assert message.startswith(f"{path}: cannot read the GDS (") and message.endswith(")")
+
+
+@pytest.mark.parametrize("output, reason", [
+    ("missing/out.lef", "No such file or directory"),
+    (".", "Is a directory"),
+])
+def test_unwritable_output(rules, gds, output, reason):
+    out_path = gds.parent / output
+    with pytest.raises(LefError) as caught:
+        write_lef(gds, CELL, rules, out_path)
+    assert str(caught.value) == f"{out_path}: cannot write the LEF ({reason})"
+
+
+# Command line
+
+def test_command_line(gds, tmp_path, capsys):
+    out_path = tmp_path / "out.lef"
+    assert main([str(gds), CELL, "-o", str(out_path), "--direction", "A=inout"]) == 0
+    assert capsys.readouterr() == ("", "")
+    assert directions_of(out_path.read_text())["A"] == "INOUT"
+
+    assert main([str(gds), CELL]) == 0
+    header = f"# Generated by nachain/lef.py from {gds}; do not edit.\n"
+    assert capsys.readouterr() == (header + EXPECTED, "")
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param(lambda gds: ([str(CASES / "not_gds.txt"), CELL],
+                              f"{CASES / 'not_gds.txt'}: cannot read the GDS ("), id="garbage"),
+    pytest.param(lambda gds: ([str(gds), "missing"], f"{gds}: no cell named 'missing'\n"),
+                 id="no-cell"),
+    pytest.param(lambda gds: ([str(gds), CELL, "--direction", "A=sideways"],
+                              f"{CELL}: pin A has unknown direction 'SIDEWAYS'\n"),
+                 id="direction"),
+    pytest.param(lambda gds: ([str(gds), CELL, "--rules", str(gds.parent / "nokit.toml")],
+                              f"{gds.parent / 'nokit.toml'}: cannot read the rule table"),
+                 id="rule-table"),
+])
+def test_command_line_error(gds, capsys, case):
+    arguments, message = case(gds)
+    assert main(arguments) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith(f"error: {message}")
+
+
+@pytest.mark.parametrize("value", ["A", "=INPUT"])
+def test_command_line_direction_without_pin(gds, capsys, value):
+    with pytest.raises(SystemExit) as caught:
+        main([str(gds), CELL, "--direction", value])
+    assert caught.value.code == 2
+    assert f"expected PIN=DIRECTION, not {value!r}" in capsys.readouterr().err
+
+
+# Set order of strings follows the hash seed, so a sort left out shows under
+# some seeds only. Each fixed seed runs in its own interpreter.
+LABEL_ORDER = """
+import sys
+sys.path.insert(0, "tests")
+from test_lef import build, label, lef_text, load_rules
+rules = load_rules()
+layout, cell = build(rules)
+for name in ("E", "D", "C", "B"):
+    label(layout, cell, rules, "li1_label", name, 0.2, 1.2)
+try:
+    lef_text(layout, cell, rules)
+except Exception as error:
+    print(error)
+"""
+
+
+def test_label_list_is_sorted_under_every_seed():
+    root = Path(__file__).resolve().parent.parent
+    for seed in range(4):
+        result = subprocess.run([sys.executable, "-c", LABEL_ORDER], cwd=root, text=True,
+                                capture_output=True, env={**os.environ, "PYTHONHASHSEED": str(seed)})
+        assert result.stdout.strip().endswith("carries different labels: A, B, C, D, E"), \
+            (seed, result.stdout, result.stderr)

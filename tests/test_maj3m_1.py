@@ -26,10 +26,6 @@ def region(cell, layer):
     return db.Region(cell.cell.begin_shapes_rec(cell.layer_index(layer))).merged()
 
 
-def units(value):
-    return round(value * 1000)
-
-
 def clear_points(rules, cell, name):
     """Track points of a pin whose mcon, with its li1 and met1 pads, clears the other shapes.
 
@@ -38,15 +34,15 @@ def clear_points(rules, cell, name):
     """
     li1 = region(cell, "li1")
     met1 = region(cell, "met1")
-    pin = li1.interacting(db.Region([db.Box(*map(units, box)) for box in cell.pins[name]]))
+    pin = li1.interacting(db.Region([db.Box(*box) for box in cell.pins[name]]))
     others = li1 - pin
 
-    cut = units(rules["ct.1"])
-    narrow = cut + 2 * units(rules["m1.4"])
-    wide = cut + 2 * units(rules["m1.5"])
-    columns = sorted({units(rules.track_x(i)) for i in range(cell.sites)}
-                     | {units(rules.track_y(i)) for i in range(2 * cell.sites)})
-    rows = [units(rules.track_y(j)) for j in range(8)]
+    cut = rules["ct.1_a"]
+    narrow = cut + 2 * rules["met1.4"]
+    wide = cut + 2 * rules["m1.5"]
+    columns = sorted({rules.track_x(i) for i in range(cell.sites)}
+                     | {rules.track_y(i) for i in range(2 * cell.sites)})
+    rows = [rules.track_y(j) for j in range(8)]
 
     found = []
     for x in columns:
@@ -54,11 +50,11 @@ def clear_points(rules, cell, name):
             if not any(polygon.inside(db.Point(x, y)) for polygon in pin.each()):
                 continue
             via_li1 = db.Region(db.Box(x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2))
-            if not via_li1.sized(units(rules["li.3"]) - 1).interacting(others).is_empty():
+            if not via_li1.sized(rules["li.3"] - 1).interacting(others).is_empty():
                 continue
             pads = [db.Box(x - wide // 2, y - narrow // 2, x + wide // 2, y + narrow // 2),
                     db.Box(x - narrow // 2, y - wide // 2, x + narrow // 2, y + wide // 2)]
-            if all(not db.Region(pad).sized(units(rules["m1.2"]) - 1).interacting(met1).is_empty()
+            if all(not db.Region(pad).sized(rules["m1.2"] - 1).interacting(met1).is_empty()
                    for pad in pads):
                 continue
             found.append((x, y))
@@ -81,7 +77,7 @@ def test_met1_beside_a_pin_kills_its_points(drawn):
     x, y = clear_points(rules, cell, "C")[0]
 
     # A met1 wire one router column (0.21 um) to the right, as in design review P2
-    cell.met1((x + 95) / 1000, (y - 500) / 1000, (x + 325) / 1000, (y + 500) / 1000)
+    cell.met1(x + 95, y - 500, x + 325, y + 500)
     assert (x, y) not in clear_points(rules, cell, "C")
 
 

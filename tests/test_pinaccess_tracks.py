@@ -61,7 +61,7 @@ def test_micrometres_to_whole_nanometres(text, nm):
     assert parse_um(format_um(nm)) == nm
 
 
-@pytest.mark.parametrize("text", ["0.1705", "abc", "", "nan", "inf"])
+@pytest.mark.parametrize("text", ["0.1705", "0.17000000000000000000000000001", "abc", "", "nan", "inf"])
 def test_micrometres_that_are_not_whole_nanometres_fail(text):
     with pytest.raises(TrackError):
         parse_um(text)

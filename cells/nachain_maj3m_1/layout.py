@@ -48,7 +48,6 @@ def draw(rules, subckt):
     r = rules
     w = widths(subckt)
     cell = CellWriter(r, NAME, SITES)
-    snap = r.snap
 
     # Named distances
     contact_step = r.contacted_gate_pitch / 2
@@ -62,54 +61,54 @@ def draw(rules, subckt):
     wide_clear = wide_li + r["li.3"] + wide_li
 
     # Contact rows
-    n_low = snap(r.ndiff_bottom + r["licon.5c"] + half_licon)
-    n_high = snap(n_low + r["licon.1"] + r["li.3"])
-    p_low = snap(r.pdiff_bottom + r["licon.5c"] + half_licon)
-    p_high = snap(p_low + r["licon.1"] + r["li.3"])
-    p_top = snap(p_high + r["licon.1"] + r["li.3"])
-    channel = snap((r.gate_contact_bottom + r.gate_contact_top) / 2)
+    n_low = r.ndiff_bottom + r["licon.5c"] + half_licon
+    n_high = n_low + r["licon.1"] + r["li.3"]
+    p_low = r.pdiff_bottom + r["licon.5c"] + half_licon
+    p_high = p_low + r["licon.1"] + r["li.3"]
+    p_top = p_high + r["licon.1"] + r["li.3"]
+    channel = r.gate_contact_centre
     pin_row = r.track_y(4)
 
     # Columns, left to right
-    left = snap(r.keepout_diff)
-    c0 = snap(left + end_contact)
-    g0 = snap(c0 + contact_step)
-    c1 = snap(g0 + contact_step)
-    g1 = snap(c1 + contact_step)
-    g2 = snap(g1 + pad_to_gate)
-    c3 = snap(g2 + li_clear)
+    left = r.keepout_diff
+    c0 = left + end_contact
+    g0 = c0 + contact_step
+    c1 = g0 + contact_step
+    g1 = c1 + contact_step
+    g2 = g1 + pad_to_gate
+    c3 = g2 + li_clear
     c_column = next_track(r, c3 + li_clear)
     b_column = next_track(r, c_column + li_clear)
-    c_pad = snap(b_column - pad_pitch)
+    c_pad = b_column - pad_pitch
     g3 = c_pad
     g4 = b_column
-    c4 = snap(g3 + contact_step)
-    c5 = snap(max(c4 + wide_clear, g4 + contact_step))
-    g5 = snap(max(c5 + contact_step, g4 + pad_pitch))
+    c4 = g3 + contact_step
+    c5 = max(c4 + wide_clear, g4 + contact_step)
+    g5 = max(c5 + contact_step, g4 + pad_pitch)
     x_column = r.track_x(SITES - 1)
-    c6 = snap(max(g5 + li_clear, x_column - half_li))
-    right = snap(c6 + end_contact)
+    c6 = max(g5 + li_clear, x_column - half_li)
+    right = c6 + end_contact
     a_column = r.track_x(1)
 
     # Diffusion, with the P row widened for the inverter just before its gate
-    n_top = snap(r.ndiff_bottom + w["MN_C"])
-    p_majority_top = snap(r.pdiff_bottom + w["MP_C"])
-    p_inverter_top = snap(r.pdiff_bottom + w["MP_X"])
-    p_step = snap(g5 - r.gate_length / 2 - r["poly.7"])
+    n_top = r.ndiff_bottom + w["MN_C"]
+    p_majority_top = r.pdiff_bottom + w["MP_C"]
+    p_inverter_top = r.pdiff_bottom + w["MP_X"]
+    p_step = g5 - r.gate_length / 2 - r["poly.7"]
     cell.diffusion(left, r.ndiff_bottom, right, n_top)
     cell.diffusion(left, r.pdiff_bottom, p_step, p_majority_top)
     cell.diffusion(p_step, r.pdiff_bottom, right, p_inverter_top)
 
     # Gates, with the B strap above the short P devices
-    gate_bottom = snap(r.ndiff_bottom - r["poly.8"])
-    majority_cap = snap(p_majority_top + r["poly.8"])
-    strap_top = snap(r.row_height - r.keepout_poly)
-    strap_bottom = snap(strap_top - r["poly.1a"])
+    gate_bottom = r.ndiff_bottom - r["poly.8"]
+    majority_cap = p_majority_top + r["poly.8"]
+    strap_top = r.row_height - r.keepout_poly
+    strap_bottom = strap_top - r["poly.1a"]
     for x in (g0, g2, g3):
         cell.gate(x, gate_bottom, majority_cap)
     for x in (g1, g4):
         cell.gate(x, gate_bottom, strap_top)
-    cell.gate(g5, gate_bottom, snap(p_inverter_top + r["poly.8"]))
+    cell.gate(g5, gate_bottom, p_inverter_top + r["poly.8"])
     cell.poly(g1 - r.gate_length / 2, strap_bottom, g4 + r.gate_length / 2, strap_top)
 
     # Gate pads; the narrow ones leave room for XB beside A and C
@@ -122,12 +121,12 @@ def draw(rules, subckt):
     # A: both pads joined in the channel, with a stem into the P row
     pad_bottom = r.gate_contact_bottom
     pad_top = r.gate_contact_top
-    stem_top = snap(pin_row + half_li)
+    stem_top = pin_row + half_li
     cell.pin("A", g0 - wide_li, pad_bottom, g2 + half_li, pad_top, a_column, channel)
     cell.pin_extension("A", a_column - half_li, pad_top, a_column + half_li, stem_top)
 
     # C and B: pads with stems on their track columns
-    cell.pin("C", c_column - half_li, snap(channel - wide_li), c_column + half_li, stem_top,
+    cell.pin("C", c_column - half_li, channel - wide_li, c_column + half_li, stem_top,
              c_column, channel)
     cell.pin("B", b_column - wide_li, pad_bottom, b_column + wide_li, pad_top, b_column, channel)
     cell.pin_extension("B", b_column - half_li, pad_top, b_column + half_li, stem_top)
@@ -140,16 +139,16 @@ def draw(rules, subckt):
     # P_C along the top of the short P devices, over the VPWR and XB contacts
     for x in (c0, c4):
         cell.licon(x, p_high)
-        cell.li1(x - half_li, snap(p_high - wide_li), x + half_li, p_top + half_licon)
+        cell.li1(x - half_li, (p_high - wide_li), x + half_li, p_top + half_licon)
     cell.li1(c0 - half_li, p_top - half_licon, c4 + half_li, p_top + half_licon)
 
     # VGND and VPWR at c1 through met1 stubs, since N_C and P_C pass them
     cell.diff_contact(c1, n_high, "h")
     cell.mcon(c1, n_high, "v")
-    cell.met1(c1 - half_licon - r["m1.4"], 0, c1 + half_licon + r["m1.4"], n_high)
+    cell.met1(c1 - half_licon - r["met1.4"], 0, c1 + half_licon + r["met1.4"], n_high)
     cell.diff_contact(c1, p_high, "h")
     cell.mcon(c1, p_high, "v")
-    cell.met1(c1 - half_licon - r["m1.4"], p_high, c1 + half_licon + r["m1.4"], r.row_height)
+    cell.met1(c1 - half_licon - r["met1.4"], p_high, c1 + half_licon + r["met1.4"], r.row_height)
 
     # VGND and VPWR at c5 straight to the rails on li1
     cell.diff_contact(c5, n_low, "h")

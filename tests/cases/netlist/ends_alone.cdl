@@ -1,0 +1,5 @@
+* Second .ENDS after the subcircuit is closed
+.SUBCKT inverter A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ENDS inverter
+.ENDS inverter

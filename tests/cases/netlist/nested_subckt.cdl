@@ -1,0 +1,6 @@
+* Subcircuit opened inside another one
+.SUBCKT inverter A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.SUBCKT buffer A Y VPWR VGND VPB VNB
+.ENDS buffer
+.ENDS inverter

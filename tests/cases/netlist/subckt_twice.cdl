@@ -1,0 +1,8 @@
+* Subcircuit defined twice
+.SUBCKT inverter A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ENDS inverter
+
+.SUBCKT inverter A Y VPWR VGND VPB VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.64 L=0.15
+.ENDS inverter

@@ -48,12 +48,21 @@ holds a row. `make check` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 (kit, corners and the single-node upset bound of 414 fC). It is copied by
 command and never edited.
 
+`signoff` also plants each deliberate test bug of `tests/faults` in a copy of
+the project and runs the unit test that should catch it. The entries are in
+`signoff/nachain.faults.toml`, and `tests/mutants.md` lists the faults with
+the tests that catch them. Both files are written by
+`python tests/faults/faults_toml.py` from the patches, and a unit test fails
+when they are out of date. A fault that no test catches is listed as a miss
+and has a row in `signoff/pending`.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `tech/sky130A.toml` | rule table: layers, widths, spacings, enclosures and the cell template |
-| `nachain/rules.py` | loads the rule table, derives the template pitches and checks its edges |
+| `tech/sky130A.toml` | rule table: layers, widths, spacings, enclosures and the cell template, each rule named as the deck that states it spells it |
+| `nachain/rules.py` | loads the rule table in whole nanometres, derives the template pitches and checks its edges |
+| `nachain/decks.py` | reads the values that the kit's KLayout and Magic decks state and compares the table with them |
 | `nachain/netlist.py` | CDL reader |
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
@@ -64,7 +73,7 @@ command and never edited.
 | `reports/` | generated reports, compared with the rebuilt ones by `signoff` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | cell descriptions and the design-review table |
-| `tests/` | unit tests, with inputs we write in `tests/cases/` |
+| `tests/` | unit tests, with inputs we write in `tests/cases/` and deliberate test bugs in `tests/faults/` |
 
 Generated files (GDS, extraction output, logs) go to `build/` and are never
 committed.
