@@ -14,10 +14,11 @@ from decimal import Decimal
 from fractions import Fraction
 from pathlib import Path
 
+from nachain.tracks import NM_PER_UM
+
 KLAYOUT_DECK = Path("sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
 MAGIC_DECK = Path("sky130A/libs.tech/magic/sky130A.tech")
 
-NM_PER_UM = 1000
 
 # A KLayout rule reads .output("NAME", "NAME : description : VALUEum") in either quote style.
 _OUTPUT_CALL = ".output("

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from nachain.rules import um
+from nachain.tracks import format_um
 
 
 class DrawError(ValueError):
@@ -50,8 +50,8 @@ class CellWriter:
             raise DrawError(f"{self.name}: coordinate {value!r} is not a whole number of "
                             f"database units")
         if not self.rules.on_grid(value):
-            raise DrawError(f"{self.name}: coordinate {um(value)} is off the "
-                            f"{um(self.rules.grid)} um grid")
+            raise DrawError(f"{self.name}: coordinate {format_um(value)} is off the "
+                            f"{format_um(self.rules.grid)} um grid")
         return value
 
     def layer_index(self, name):
@@ -66,8 +66,8 @@ class CellWriter:
         """A box in database units, refused when empty; db.Box orders the corners."""
         shape = db.Box(*map(self.units, (x0, y0, x1, y1)))
         if shape.width() == 0 or shape.height() == 0:
-            raise DrawError(f"{self.name}: empty {layer} box from ({um(shape.left)}, "
-                            f"{um(shape.bottom)}) to ({um(shape.right)}, {um(shape.top)})")
+            raise DrawError(f"{self.name}: empty {layer} box from ({format_um(shape.left)}, "
+                            f"{format_um(shape.bottom)}) to ({format_um(shape.right)}, {format_um(shape.top)})")
         return shape
 
     def box(self, layer, x0, y0, x1, y1):
@@ -133,8 +133,8 @@ class CellWriter:
         pad_x = x if pad_x is None else self.units(pad_x)
         spread = self._spread(spread)
         if 2 * abs(pad_x - x) > r.poly_pad_short - r.gate_length:
-            raise DrawError(f"{self.name}: gate pad at {um(pad_x)} does not cover the gate "
-                            f"at {um(x)}")
+            raise DrawError(f"{self.name}: gate pad at {format_um(pad_x)} does not cover the gate "
+                            f"at {format_um(x)}")
         y = r.gate_contact_centre
         self.licon(pad_x, y)
         self._enclosed("poly", pad_x, y, r["licon.1"], "v", r["licon.8"], r["licon.8a"])
@@ -170,8 +170,8 @@ class CellWriter:
             raise DrawError(f"{self.name}: pin {name} extended before it is drawn")
         shape = self.checked_box("li1_pin", x0, y0, x1, y1)
         if not any(_share_edge(shape, db.Box(*part)) for part in self.pins[name]):
-            raise DrawError(f"{self.name}: extension of pin {name} from ({um(shape.left)}, "
-                            f"{um(shape.bottom)}) to ({um(shape.right)}, {um(shape.top)}) "
+            raise DrawError(f"{self.name}: extension of pin {name} from ({format_um(shape.left)}, "
+                            f"{format_um(shape.bottom)}) to ({format_um(shape.right)}, {format_um(shape.top)}) "
                             f"does not touch the pin")
         self._pin_shape(name, shape)
 

@@ -14,9 +14,10 @@ from decimal import Decimal
 from fractions import Fraction
 from pathlib import Path
 
+from nachain.tracks import NM_PER_UM, format_um
+
 DEFAULT_TABLE = Path(__file__).resolve().parent.parent / "tech" / "sky130A.toml"
 
-NM_PER_UM = 1000
 DATABASE_UNIT_UM = 0.001
 
 TOP_KEYS = {"grid", "layers", "rules", "template"}
@@ -119,11 +120,6 @@ class Rules:
         return self.track_y0 + index * self.track_pitch_y
 
 
-def um(value):
-    """Write integer nm as micrometres, exactly."""
-    return f"{Decimal(value) / NM_PER_UM:f}"
-
-
 def _units(path, where, value, scale=NM_PER_UM):
     """Convert a positive table number to whole database units, exactly."""
     if isinstance(value, bool) or not isinstance(value, (int, Decimal)):
@@ -141,7 +137,7 @@ def _units(path, where, value, scale=NM_PER_UM):
 
 def _on_grid(path, grid, where, value):
     if value % grid:
-        raise RuleError(f"{path}: {where} = {um(value)} is off the {um(grid)} um grid")
+        raise RuleError(f"{path}: {where} = {format_um(value)} is off the {format_um(grid)} um grid")
     return value
 
 
@@ -279,9 +275,9 @@ def _derive(rules):
     # Gate-contact channel centre
     twice = t["gate_contact_bottom"] + t["gate_contact_top"]
     if twice % (2 * r.grid):
-        raise RuleError(f"{r.path}: the gate-contact channel from {um(t['gate_contact_bottom'])} "
-                        f"to {um(t['gate_contact_top'])} has its centre off the "
-                        f"{um(r.grid)} um grid")
+        raise RuleError(f"{r.path}: the gate-contact channel from {format_um(t['gate_contact_bottom'])} "
+                        f"to {format_um(t['gate_contact_top'])} has its centre off the "
+                        f"{format_um(r.grid)} um grid")
     d["gate_contact_centre"] = twice // 2
 
     # Side keep-outs, half the same-layer spacing
@@ -306,7 +302,7 @@ def _check(rules):
     # Device widths (R10)
     floor = max(r["diff/tap.2"], r["model.width"])
     need(t["min_device_width"] >= floor,
-         f"min_device_width {um(t['min_device_width'])} is below {um(floor)} "
+         f"min_device_width {format_um(t['min_device_width'])} is below {format_um(floor)} "
          f"(diff/tap.2 and model.width)")
     need(t["ndiff_top"] - t["ndiff_bottom"] >= t["min_device_width"],
          "the N row is narrower than min_device_width")
@@ -315,29 +311,29 @@ def _check(rules):
 
     # Well edges (R1)
     need(t["nwell_bottom"] - t["ndiff_top"] >= r["diff/tap.9"],
-         f"N diffusion at {um(t['ndiff_top'])} is closer than {um(r['diff/tap.9'])} to the "
-         f"nwell at {um(t['nwell_bottom'])} (diff/tap.9)")
+         f"N diffusion at {format_um(t['ndiff_top'])} is closer than {format_um(r['diff/tap.9'])} to the "
+         f"nwell at {format_um(t['nwell_bottom'])} (diff/tap.9)")
     need(t["pdiff_bottom"] - t["nwell_bottom"] >= r["diff/tap.8"],
          f"nwell encloses the P row at the bottom by "
-         f"{um(t['pdiff_bottom'] - t['nwell_bottom'])}, less than {um(r['diff/tap.8'])} "
+         f"{format_um(t['pdiff_bottom'] - t['nwell_bottom'])}, less than {format_um(r['diff/tap.8'])} "
          f"(diff/tap.8)")
     need(t["nwell_top"] - t["pdiff_top"] >= r["diff/tap.8"],
-         f"nwell encloses the P row at the top by {um(t['nwell_top'] - t['pdiff_top'])}, "
-         f"less than {um(r['diff/tap.8'])} (diff/tap.8)")
+         f"nwell encloses the P row at the top by {format_um(t['nwell_top'] - t['pdiff_top'])}, "
+         f"less than {format_um(r['diff/tap.8'])} (diff/tap.8)")
     need(t["nwell_top"] - t["nwell_bottom"] >= r["nwell.1"], "nwell narrower than nwell.1")
 
     # Gate contacts between the rows (R1)
     need(t["gate_contact_top"] - t["gate_contact_bottom"] >= r["licon.1"],
          "the gate-contact channel is lower than one contact (licon.1)")
     need(t["gate_contact_bottom"] - t["ndiff_top"] >= r["licon.14"],
-         f"gate contacts at {um(t['gate_contact_bottom'])} are closer than "
-         f"{um(r['licon.14'])} to the N row at {um(t['ndiff_top'])} (licon.14)")
+         f"gate contacts at {format_um(t['gate_contact_bottom'])} are closer than "
+         f"{format_um(r['licon.14'])} to the N row at {format_um(t['ndiff_top'])} (licon.14)")
     need(t["pdiff_bottom"] - t["gate_contact_top"] >= r["licon.14"],
-         f"gate contacts at {um(t['gate_contact_top'])} are closer than "
-         f"{um(r['licon.14'])} to the P row at {um(t['pdiff_bottom'])} (licon.14)")
+         f"gate contacts at {format_um(t['gate_contact_top'])} are closer than "
+         f"{format_um(r['licon.14'])} to the P row at {format_um(t['pdiff_bottom'])} (licon.14)")
     need(t["pdiff_bottom"] - t["gate_contact_top"] >= r["licon.9 + psdm.5a"],
-         f"gate contacts at {um(t['gate_contact_top'])} are closer than "
-         f"{um(r['licon.9 + psdm.5a'])} to the P row at {um(t['pdiff_bottom'])} "
+         f"gate contacts at {format_um(t['gate_contact_top'])} are closer than "
+         f"{format_um(r['licon.9 + psdm.5a'])} to the P row at {format_um(t['pdiff_bottom'])} "
          f"(licon.9 + psdm.5a)")
 
     # Gate pads beside the rows, in doubled units so that halves stay whole
@@ -353,8 +349,8 @@ def _check(rules):
 
     # Diffusion beyond an end gate
     need(d["end_extension"] >= r["poly.7"],
-         f"a contacted end of diffusion extends {um(d['end_extension'])} past the gate, "
-         f"less than {um(r['poly.7'])} (poly.7)")
+         f"a contacted end of diffusion extends {format_um(d['end_extension'])} past the gate, "
+         f"less than {format_um(r['poly.7'])} (poly.7)")
 
     # Tracks
     need(t["track_pitch_y"] >= r["li.1"] + r["li.3"], "li1 track pitch below li.1 + li.3")

@@ -83,8 +83,8 @@ def test_box_sorts_corners(corners):
 
 
 @pytest.mark.parametrize("corners, message", [
-    pytest.param((100, 170, 100, 0), "empty li1 box from (0.1, 0) to (0.1, 0.17)", id="x"),
-    pytest.param((460, 100, 0, 100), "empty li1 box from (0, 0.1) to (0.46, 0.1)", id="y"),
+    pytest.param((100, 170, 100, 0), "empty li1 box from (0.100, 0.000) to (0.100, 0.170)", id="x"),
+    pytest.param((460, 100, 0, 100), "empty li1 box from (0.000, 0.100) to (0.460, 0.100)", id="y"),
 ])
 def test_empty_box_is_refused(corners, message):
     writer = new_writer()

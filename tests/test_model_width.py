@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from nachain.rules import load_rules, um
+from nachain.rules import load_rules
+from nachain.tracks import format_um
 
 RULES = load_rules()
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
@@ -43,7 +44,7 @@ def runs(tmp_path_factory):
     for device in DEVICES:
         for side, width in widths.items():
             deck = folder / f"{device}_{side}.sp"
-            deck.write_text(DECK.format(device=device, width=um(width), length=um(RULES.gate_length),
+            deck.write_text(DECK.format(device=device, width=format_um(width), length=format_um(RULES.gate_length),
                                         library=library()))
             processes[device, side] = subprocess.Popen(
                 ["ngspice", "-b", str(deck)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,

@@ -83,10 +83,10 @@ def test_keepout_rounds_up(tmp_path, spacing, keepout):
 # Inside loads; past fails with the listed words.
 CHECKS = [
     ("model floor", [], [edge("min_device_width", "0.415")],
-     "min_device_width 0.415 is below 0.42"),
+     "min_device_width 0.415 is below 0.420"),
     ("diff/tap.2 above the model floor",
      [rule("diff/tap.2", "0.43"), edge("min_device_width", "0.43")],
-     [rule("diff/tap.2", "0.43")], "min_device_width 0.42 is below 0.43"),
+     [rule("diff/tap.2", "0.43")], "min_device_width 0.420 is below 0.430"),
     ("N row width", [edge("ndiff_top", "0.655")], [edge("ndiff_top", "0.65")],
      "the N row is narrower"),
     ("P row width", [edge("pdiff_top", "1.905")], [edge("pdiff_top", "1.9")],
@@ -102,7 +102,7 @@ CHECKS = [
     ("channel height", [], [rule("licon.1", "0.175")],
      "lower than one contact (licon.1)"),
     ("licon.14 N row", [], [edge("ndiff_top", "0.89")],
-     "to the N row at 0.89 (licon.14)"),
+     "to the N row at 0.890 (licon.14)"),
     ("licon.14 P row",
      [edge("ndiff_top", "0.835"), rule("licon.14", "0.24")],
      [edge("ndiff_top", "0.83"), rule("licon.14", "0.245")],
@@ -158,7 +158,7 @@ def test_gate_contact_against_p_diffusion(tmp_path):
     ([rule("li.3", "0.17000000000000000000000000001")],
      "rule li.3 = 0.17000000000000000000000000001 is not a whole number of nm"),
     ([("grid = 0.005", "grid = 0.0055")], "grid = 0.0055 is not a whole number of nm"),
-    ([edge("gate_contact_top", "1.25")], "gate-contact channel from 1.075 to 1.25 has its centre off"),
+    ([edge("gate_contact_top", "1.25")], "gate-contact channel from 1.075 to 1.250 has its centre off"),
 ])
 def test_off_grid(tmp_path, replacements, words):
     assert words in refused(variant(tmp_path, *replacements))
