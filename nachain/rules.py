@@ -191,7 +191,7 @@ def _parse_rule(path, grid, layers, name, entry):
         raise RuleError(f"{path}: rule {name} must be a table")
 
     kind = entry.get("kind")
-    if kind not in RULE_KINDS:
+    if not isinstance(kind, str) or kind not in RULE_KINDS:
         raise RuleError(f"{path}: rule {name} has unknown kind {kind!r}")
     allowed = COMMON_KEYS | set(RULE_KINDS[kind])
     unknown = sorted(set(entry) - allowed)
@@ -206,14 +206,14 @@ def _parse_rule(path, grid, layers, name, entry):
         raise RuleError(f"{path}: rule {name} names no layer")
     known = set(layers) | DERIVED_LAYERS
     for key in ("layer",) + RULE_KINDS[kind]:
-        if key in entry and entry[key] not in known:
+        if key in entry and (not isinstance(entry[key], str) or entry[key] not in known):
             raise RuleError(f"{path}: rule {name} key {key!r} names unknown layer {entry[key]!r}")
 
     # Source
     if ("deck" in entry) == ("own" in entry):
         raise RuleError(f"{path}: rule {name} needs either 'deck' or 'own', not both or neither")
     deck = entry.get("deck", "")
-    if "deck" in entry and deck not in DECKS:
+    if "deck" in entry and (not isinstance(deck, str) or deck not in DECKS):
         raise RuleError(f"{path}: rule {name} names unknown deck {deck!r}")
     own = _text(path, f"rule {name} key 'own'", entry["own"]) if "own" in entry else ""
     about = _text(path, f"rule {name} key 'about'", entry["about"]) if "about" in entry else ""
