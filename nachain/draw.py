@@ -2,8 +2,9 @@
 
 A CellWriter takes shapes in integer database units of 1 nm from a cell's
 layout script (and later from the placer and router) and draws them on the
-layers of the rule table. finish() adds what every cell of the template carries: rails, wells,
-implants, hvtp, npc, the standard-cell marker and the body pins.
+layers of the rule table. finish() adds what every cell of the template
+carries: rails, wells, implants, hvtp, npc, the standard-cell marker and the
+body pins.
 """
 
 from pathlib import Path
@@ -15,6 +16,11 @@ from nachain.tracks import format_um
 
 class DrawError(ValueError):
     """A shape that the writer refuses to draw."""
+
+
+def _corners(shape):
+    return (f"from ({format_um(shape.left)}, {format_um(shape.bottom)}) "
+            f"to ({format_um(shape.right)}, {format_um(shape.top)})")
 
 
 def _share_edge(first, second):
@@ -66,8 +72,7 @@ class CellWriter:
         """A box in database units, refused when empty; db.Box orders the corners."""
         shape = db.Box(*map(self.units, (x0, y0, x1, y1)))
         if shape.width() == 0 or shape.height() == 0:
-            raise DrawError(f"{self.name}: empty {layer} box from ({format_um(shape.left)}, "
-                            f"{format_um(shape.bottom)}) to ({format_um(shape.right)}, {format_um(shape.top)})")
+            raise DrawError(f"{self.name}: empty {layer} box {_corners(shape)}")
         return shape
 
     def box(self, layer, x0, y0, x1, y1):
@@ -170,8 +175,7 @@ class CellWriter:
             raise DrawError(f"{self.name}: pin {name} extended before it is drawn")
         shape = self.checked_box("li1_pin", x0, y0, x1, y1)
         if not any(_share_edge(shape, db.Box(*part)) for part in self.pins[name]):
-            raise DrawError(f"{self.name}: extension of pin {name} from ({format_um(shape.left)}, "
-                            f"{format_um(shape.bottom)}) to ({format_um(shape.right)}, {format_um(shape.top)}) "
+            raise DrawError(f"{self.name}: extension of pin {name} {_corners(shape)} "
                             f"does not touch the pin")
         self._pin_shape(name, shape)
 

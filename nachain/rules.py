@@ -137,7 +137,8 @@ def _units(path, where, value, scale=NM_PER_UM):
 
 def _on_grid(path, grid, where, value):
     if value % grid:
-        raise RuleError(f"{path}: {where} = {format_um(value)} is off the {format_um(grid)} um grid")
+        raise RuleError(f"{path}: {where} = {format_um(value)} is off the "
+                        f"{format_um(grid)} um grid")
     return value
 
 
@@ -275,8 +276,9 @@ def _derive(rules):
     # Gate-contact channel centre
     twice = t["gate_contact_bottom"] + t["gate_contact_top"]
     if twice % (2 * r.grid):
-        raise RuleError(f"{r.path}: the gate-contact channel from {format_um(t['gate_contact_bottom'])} "
-                        f"to {format_um(t['gate_contact_top'])} has its centre off the "
+        raise RuleError(f"{r.path}: the gate-contact channel from "
+                        f"{format_um(t['gate_contact_bottom'])} to "
+                        f"{format_um(t['gate_contact_top'])} has its centre off the "
                         f"{format_um(r.grid)} um grid")
     d["gate_contact_centre"] = twice // 2
 
@@ -311,12 +313,13 @@ def _check(rules):
 
     # Well edges (R1)
     need(t["nwell_bottom"] - t["ndiff_top"] >= r["diff/tap.9"],
-         f"N diffusion at {format_um(t['ndiff_top'])} is closer than {format_um(r['diff/tap.9'])} to the "
-         f"nwell at {format_um(t['nwell_bottom'])} (diff/tap.9)")
+         f"N diffusion at {format_um(t['ndiff_top'])} is closer than "
+         f"{format_um(r['diff/tap.9'])} to the nwell at {format_um(t['nwell_bottom'])} "
+         f"(diff/tap.9)")
     need(t["pdiff_bottom"] - t["nwell_bottom"] >= r["diff/tap.8"],
          f"nwell encloses the P row at the bottom by "
-         f"{format_um(t['pdiff_bottom'] - t['nwell_bottom'])}, less than {format_um(r['diff/tap.8'])} "
-         f"(diff/tap.8)")
+         f"{format_um(t['pdiff_bottom'] - t['nwell_bottom'])}, "
+         f"less than {format_um(r['diff/tap.8'])} (diff/tap.8)")
     need(t["nwell_top"] - t["pdiff_top"] >= r["diff/tap.8"],
          f"nwell encloses the P row at the top by {format_um(t['nwell_top'] - t['pdiff_top'])}, "
          f"less than {format_um(r['diff/tap.8'])} (diff/tap.8)")
@@ -325,16 +328,16 @@ def _check(rules):
     # Gate contacts between the rows (R1)
     need(t["gate_contact_top"] - t["gate_contact_bottom"] >= r["licon.1"],
          "the gate-contact channel is lower than one contact (licon.1)")
-    need(t["gate_contact_bottom"] - t["ndiff_top"] >= r["licon.14"],
-         f"gate contacts at {format_um(t['gate_contact_bottom'])} are closer than "
-         f"{format_um(r['licon.14'])} to the N row at {format_um(t['ndiff_top'])} (licon.14)")
-    need(t["pdiff_bottom"] - t["gate_contact_top"] >= r["licon.14"],
-         f"gate contacts at {format_um(t['gate_contact_top'])} are closer than "
-         f"{format_um(r['licon.14'])} to the P row at {format_um(t['pdiff_bottom'])} (licon.14)")
-    need(t["pdiff_bottom"] - t["gate_contact_top"] >= r["licon.9 + psdm.5a"],
-         f"gate contacts at {format_um(t['gate_contact_top'])} are closer than "
-         f"{format_um(r['licon.9 + psdm.5a'])} to the P row at {format_um(t['pdiff_bottom'])} "
-         f"(licon.9 + psdm.5a)")
+    def contact_gap(gap, contact, row, rule, row_name):
+        need(gap >= r[rule],
+             f"gate contacts at {format_um(contact)} are closer than {format_um(r[rule])} "
+             f"to the {row_name} row at {format_um(row)} ({rule})")
+
+    n_gap = t["gate_contact_bottom"] - t["ndiff_top"]
+    p_gap = t["pdiff_bottom"] - t["gate_contact_top"]
+    contact_gap(n_gap, t["gate_contact_bottom"], t["ndiff_top"], "licon.14", "N")
+    contact_gap(p_gap, t["gate_contact_top"], t["pdiff_bottom"], "licon.14", "P")
+    contact_gap(p_gap, t["gate_contact_top"], t["pdiff_bottom"], "licon.9 + psdm.5a", "P")
 
     # Gate pads beside the rows, in doubled units so that halves stay whole
     pad_top_twice = 2 * d["gate_contact_centre"] + d["poly_pad_long"]

@@ -117,8 +117,7 @@ def mutants_text():
         name, line = changed_line(path)
         caught = "**miss**" if test == MISS else f"`{test}`"
         rows.append(f"| {path.stem} | {fault} | {name}:{line} | {caught} |")
-    caught = sum(1 for path in sorted(FAULTS.glob("*.patch")) if header(path)[1] != MISS)
-    count = f"\n{caught} of {len(rows)} planted faults are caught.\n"
+    count = f"\n{len(rows) - len(misses())} of {len(rows)} planted faults are caught.\n"
     return MUTANTS_HEAD + "\n".join(rows) + "\n" + count + MUTANTS_TAIL
 
 

@@ -19,18 +19,18 @@ and does not fail CI.
 | decks_magic_widespacing_width | widespacing reads its wide-width threshold as the value | nachain/decks.py:37 | `tests/test_decks.py::test_magic_values` |
 | decks_own_named_only | an own rule is flagged when a deck only names it without a value | nachain/decks.py:316 | `tests/test_decks.py::test_compare_agrees[290-110]` |
 | decks_problems_unsorted | compare returns the problems in table order | nachain/decks.py:319 | `tests/test_decks.py::test_compare_problems_sorted` |
-| draw_extension_corner_accepted | a pin extension meeting its pin at a corner only is accepted | nachain/draw.py:24 | `tests/test_draw.py::test_pin_extension_must_touch[top_right_corner]` |
-| draw_extension_unchecked | a pin extension apart from its pin is accepted | nachain/draw.py:172 | `tests/test_draw.py::test_pin_extension_must_touch[apart_right]` |
-| draw_fractional_coordinate_truncated | a fractional coordinate is truncated to whole units | nachain/draw.py:47 | `tests/test_draw.py::test_bad_coordinate_is_refused[half-x0]` |
-| draw_gate_pad_edge_refused | a gate pad whose edge meets the gate edge is refused | nachain/draw.py:135 | `tests/test_draw.py::test_gate_pad_covering_gate[60]` |
-| draw_gate_pad_no_abs | a gate pad left of its gate is never refused | nachain/draw.py:135 | `tests/test_draw.py::test_gate_pad_must_cover_gate[-65]` |
-| draw_hvtp_to_nwell_top | hvtp drawn up to the nwell top instead of the cell top | nachain/draw.py:221 | `tests/test_draw.py::test_finish_draws_implants` |
-| draw_mcon_spread_unchecked | mcon draws any spread other than h as v | nachain/draw.py:146 | `tests/test_draw.py::test_enclosure_direction_must_be_h_or_v[x-mcon-where1]` |
-| draw_no_grid_check | manufacturing grid check deleted from units() | nachain/draw.py:52 | `tests/test_draw.py::test_bad_coordinate_is_refused[off_grid-x0]` |
-| draw_pin_drawn_before_check | a refused pin leaves its shapes behind | nachain/draw.py:159 | `tests/test_draw.py::test_pin_label_outside[left-ordered]` |
-| draw_pin_label_unchecked | a pin label outside its pin shape is accepted | nachain/draw.py:159 | `tests/test_draw.py::test_pin_label_outside[above-reversed]` |
-| draw_sites_zero_accepted | sites <= 0 changed to sites < 0 | nachain/draw.py:29 | `tests/test_draw.py::test_sites_must_be_a_positive_whole_number[0]` |
-| draw_write_error_unwrapped | write() wraps only RuntimeError, not OSError | nachain/draw.py:241 | `tests/test_draw.py::test_write_to_unwritable_path_is_refused[proc_directory]` |
+| draw_extension_corner_accepted | a pin extension meeting its pin at a corner only is accepted | nachain/draw.py:30 | `tests/test_draw.py::test_pin_extension_must_touch[top_right_corner]` |
+| draw_extension_unchecked | a pin extension apart from its pin is accepted | nachain/draw.py:177 | `tests/test_draw.py::test_pin_extension_must_touch[apart_right]` |
+| draw_fractional_coordinate_truncated | a fractional coordinate is truncated to whole units | nachain/draw.py:53 | `tests/test_draw.py::test_bad_coordinate_is_refused[half-x0]` |
+| draw_gate_pad_edge_refused | a gate pad whose edge meets the gate edge is refused | nachain/draw.py:140 | `tests/test_draw.py::test_gate_pad_covering_gate[60]` |
+| draw_gate_pad_no_abs | a gate pad left of its gate is never refused | nachain/draw.py:140 | `tests/test_draw.py::test_gate_pad_must_cover_gate[-65]` |
+| draw_hvtp_to_nwell_top | hvtp drawn up to the nwell top instead of the cell top | nachain/draw.py:225 | `tests/test_draw.py::test_finish_draws_implants` |
+| draw_mcon_spread_unchecked | mcon draws any spread other than h as v | nachain/draw.py:151 | `tests/test_draw.py::test_enclosure_direction_must_be_h_or_v[x-mcon-where1]` |
+| draw_no_grid_check | manufacturing grid check deleted from units() | nachain/draw.py:58 | `tests/test_draw.py::test_bad_coordinate_is_refused[off_grid-x0]` |
+| draw_pin_drawn_before_check | a refused pin leaves its shapes behind | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[left-ordered]` |
+| draw_pin_label_unchecked | a pin label outside its pin shape is accepted | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[above-reversed]` |
+| draw_sites_zero_accepted | sites <= 0 changed to sites < 0 | nachain/draw.py:35 | `tests/test_draw.py::test_sites_must_be_a_positive_whole_number[0]` |
+| draw_write_error_unwrapped | write() wraps only RuntimeError, not OSError | nachain/draw.py:245 | `tests/test_draw.py::test_write_to_unwritable_path_is_refused[proc_directory]` |
 | layout_c5_min | the VGND and VPWR contact column c5 takes the nearer of its two limits | cells/nachain_maj3m_1/layout.py:86 | `signoff drc` |
 | layout_c6_min | the X column c6 takes the nearer of its two limits | cells/nachain_maj3m_1/layout.py:89 | `tests/test_maj3m_1.py::test_pins_reach_two_track_rows` |
 | layout_g5_min | the inverter gate g5 takes the nearer of its two limits | cells/nachain_maj3m_1/layout.py:87 | `signoff drc` |
@@ -69,25 +69,25 @@ and does not fail CI.
 | netlist_unicode_digits | the length pattern uses \d, which accepts digits of other scripts | nachain/netlist.py:26 | `tests/test_netlist.py::test_bad_card[MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=\u0660.15-not a length]` |
 | netlist_unit_micron_only | only a u suffix scales to nanometres, so a bare length is taken as nanometres | nachain/netlist.py:78 | `tests/test_netlist.py::test_lengths[W=1 L=0.15-1000-150-1]` |
 | netlist_width_floor_inclusive | the W floor check refuses a width equal to the floor | nachain/netlist.py:152 | `tests/test_netlist.py::test_lengths[W=0.42 L=0.15-420-150-1]` |
-| rules_any_layer | a rule may name the unknown layer nodiff | nachain/rules.py:207 | `tests/test_rules.py::test_bad_table` |
-| rules_area_in_um | area rules are scaled like lengths | nachain/rules.py:224 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
-| rules_centre_not_checked | a gate-contact channel centre off the grid passes | nachain/rules.py:277 | `tests/test_rules.py::test_off_grid` |
-| rules_difftap9_strict | the diff/tap.9 check refuses a gap equal to the rule | nachain/rules.py:313 | `tests/test_rules.py::test_template_check[diff/tap.9]` |
+| rules_any_layer | a rule may name the unknown layer nodiff | nachain/rules.py:208 | `tests/test_rules.py::test_bad_table` |
+| rules_area_in_um | area rules are scaled like lengths | nachain/rules.py:225 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
+| rules_centre_not_checked | a gate-contact channel centre off the grid passes | nachain/rules.py:278 | `tests/test_rules.py::test_off_grid` |
+| rules_difftap9_strict | the diff/tap.9 check refuses a gap equal to the rule | nachain/rules.py:315 | `tests/test_rules.py::test_template_check[diff/tap.9]` |
 | rules_exact_allowed | the exact key is accepted and ignored | nachain/rules.py:35 | `tests/test_rules.py::test_bad_table` |
-| rules_floor_min | the device width floor takes the smaller of diff/tap.2 and model.width | nachain/rules.py:303 | `tests/test_rules.py::test_template_check[model floor]` |
-| rules_floor_model_only | the device width floor ignores diff/tap.2 | nachain/rules.py:303 | `tests/test_rules.py::test_template_check[diff/tap.2 above the model floor]` |
-| rules_gate_length_one_sense | a gate longer than poly.1a passes | nachain/rules.py:348 | `tests/test_rules.py::test_template_check[gate length long]` |
-| rules_keepout_rounds_down | keep-outs round down instead of up | nachain/rules.py:256 | `tests/test_rules.py::test_keepout_rounds_up` |
-| rules_no_keepout_top | the poly keep-out check above the P row is deleted | nachain/rules.py:365 | `tests/test_rules.py::test_template_check[poly keep-out at the top]` |
-| rules_no_met1_pitch | the met1 track pitch check is deleted | nachain/rules.py:357 | `tests/test_rules.py::test_template_check[met1 track pitch]` |
-| rules_no_nwell_top | the nwell top check is deleted | nachain/rules.py:320 | `tests/test_rules.py::test_template_check[diff/tap.8 top]` |
-| rules_no_p_row_width | the P row width check is deleted | nachain/rules.py:309 | `tests/test_rules.py::test_template_check[P row width]` |
-| rules_no_pad_p_row | the gate pad check beside the P row is deleted | nachain/rules.py:342 | `tests/test_rules.py::test_template_check[gate pad beside the P row]` |
-| rules_no_poly7 | the poly.7 check is deleted | nachain/rules.py:351 | `tests/test_rules.py::test_template_check[poly.7]` |
-| rules_no_poly_contact_pdiff | the poly contact to P diffusion check is deleted | nachain/rules.py:334 | `tests/test_rules.py::test_gate_contact_against_p_diffusion` |
-| rules_no_rail | the rail width check is deleted | nachain/rules.py:362 | `tests/test_rules.py::test_template_check[rail width]` |
-| rules_own_and_deck | a rule may carry both deck and own | nachain/rules.py:213 | `tests/test_rules.py::test_bad_table` |
-| rules_site_pitch_one_sense | vertical tracks narrower than the site pass | nachain/rules.py:359 | `tests/test_rules.py::test_template_check[tracks off the site pitch, narrow]` |
+| rules_floor_min | the device width floor takes the smaller of diff/tap.2 and model.width | nachain/rules.py:305 | `tests/test_rules.py::test_template_check[model floor]` |
+| rules_floor_model_only | the device width floor ignores diff/tap.2 | nachain/rules.py:305 | `tests/test_rules.py::test_template_check[diff/tap.2 above the model floor]` |
+| rules_gate_length_one_sense | a gate longer than poly.1a passes | nachain/rules.py:351 | `tests/test_rules.py::test_template_check[gate length long]` |
+| rules_keepout_rounds_down | keep-outs round down instead of up | nachain/rules.py:257 | `tests/test_rules.py::test_keepout_rounds_up` |
+| rules_no_keepout_top | the poly keep-out check above the P row is deleted | nachain/rules.py:368 | `tests/test_rules.py::test_template_check[poly keep-out at the top]` |
+| rules_no_met1_pitch | the met1 track pitch check is deleted | nachain/rules.py:360 | `tests/test_rules.py::test_template_check[met1 track pitch]` |
+| rules_no_nwell_top | the nwell top check is deleted | nachain/rules.py:323 | `tests/test_rules.py::test_template_check[diff/tap.8 top]` |
+| rules_no_p_row_width | the P row width check is deleted | nachain/rules.py:311 | `tests/test_rules.py::test_template_check[P row width]` |
+| rules_no_pad_p_row | the gate pad check beside the P row is deleted | nachain/rules.py:345 | `tests/test_rules.py::test_template_check[gate pad beside the P row]` |
+| rules_no_poly7 | the poly.7 check is deleted | nachain/rules.py:354 | `tests/test_rules.py::test_template_check[poly.7]` |
+| rules_no_poly_contact_pdiff | the poly contact to P diffusion check is deleted | nachain/rules.py:340 | `tests/test_rules.py::test_gate_contact_against_p_diffusion` |
+| rules_no_rail | the rail width check is deleted | nachain/rules.py:365 | `tests/test_rules.py::test_template_check[rail width]` |
+| rules_own_and_deck | a rule may carry both deck and own | nachain/rules.py:214 | `tests/test_rules.py::test_bad_table` |
+| rules_site_pitch_one_sense | vertical tracks narrower than the site pass | nachain/rules.py:362 | `tests/test_rules.py::test_template_check[tracks off the site pitch, narrow]` |
 | table_gate_contact_near_p_row | the gate-contact channel top raised to 1.295 um, 0.19 um from the P row | tech/sky130A.toml:105 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
 | table_li_spacing_narrow | the rule table's li.3 set to 0.10 um, which the template checks do not see | tech/sky130A.toml:68 | `tests/test_rule_decks.py::test_table_matches_decks` |
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
