@@ -10,7 +10,7 @@ CELLS := nachain_maj3m_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef views check test signoff update-views clean
+.PHONY: all gds lef views check test chains signoff update-views clean
 
 all: views
 
@@ -42,6 +42,12 @@ update-views: lef pinaccess
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# Euler chainings against the brute-force reference. Misses are printed and do not fail.
+CHAIN_CASES := tests/cases/chain/random.cdl tests/cases/chain/cells.cdl
+
+chains: $(VENV)/installed
+	$(PYTHON) -m nachain.chain $(CHAIN_CASES)
+
 # signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR. The verdict
 # line is checked as well, so that a run that ends without one fails.
 signoff: views showcase
@@ -51,7 +57,7 @@ signoff: views showcase
 	$(SIGNOFF) run signoff/nachain.toml 2>&1 | tee build/signoff.out; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-check: views test pinaccess showcase signoff
+check: views test chains pinaccess showcase signoff
 
 clean:
 	rm -rf build

@@ -10,8 +10,10 @@ The library is young. One cell, `nachain_maj3m_1` (a mirror majority gate with
 an output inverter), is drawn, passes the drawn checks and is placed and routed
 in a small block, the showcase, that `signoff` judges as the library's routed
 block. Its placement and routes are written by hand in its layout script until
-the placer and router regenerate it. Everything not built yet is listed in
-`signoff/pending`.
+the placer and router regenerate it. The placer's first step, which forms
+clusters of transistors and chains them with the least number of diffusion
+breaks, is built and compared with a brute-force search (`doc/generator.rst`).
+Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -23,12 +25,13 @@ OpenROAD-flow-scripts under `$FLOW_HOME`. Make creates a Python environment in
 | command | what it does |
 |---|---|
 | `make` | builds every view of every cell (the main job until the register-bank study exists, when it becomes `make study`) |
-| `make check` | builds the views, runs the unit tests, the pin-access check and the showcase block, then `signoff run signoff/nachain.toml` |
+| `make check` | builds the views, runs the unit tests, the chaining comparison, the pin-access check and the showcase block, then `signoff run signoff/nachain.toml` |
 
-Two more targets run parts of `make check` on their own.
+Three more targets run parts of `make check` on their own.
 
 | command | what it does |
 |---|---|
+| `make chains` | chains every case of `tests/cases/chain` by Euler trails and by brute force, prints how often the two break counts agree and every case where they do not; a disagreement does not fail it |
 | `make pinaccess` | runs OpenROAD's pin_access on every cell beside the kit's maj3_1 and dlxtp_1, writes `build/pinaccess/pin_access_openroad.md` and fails when a pin of ours lacks two on-grid access points in two track rows |
 | `make showcase` | places and routes the showcase block with ORFS in `build/showcase` and checks that every nachain instance kept its master |
 
@@ -64,6 +67,7 @@ and has a row in `signoff/pending`.
 | `nachain/rules.py` | loads the rule table in whole nanometres, derives the template pitches and checks its edges |
 | `nachain/decks.py` | reads the values that the kit's KLayout and Magic decks state and compares the table with them |
 | `nachain/netlist.py` | CDL reader |
+| `nachain/chain.py` | diffusion graphs, clusters, Euler chainings, the reorder move and the brute-force reference |
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
 | `cells/NAME/` | each cell's CDL and layout script |
