@@ -4,8 +4,9 @@ Design review
 This table lists every finding of the design review with its failing case, its
 severity, the fix we made and the test or run that covers it now. Findings R1
 to R14 come from the review of the architecture, S1 to S3 from a second review
-of the plan, P1 to P12 from probes of the plan's flows, and C1 to C3 from a
-read of the project's own checks at commit 54dd0a6. Where the test comes with
+of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a
+read of the project's own checks at commit 54dd0a6, and G1 to G5 from building
+the clusters and chains of the generator. Where the test comes with
 a later step of the architecture's Order of work, the row says that the
 finding is not covered yet and names the step.
 
@@ -328,3 +329,47 @@ were not run again here, except where the row names a run of ours.
        tests on both sides of its limit and for each error path.
      - tests/mutants.md lists the planted faults, and ``signoff`` plants each
        one in a copy of the project in ``make check``.
+   * - G1
+     - Super-edges to odd-degree nets alone never reach a component whose nets
+       all have even degree. In Figure 5 of the placement paper, E, G, C and D
+       close on net 0, so the trail from the super-vertex would cover only F,
+       B, H and A (worked by hand).
+     - high
+     - Such a component gets two super-edges to one of its nets.
+     - tests/test_chain.py::test_figure_5_by_hand, and the planted fault
+       chain_closed_part_unreached.
+   * - G2
+     - Under the 20% balance a cluster of six transistors may split only three
+       to three, so no single FM move is legal. From alternating sides on a
+       path of six (a cut of 5, worked by hand) FM could never move.
+     - medium
+     - A move may leave the balance by one transistor, and only splits within
+       the balance are kept.
+     - tests/test_chain.py::test_refine_from_a_poor_start, and the planted
+       faults chain_no_balance_slack and chain_prefix_past_balance.
+   * - G3
+     - From a random start, FM split 12 transistors from P to Q and 9 from R
+       to S with a cut of 4 for 18 of 20 seeds, where a cut of 0 is within the
+       balance (a probe of the first version of the bipartition, with seeds 0
+       to 19, before commit a155588; the probe was not kept).
+     - medium
+     - Each of four starts grows one side breadth-first over shared diffusion,
+       and the split of least cut is kept.
+     - tests/test_chain.py::test_bipartition_cut_within_the_balance and
+       test_bipartition_keeps_the_least_cut_of_its_starts.
+   * - G4
+     - The reorder move cannot change the end net of a closed subchain,
+       because its two super-edges fix it. E, G, C and D of Figure 5 would
+       always start on the net first chosen.
+     - low
+     - A closed subchain that the move touches is rotated to start on a random
+       one of its nets.
+     - tests/test_chain.py::test_reorder_turns_a_closed_subchain.
+   * - G5
+     - The brute-force reference tries every order, so it cannot check the
+       latches' clusters at the default limit (up to 18 transistors). Eight
+       transistors take about half a second.
+     - low
+     - None. The case set holds the latches' clusters at a limit of 8, and the
+       default clusters are held to the count from their odd nets only.
+     - tests/test_chain.py::test_latch_clusters_at_the_default_limit.

@@ -375,6 +375,20 @@ def test_reorder_keeps_breaks_and_transistors():
             assert len(seen) > 1
 
 
+@pytest.mark.parametrize("name", ["nachain_dicelat_1", "nachain_tmrlat_1"])
+def test_latch_clusters_at_the_default_limit(name):
+    # Beyond the brute force, so held to the count from the odd nets
+    cell = read_cell(CASES / f"{name}.cdl", name)
+    rng = random.Random(8)
+    for cluster in clusters(cell.devices):
+        chaining = euler_chaining(cluster.devices, rng)
+        assert chaining.breaks == least_breaks(cluster.devices)
+        for _ in range(100):
+            chaining = reorder(chaining, rng)
+        check_chaining(chaining, cluster.devices)
+        assert chaining.breaks == least_breaks(cluster.devices)
+
+
 def test_reorder_turns_a_closed_subchain():
     # E G C D close on themselves, so their super-edges fix the end net until it is rotated
     closed = FIGURE_5[4:]
