@@ -186,6 +186,34 @@ def components(devices):
     return [tuple(group) for group in groups.values()]
 
 
+@dataclass(frozen=True)
+class DiffusionGraph:
+    """One polarity's transistors as edges between their source and drain nets."""
+
+    polarity: str
+    edges: tuple
+
+    @property
+    def nets(self):
+        return tuple(sorted(degrees(self.edges)))
+
+
+def diffusion_graphs(devices):
+    """The N and P diffusion graphs of a cell's transistors, keyed "n" and "p".
+
+    Power nets are vertices like any other. A polarity with no transistors
+    has no graph.
+    """
+    devices = _sequence(devices)
+    _check_names(devices)
+    graphs = {}
+    for polarity in ("n", "p"):
+        edges = tuple(device for device in devices if device.polarity == polarity)
+        if edges:
+            graphs[polarity] = DiffusionGraph(polarity, edges)
+    return graphs
+
+
 def least_breaks(devices):
     """The least number of breaks, from the odd-degree nets of each component."""
     devices = check_devices(devices)
@@ -399,13 +427,9 @@ def clusters(devices, limit=CLUSTER_LIMIT, balance=BALANCE, width_ratio=WIDTH_RA
     position = {device.name: index for index, device in enumerate(devices)}
 
     result = []
-    for polarity in ("n", "p"):
-        chosen = [device for device in devices if device.polarity == polarity]
-        if not chosen:
-            continue
-
+    for polarity, graph in diffusion_graphs(devices).items():
         pending = []
-        for group in components(chosen):
+        for group in components(graph.edges):
             for band in _width_bands(group, ratio):
                 pending.extend(components(band))
 
@@ -638,10 +662,8 @@ def read_cases(paths, rules=None):
                                  f"a case holds transistors only")
             if not cell.devices:
                 raise ChainError(f"{path}:{cell.line}: {cell.name} has no transistors")
-            for polarity in ("n", "p"):
-                chosen = tuple(d for d in cell.devices if d.polarity == polarity)
-                if chosen:
-                    cases.append(Case(f"{cell.name}:{polarity}", chosen))
+            for polarity, graph in diffusion_graphs(cell.devices).items():
+                cases.append(Case(f"{cell.name}:{polarity}", graph.edges))
     if not cases:
         raise ChainError("no cases read")
     return cases

@@ -9,7 +9,7 @@ import pytest
 from nachain import chain
 from nachain.chain import (Chaining, ChainError, Step, agreement, balance_bounds, bipartition,
                            brute_force_breaks, check_chaining, clusters, components, cut_size,
-                           degrees, euler_chaining, least_breaks, read_cases, refine, reorder,
+                           degrees, diffusion_graphs, euler_chaining, least_breaks, read_cases, refine, reorder,
                            report)
 from nachain.netlist import Device, read_cell
 
@@ -48,6 +48,17 @@ def test_degrees_and_components():
     assert degrees(devices) == {"A": 1, "B": 2, "C": 1, "D": 1, "E": 1, "F": 2}
     # A shared gate joins nothing
     assert [[d.name for d in group] for group in components(devices)] == [["M1", "M2"], ["M3"], ["M4"]]
+
+
+def test_diffusion_graphs_of_maj3m_1():
+    cell = read_cell(MAJ3M, "nachain_maj3m_1")
+    graphs = diffusion_graphs(cell.devices)
+    assert list(graphs) == ["n", "p"]
+    assert graphs["n"].nets == ("N_AB", "N_C", "VGND", "X", "XB")
+    assert graphs["p"].nets == ("P_AB", "P_C", "VPWR", "X", "XB")
+    assert [d.name for d in graphs["n"].edges] == [d.name for d in cell.devices if d.polarity == "n"]
+    assert degrees(graphs["n"].edges)["VGND"] == 4
+    assert list(diffusion_graphs([pfet("M1", "A", "B")])) == ["p"]
 
 
 # Figure 5 worked by hand
