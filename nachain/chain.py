@@ -148,6 +148,18 @@ def _exact(name, value):
     raise ChainError(f"{name} must be a number, not {value!r}")
 
 
+def _balance(value):
+    balance = _exact("balance", value)
+    if not 0 <= balance < 1:
+        raise ChainError(f"balance must be at least 0 and below 1, not {balance}")
+    return balance
+
+
+def transistors(count):
+    """A count of transistors in words, such as "1 transistor" or "8 transistors"."""
+    return f"{count} transistor" + ("" if count == 1 else "s")
+
+
 # Diffusion graph
 
 def diffusion_nets(device):
@@ -257,9 +269,7 @@ def bipartition(devices, balance=BALANCE, rng=None, passes=FM_PASSES, starts=FM_
     all starts is kept, the first on a tie.
     """
     devices = check_devices(devices)
-    balance = _exact("balance", balance)
-    if not 0 <= balance < 1:
-        raise ChainError(f"balance must be at least 0 and below 1, not {balance}")
+    balance = _balance(balance)
     _positive_count("passes", passes)
     _positive_count("starts", starts)
     if len(devices) < 2:
@@ -324,7 +334,7 @@ def refine(devices, side, balance=BALANCE, passes=FM_PASSES):
     recomputed at each move, because our clusters hold tens of transistors.
     """
     devices = check_devices(devices)
-    balance = _exact("balance", balance)
+    balance = _balance(balance)
     _positive_count("passes", passes)
     side = list(side)
     count = len(devices)
@@ -419,9 +429,7 @@ def clusters(devices, limit=CLUSTER_LIMIT, balance=BALANCE, width_ratio=WIDTH_RA
     ratio = _exact("width ratio", width_ratio)
     if ratio < 1:
         raise ChainError(f"width ratio must be at least 1, not {ratio}")
-    balance = _exact("balance", balance)
-    if not 0 <= balance < 1:
-        raise ChainError(f"balance must be at least 0 and below 1, not {balance}")
+    balance = _balance(balance)
     rng = random.Random(seed)
 
     position = {device.name: index for index, device in enumerate(devices)}
@@ -693,8 +701,7 @@ def report(cases, agreed, misses):
     lines = [f"chain agreement: {agreed} of {total} cases ({float(share):.1f}%) have the "
              f"Euler chaining's break count equal to the brute-force count"]
     for case, euler, reference in misses:
-        size = f"{len(case.devices)} transistor" + ("" if len(case.devices) == 1 else "s")
-        lines.append(f"miss: {case.name} ({size}): "
+        lines.append(f"miss: {case.name} ({transistors(len(case.devices))}): "
                      f"Euler {euler} breaks, brute force {reference}")
     if not misses:
         lines.append("misses: none")

@@ -291,6 +291,8 @@ def test_refine_refuses_a_bad_start():
         refine(path(3), [0, 1, 2])
     with pytest.raises(ChainError, match="outside the balance of 1 to 2"):
         refine(path(3), [0, 0, 0])
+    with pytest.raises(ChainError, match="balance must be at least 0 and below 1"):
+        refine(path(3), [0, 1, 1], balance=1)
 
 
 def test_balance_bounds():

@@ -12,28 +12,28 @@ and does not fail CI.
 | patch | fault | file and line | caught by |
 |---|---|---|---|
 | chain_breaks_count_subchains | a chaining's break count is its subchain count | nachain/chain.py:68 | `tests/test_chain.py::test_figure_5_by_hand` |
-| chain_brute_force_no_flip | the brute-force reference never flips a transistor | nachain/chain.py:635 | `tests/test_chain.py::test_small_cases_by_hand` |
-| chain_brute_force_stops_at_one | the brute-force search stops at the first order with one break | nachain/chain.py:642 | `tests/test_chain.py::test_brute_force_finds_the_best_order_in_either_listing` |
-| chain_closed_part_unreached | a component with no odd-degree net gets no super-edges | nachain/chain.py:535 | `tests/test_chain.py::test_figure_5_by_hand` |
-| chain_cut_counts_every_net | the cut size counts every diffusion net | nachain/chain.py:236 | `tests/test_chain.py::test_cut_size_by_hand` |
+| chain_brute_force_no_flip | the brute-force reference never flips a transistor | nachain/chain.py:643 | `tests/test_chain.py::test_small_cases_by_hand` |
+| chain_brute_force_stops_at_one | the brute-force search stops at the first order with one break | nachain/chain.py:650 | `tests/test_chain.py::test_brute_force_finds_the_best_order_in_either_listing` |
+| chain_closed_part_unreached | a component with no odd-degree net gets no super-edges | nachain/chain.py:543 | `tests/test_chain.py::test_figure_5_by_hand` |
+| chain_cut_counts_every_net | the cut size counts every diffusion net | nachain/chain.py:248 | `tests/test_chain.py::test_cut_size_by_hand` |
 | chain_empty_cluster_accepted | an empty cluster is accepted | nachain/chain.py:123 | `tests/test_chain.py::test_empty_cluster` |
-| chain_false_break_accepted | a break between subchains that share their end net is accepted | nachain/chain.py:568 | `tests/test_chain.py::test_check_chaining_refuses_broken_chainings` |
+| chain_false_break_accepted | a break between subchains that share their end net is accepted | nachain/chain.py:576 | `tests/test_chain.py::test_check_chaining_refuses_broken_chainings` |
 | chain_finger_accepted | a device of two fingers is chained as one | nachain/chain.py:97 | `tests/test_chain.py::test_other_garbled_clusters` |
-| chain_gain_sign | FM counts a net that a move would cut as a gain | nachain/chain.py:350 | `tests/test_chain.py::test_refine_from_a_poor_start` |
-| chain_gate_joins_components | a shared gate net joins two components | nachain/chain.py:179 | `tests/test_chain.py::test_degrees_and_components` |
-| chain_graph_drops_power | the N diffusion graph leaves out VGND | nachain/chain.py:198 | `tests/test_chain.py::test_diffusion_graphs_of_maj3m_1` |
-| chain_last_start_kept | bipartition keeps the split of its last start, not its best | nachain/chain.py:273 | `tests/test_chain.py::test_bipartition_keeps_the_least_cut_of_its_starts` |
-| chain_least_breaks_no_floor | a component with no odd net adds no trail to the least break count | nachain/chain.py:223 | `tests/test_chain.py::test_small_cases_by_hand` |
-| chain_limit_exclusive | a cluster of exactly the limit is split | nachain/chain.py:439 | `tests/test_chain.py::test_cluster_limit` |
-| chain_misses_fail_the_command | the agreement command fails when a case misses | nachain/chain.py:722 | `tests/test_chain.py::test_command_prints_misses_and_passes` |
+| chain_gain_sign | FM counts a net that a move would cut as a gain | nachain/chain.py:360 | `tests/test_chain.py::test_refine_from_a_poor_start` |
+| chain_gate_joins_components | a shared gate net joins two components | nachain/chain.py:191 | `tests/test_chain.py::test_degrees_and_components` |
+| chain_graph_drops_power | the N diffusion graph leaves out VGND | nachain/chain.py:210 | `tests/test_chain.py::test_diffusion_graphs_of_maj3m_1` |
+| chain_last_start_kept | bipartition keeps the split of its last start, not its best | nachain/chain.py:283 | `tests/test_chain.py::test_bipartition_keeps_the_least_cut_of_its_starts` |
+| chain_least_breaks_no_floor | a component with no odd net adds no trail to the least break count | nachain/chain.py:235 | `tests/test_chain.py::test_small_cases_by_hand` |
+| chain_limit_exclusive | a cluster of exactly the limit is split | nachain/chain.py:447 | `tests/test_chain.py::test_cluster_limit` |
+| chain_misses_fail_the_command | the agreement command fails when a case misses | nachain/chain.py:729 | `tests/test_chain.py::test_command_prints_misses_and_passes` |
 | chain_missing_net_accepted | a blank net name is accepted | nachain/chain.py:92 | `tests/test_chain.py::test_missing_net` |
-| chain_moves_not_undone | FM keeps every move of a pass, not its best prefix | nachain/chain.py:386 | `tests/test_chain.py::test_refine_from_a_poor_start` |
-| chain_no_balance_slack | FM moves only within the balance, so a tight balance freezes it | nachain/chain.py:366 | `tests/test_chain.py::test_refine_from_a_poor_start` |
-| chain_prefix_past_balance | FM keeps a best prefix that breaks the balance | nachain/chain.py:382 | `tests/test_chain.py::test_refine_from_a_poor_start` |
-| chain_reorder_drops_an_edge | the reorder move ends the new subtrail with the old one's last edge, which can repeat one transistor and lose another | nachain/chain.py:591 | `tests/test_chain.py::test_reorder_keeps_breaks_and_transistors` |
-| chain_reorder_no_rotation | the reorder move never rotates a closed subchain | nachain/chain.py:602 | `tests/test_chain.py::test_reorder_turns_a_closed_subchain` |
-| chain_share_of_misses | the agreement figure gives the share of misses | nachain/chain.py:692 | `tests/test_chain.py::test_report_by_hand` |
-| chain_width_ratio_exclusive | a width ratio of exactly the limit separates | nachain/chain.py:398 | `tests/test_chain.py::test_width_ratio` |
+| chain_moves_not_undone | FM keeps every move of a pass, not its best prefix | nachain/chain.py:396 | `tests/test_chain.py::test_refine_from_a_poor_start` |
+| chain_no_balance_slack | FM moves only within the balance, so a tight balance freezes it | nachain/chain.py:376 | `tests/test_chain.py::test_refine_from_a_poor_start` |
+| chain_prefix_past_balance | FM keeps a best prefix that breaks the balance | nachain/chain.py:392 | `tests/test_chain.py::test_refine_from_a_poor_start` |
+| chain_reorder_drops_an_edge | the reorder move ends the new subtrail with the old one's last edge, which can repeat one transistor and lose another | nachain/chain.py:599 | `tests/test_chain.py::test_reorder_keeps_breaks_and_transistors` |
+| chain_reorder_no_rotation | the reorder move never rotates a closed subchain | nachain/chain.py:610 | `tests/test_chain.py::test_reorder_turns_a_closed_subchain` |
+| chain_share_of_misses | the agreement figure gives the share of misses | nachain/chain.py:700 | `tests/test_chain.py::test_report_by_hand` |
+| chain_width_ratio_exclusive | a width ratio of exactly the limit separates | nachain/chain.py:408 | `tests/test_chain.py::test_width_ratio` |
 | decks_klayout_area_as_length | KLayout areas in um2 are scaled like lengths | nachain/decks.py:150 | `tests/test_decks.py::test_klayout_values` |
 | decks_klayout_comments_read | commented KLayout outputs are read as rules | nachain/decks.py:127 | `tests/test_decks.py::test_klayout_values` |
 | decks_magic_area_scaled_once | Magic area values are scaled once, like lengths | nachain/decks.py:255 | `tests/test_decks.py::test_magic_scale` |
