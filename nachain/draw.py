@@ -153,6 +153,14 @@ class CellWriter:
         self.box("mcon", x - half, y - half, x + half, y + half)
         self._enclosed("met1", x, y, r["ct.1_a"], spread, r["met1.4"], r["m1.5"])
 
+    def polygons(self, layer, region):
+        """Insert each polygon of a region, refusing any corner off the grid."""
+        for polygon in region.each():
+            for point in polygon.each_point_hull():
+                self.units(point.x)
+                self.units(point.y)
+            self.cell.shapes(self.layer_index(layer)).insert(polygon)
+
     # Pins
 
     def pin(self, name, x0, y0, x1, y1, label_x, label_y):
@@ -178,6 +186,18 @@ class CellWriter:
             raise DrawError(f"{self.name}: extension of pin {name} {_corners(shape)} "
                             f"does not touch the pin")
         self._pin_shape(name, shape)
+
+    def pin_polygon(self, name, polygon, label_x, label_y):
+        """A signal pin over li1 already drawn: pin shape and label on one polygon."""
+        if name in self.pins:
+            raise DrawError(f"{self.name}: pin {name} drawn twice")
+        label = db.Point(self.units(label_x), self.units(label_y))
+        if not polygon.inside(label):
+            raise DrawError(f"{self.name}: label of pin {name} lies outside its pin shape")
+        self.cell.shapes(self.layer_index("li1_pin")).insert(polygon)
+        self.label("li1_label", name, label.x, label.y)
+        self.pins[name] = [(part.bbox().left, part.bbox().bottom, part.bbox().right, part.bbox().top)
+                           for part in polygon.decompose_trapezoids()]
 
     def _pin_shape(self, name, shape):
         for layer in ("li1", "li1_pin"):

@@ -7,6 +7,7 @@ import pytest
 from nachain.lef import lef_text
 from nachain.netlist import read_cell
 from nachain.rules import load_rules
+from nachain.tracks import format_um
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "nachain_maj3m_1"
@@ -86,4 +87,4 @@ def test_lef_pins_match_ports(drawn):
     text = lef_text(cell.layout, cell.cell, rules)
     pins = {line.split()[1] for line in text.splitlines() if line.strip().startswith("PIN ")}
     assert pins == set(subckt.ports)
-    assert "SIZE 3.680 BY 2.720 ;" in text
+    assert f"SIZE {format_um(cell.width)} BY {format_um(rules.row_height)} ;" in text

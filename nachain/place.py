@@ -1,0 +1,511 @@
+"""Simulated-annealing placement of subchains in the two diffusion rows.
+
+The placeable objects are the subchains of each cluster's chaining. Each row
+keeps one left-to-right sequence of its objects, which is the paper's
+sequence pair restricted to two fixed rows. The moves are swap, translate,
+mirror and reorder a chain (Section 3.4), and the cost is w1 times the cell
+area plus w2 times each signal net's rectilinear minimum spanning tree, taken
+after uniform routing-space expansion in x (Section 3.5, Equations 2 and 3).
+
+Objects sit on the router's column grid, whose step is half the contacted
+gate pitch. A gate and its diffusion columns alternate, a width change between
+neighbouring gates costs one more column, and a diffusion break costs the
+columns that diffusion spacing needs. Every limit is a count and every trial
+has its own seed, so a cell's placement does not depend on the machine.
+"""
+
+import math
+import random
+from dataclasses import dataclass
+from fractions import Fraction
+
+from .chain import ChainError, check_devices, clusters, euler_chaining, reorder
+
+ROWS = ("n", "p")
+SUPPLIES = ("VGND", "VPWR")
+
+TRIALS = 20
+W1 = Fraction(1)
+W2 = Fraction(1)
+W3 = Fraction(2)
+BETA = Fraction(2)
+BETA_STEP = Fraction(1)
+MOVES_PER_OBJECT = 40
+LEAST_MOVES = 200
+WALK_MOVES = 100
+INITIAL_ACCEPTANCE = 0.9
+STALL_TEMPERATURES = 6
+MAX_TEMPERATURES = 150
+
+MOVES = ("swap", "translate", "mirror", "reorder")
+
+
+class PlaceError(ValueError):
+    """A netlist, parameter or placement that the placer cannot use."""
+
+
+# Column grid
+
+@dataclass(frozen=True)
+class Columns:
+    """The router's column grid and the column counts the placer packs with.
+
+    Column 0 is the leftmost diffusion contact the side keep-out allows, and
+    every column is half a contacted gate pitch from the next.
+    """
+
+    origin: int
+    pitch: int
+    overhang: int
+    break_gap: int
+    step_gap: int
+
+    def x(self, column):
+        return self.origin + column * self.pitch
+
+    def sites(self, rules, last_column):
+        """Whole sites for diffusion up to last_column, with the side keep-out."""
+        right = self.x(last_column) + self.overhang + rules.keepout_diff
+        return -(-right // rules.site_width)
+
+    def last_column(self, rules, sites, clearance):
+        """The rightmost column whose centre keeps clearance from the right side."""
+        return (sites * rules.site_width - clearance - self.origin) // self.pitch
+
+
+def columns_of(rules):
+    """Derive the column grid from the rule table."""
+    pitch = rules.contacted_gate_pitch // 2
+    if 2 * pitch != rules.contacted_gate_pitch:
+        raise PlaceError("the contacted gate pitch is not a whole number of grid steps")
+
+    # Diffusion past a contact column
+    overhang = rules["licon.1"] // 2 + rules["licon.5a"]
+    origin = rules.keepout_diff + overhang
+
+    # Breaks and width changes
+    break_gap = -(-(2 * overhang + rules["difftap.3"]) // pitch)
+    half_gate = rules.gate_length // 2
+    step = pitch + overhang + rules["poly.4"] + half_gate
+    step_gap = -(-step // pitch)
+    if pitch + overhang - half_gate < rules["poly.7"]:
+        raise PlaceError("a width step one column from the wider gate breaks poly.7")
+    return Columns(origin, pitch, overhang, break_gap, max(2, step_gap))
+
+
+# Placed cell
+
+@dataclass(frozen=True)
+class PlacedDevice:
+    """One transistor on the grid: its row, gate column and diffusion columns."""
+
+    device: object
+    row: str
+    gate: int
+    left: int
+    right: int
+    left_net: str
+    right_net: str
+
+
+@dataclass(frozen=True)
+class Placement:
+    devices: tuple
+    sites: int
+    cost: Fraction
+    wirelength: int
+    seed: int
+    beta: Fraction
+    last_column: int
+
+    def contact_columns(self):
+        """Each (row, column) of diffusion with the net it holds."""
+        columns = {}
+        for placed in self.devices:
+            for column, net in ((placed.left, placed.left_net), (placed.right, placed.right_net)):
+                held = columns.setdefault((placed.row, column), net)
+                if held != net:
+                    raise PlaceError(f"row {placed.row} column {column} holds both {held} and {net}")
+        return columns
+
+
+# Packing
+
+def _oriented(subchain, mirrored):
+    if not mirrored:
+        return tuple((step.device, step.left, step.right) for step in subchain)
+    return tuple((step.device, step.right, step.left) for step in reversed(subchain))
+
+
+def pack_row(objects, columns):
+    """Pack oriented objects left to right, sharing diffusion where end nets meet.
+
+    Returns (device, gate, left, right, left net, right net) for each
+    transistor, in columns.
+    """
+    placed = []
+    contact = None
+    previous = None
+    for steps in objects:
+        shares = previous is not None and steps[0][1] == previous[2]
+        if previous is None:
+            contact = 0
+        elif not shares:
+            contact = contact + columns.break_gap
+
+        for index, (device, left, right) in enumerate(steps):
+            if previous is not None and (index > 0 or shares):
+                before = previous[0].w
+                gate_before = placed[-1][1]
+                if device.w > before:
+                    contact = gate_before + columns.step_gap - 1
+                    gate = contact + 1
+                elif device.w < before:
+                    contact = gate_before + 1
+                    gate = gate_before + columns.step_gap
+                else:
+                    contact = gate_before + 1
+                    gate = contact + 1
+                placed[-1][3] = contact
+            else:
+                gate = contact + 1
+            placed.append([device, gate, contact, gate + 1, left, right])
+            contact = gate + 1
+            previous = (device, left, right)
+    return [tuple(item) for item in placed]
+
+
+def stretch(column, shift, last):
+    """A column after uniform expansion (Equation 3), rounded to the grid."""
+    if last == 0:
+        return column
+    return column + math.floor(shift * column / last + Fraction(1, 2))
+
+
+def _expand(rows, shift, last):
+    """Move every column right in proportion to its x.
+
+    Our rows are often a single chain, so moving whole objects would add room
+    only at the right end. Each gate and contact column moves instead, which
+    stretches shared diffusion and never breaks it.
+    """
+    return {row: [(device, stretch(gate, shift, last), stretch(left, shift, last),
+                   stretch(right, shift, last), left_net, right_net)
+                  for device, gate, left, right, left_net, right_net in placed]
+            for row, placed in rows.items()}
+
+
+# Cost
+
+def rmst_length(points):
+    """Rectilinear minimum spanning tree length of a set of points (Prim)."""
+    points = sorted(set(points))
+    if len(points) < 2:
+        return 0
+    inside = [points[0]]
+    distance = {point: abs(point[0] - points[0][0]) + abs(point[1] - points[0][1])
+                for point in points[1:]}
+    total = 0
+    while distance:
+        nearest = min(distance, key=lambda point: (distance[point], point))
+        total += distance.pop(nearest)
+        for point in distance:
+            step = abs(point[0] - nearest[0]) + abs(point[1] - nearest[1])
+            if step < distance[point]:
+                distance[point] = step
+    return total
+
+
+def terminal_rows(rules):
+    """The y of gate and diffusion terminals in the wire-length estimate."""
+    return {
+        "gate": rules.gate_contact_centre,
+        "n": rules.ndiff_bottom + rules.min_device_width // 2,
+        "p": rules.pdiff_top - rules.min_device_width // 2,
+    }
+
+
+def net_terminals(devices, columns, rows):
+    """Terminal points of every signal net, from placed devices as tuples."""
+    terminals = {}
+    for row, placed in devices.items():
+        for device, gate, left, right, left_net, right_net in placed:
+            terminals.setdefault(device.gate, set()).add((columns.x(gate), rows["gate"]))
+            for column, net in ((left, left_net), (right, right_net)):
+                terminals.setdefault(net, set()).add((columns.x(column), rows[row]))
+    for supply in SUPPLIES:
+        terminals.pop(supply, None)
+    return terminals
+
+
+def gate_clashes(rows):
+    """N and P gates of different nets in the same or neighbouring columns.
+
+    Both would need the gate-contact channel at that place, where their
+    poly cannot keep poly.2 apart.
+    """
+    gates = {row: [(gate, device.gate) for device, gate, *_ in placed]
+             for row, placed in rows.items()}
+    return sum(1 for n_gate, n_net in gates.get("n", ()) for p_gate, p_net in gates.get("p", ())
+               if abs(n_gate - p_gate) <= 1 and n_net != p_net)
+
+
+def expansion(terminals, rules, beta):
+    """Added width in nm from Equation 2, with the row height fixed."""
+    heights = sum(max(y for _, y in points) - min(y for _, y in points)
+                  for points in terminals.values())
+    return beta * rules.contacted_gate_pitch * Fraction(heights, rules.row_height)
+
+
+# Annealing state
+
+class State:
+    """Chainings of every cluster and the object sequence of each row."""
+
+    def __init__(self, chainings, polarity, rows):
+        self.chainings = chainings
+        self.polarity = polarity
+        self.rows = rows
+
+    def copy(self):
+        return State(list(self.chainings), self.polarity,
+                     {row: list(objects) for row, objects in self.rows.items()})
+
+    def objects(self, row):
+        return [_oriented(self.chainings[cluster].subchains[index], mirrored)
+                for cluster, index, mirrored in self.rows[row]]
+
+    def count(self):
+        return sum(len(objects) for objects in self.rows.values())
+
+
+class Placer:
+    """Anneal one trial of a cell's placement."""
+
+    def __init__(self, rules, devices, beta=BETA, w1=W1, w2=W2, w3=W3, seed=1,
+                 moves_per_object=MOVES_PER_OBJECT, stall=STALL_TEMPERATURES,
+                 max_temperatures=MAX_TEMPERATURES):
+        self.rules = rules
+        self.columns = columns_of(rules)
+        self.rows_y = terminal_rows(rules)
+        self.devices = tuple(devices)
+        self.beta = _fraction("beta", beta, allow_zero=True)
+        self.w1 = _fraction("w1", w1, allow_zero=True)
+        self.w2 = _fraction("w2", w2, allow_zero=True)
+        self.w3 = _fraction("w3", w3, allow_zero=True)
+        self.seed = seed
+        self.moves_per_object = _count("moves per object", moves_per_object)
+        self.stall = _count("stall temperatures", stall)
+        self.max_temperatures = _count("temperature limit", max_temperatures)
+        self.rng = random.Random(seed)
+
+    def initial(self):
+        groups = clusters(self.devices)
+        chainings = [euler_chaining(group.devices, self.rng) for group in groups]
+        rows = {row: [] for row in ROWS}
+        for cluster, (group, chaining) in enumerate(zip(groups, chainings)):
+            for index in range(len(chaining.subchains)):
+                rows[group.polarity].append((cluster, index, False))
+        for objects in rows.values():
+            self.rng.shuffle(objects)
+        return State(chainings, [group.polarity for group in groups], rows)
+
+    # Evaluation
+
+    def layout(self, state):
+        """Placed devices after expansion, the width in sites and the cost."""
+        packed = {row: pack_row(state.objects(row), self.columns) for row in ROWS}
+        last = max((item[3] for placed in packed.values() for item in placed), default=0)
+
+        terminals = net_terminals(packed, self.columns, self.rows_y)
+        extra = expansion(terminals, self.rules, self.beta)
+        expanded = _expand(packed, extra / self.columns.pitch, last)
+        last = max((item[3] for placed in expanded.values() for item in placed), default=0)
+
+        terminals = net_terminals(expanded, self.columns, self.rows_y)
+        wirelength = sum(rmst_length(points) for points in terminals.values())
+        clashes = gate_clashes(expanded)
+        sites = self.columns.sites(self.rules, last)
+        area = Fraction(sites * self.rules.site_width * self.rules.row_height, 10 ** 6)
+        cost = self.w1 * area + self.w2 * Fraction(wirelength, 1000) + self.w3 * clashes
+        return expanded, sites, cost, wirelength, last
+
+    def cost(self, state):
+        return self.layout(state)[2]
+
+    # Moves
+
+    def move(self, state):
+        """A random legal move, as a new state."""
+        state = state.copy()
+        kind = self.rng.choice(MOVES)
+        crowded = [row for row in ROWS if len(state.rows[row]) > 1]
+        if kind in ("swap", "translate") and not crowded:
+            kind = self.rng.choice(("mirror", "reorder"))
+        if kind == "swap":
+            objects = state.rows[self.rng.choice(crowded)]
+            a, b = self.rng.sample(range(len(objects)), 2)
+            objects[a], objects[b] = objects[b], objects[a]
+        elif kind == "translate":
+            objects = state.rows[self.rng.choice(crowded)]
+            item = objects.pop(self.rng.randrange(len(objects)))
+            objects.insert(self.rng.randrange(len(objects) + 1), item)
+        elif kind == "mirror":
+            row = self.rng.choice([row for row in ROWS if state.rows[row]])
+            objects = state.rows[row]
+            index = self.rng.randrange(len(objects))
+            cluster, subchain, mirrored = objects[index]
+            objects[index] = (cluster, subchain, not mirrored)
+        else:
+            cluster = self.rng.randrange(len(state.chainings))
+            state.chainings[cluster] = reorder(state.chainings[cluster], self.rng)
+            row = state.polarity[cluster]
+            state.rows[row] = [(c, i, False if c == cluster else m)
+                               for c, i, m in state.rows[row]]
+        return state
+
+    # Schedule
+
+    def initial_temperature(self, state):
+        """From the mean uphill step of a random walk, for the set initial acceptance."""
+        cost = self.cost(state)
+        uphill = []
+        for _ in range(WALK_MOVES):
+            state = self.move(state)
+            after = self.cost(state)
+            if after > cost:
+                uphill.append(after - cost)
+            cost = after
+        if not uphill:
+            return 1.0
+        return float(sum(uphill) / len(uphill)) / -math.log(INITIAL_ACCEPTANCE)
+
+    def anneal(self):
+        state = self.initial()
+        temperature = self.initial_temperature(state.copy())
+        cost = self.cost(state)
+        best, best_cost = state, cost
+        moves = max(LEAST_MOVES, self.moves_per_object * state.count())
+        still = 0
+        for _ in range(self.max_temperatures):
+            accepted = 0
+            improved = False
+            for _ in range(moves):
+                candidate = self.move(state)
+                after = self.cost(candidate)
+                delta = float(after - cost)
+                if delta <= 0 or self.rng.random() < math.exp(-delta / temperature):
+                    state, cost = candidate, after
+                    accepted += 1
+                    if cost < best_cost:
+                        best, best_cost = state, cost
+                        improved = True
+            still = 0 if improved else still + 1
+            if still >= self.stall:
+                break
+            temperature *= _cooling(accepted / moves)
+        return self.result(best)
+
+    def result(self, state):
+        expanded, sites, cost, wirelength, last = self.layout(state)
+        devices = []
+        for row in ROWS:
+            for device, gate, left, right, left_net, right_net in expanded[row]:
+                devices.append(PlacedDevice(device, row, gate, left, right, left_net, right_net))
+        placement = Placement(tuple(devices), sites, cost, wirelength, self.seed, self.beta, last)
+        placement.contact_columns()
+        return placement
+
+
+def _cooling(acceptance):
+    """Adaptive cooling: fast while nearly every move is taken, slow in the useful range."""
+    if acceptance > 0.96:
+        return 0.5
+    if acceptance > 0.8:
+        return 0.9
+    if acceptance > 0.15:
+        return 0.95
+    return 0.8
+
+
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise PlaceError(f"{name} must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _fraction(name, value, allow_zero=False):
+    if isinstance(value, bool) or not isinstance(value, (int, Fraction)):
+        raise PlaceError(f"{name} must be an integer or a Fraction, not {value!r}")
+    value = Fraction(value)
+    if value < 0 or (value == 0 and not allow_zero):
+        raise PlaceError(f"{name} must be {'at least' if allow_zero else 'above'} 0, not {value}")
+    return value
+
+
+def check_placement(placement, devices, columns):
+    """Raise PlaceError unless every device is placed once, in its row, without overlap."""
+    names = sorted(placed.device.name for placed in placement.devices)
+    expected = sorted(device.name for device in devices)
+    if names != expected:
+        raise PlaceError(f"placement holds {names}, the cell has {expected}")
+    for placed in placement.devices:
+        if placed.row != placed.device.polarity:
+            raise PlaceError(f"{placed.device.name} is a {placed.device.polarity} device "
+                             f"in row {placed.row}")
+        if not placed.left < placed.gate < placed.right or placed.left < 0:
+            raise PlaceError(f"{placed.device.name} has gate column {placed.gate} outside "
+                             f"its diffusion {placed.left} to {placed.right}")
+        if sorted((placed.left_net, placed.right_net)) != sorted((placed.device.source,
+                                                                  placed.device.drain)):
+            raise PlaceError(f"{placed.device.name} sits between {placed.left_net} and "
+                             f"{placed.right_net}")
+    for row in ROWS:
+        spans = sorted((placed.left, placed.right, placed.device.name)
+                       for placed in placement.devices if placed.row == row)
+        for (_, right, name), (left, _, other) in zip(spans, spans[1:]):
+            if left < right:
+                raise PlaceError(f"{name} and {other} overlap in row {row}")
+            if left > right and left - right < columns.break_gap:
+                raise PlaceError(f"{name} and {other} are {left - right} columns apart in row "
+                                 f"{row}, a break needs {columns.break_gap}")
+
+        # Gates on one diffusion of different widths need the step gap
+        placed = {item.device.name: item for item in placement.devices if item.row == row}
+        for (_, right, name), (left, _, other) in zip(spans, spans[1:]):
+            first, second = placed[name], placed[other]
+            if left == right and first.device.w != second.device.w:
+                if second.gate - first.gate < columns.step_gap:
+                    raise PlaceError(f"{name} and {other} differ in width and their gates are "
+                                     f"{second.gate - first.gate} columns apart in row {row}, "
+                                     f"a width step needs {columns.step_gap}")
+    placement.contact_columns()
+
+
+OPTIONS = ("w1", "w2", "w3", "moves_per_object", "stall", "max_temperatures")
+
+
+def place(rules, devices, trials=TRIALS, beta=BETA, **options):
+    """Anneal trials with seeds 1 to trials; return them smallest area first."""
+    unknown = sorted(set(options) - set(OPTIONS))
+    if unknown:
+        raise PlaceError(f"unknown placer option {unknown[0]!r}; the options are "
+                         f"{', '.join(OPTIONS)}, and trials use seeds 1 to trials")
+    try:
+        devices = tuple(devices)
+        for polarity in ROWS:
+            group = [device for device in devices if device.polarity == polarity]
+            if group:
+                check_devices(group)
+    except ChainError as error:
+        raise PlaceError(str(error)) from None
+    if not devices:
+        raise PlaceError("no transistors to place")
+    _count("trials", trials)
+
+    results = []
+    for seed in range(1, trials + 1):
+        placement = Placer(rules, devices, beta=beta, seed=seed, **options).anneal()
+        check_placement(placement, devices, columns_of(rules))
+        results.append(placement)
+    return sorted(results, key=lambda placement: (placement.sites, placement.cost, placement.seed))

@@ -1,0 +1,336 @@
+import os
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from nachain.chain import Chaining, Step
+from nachain.netlist import Device, read_cell
+from nachain.place import (Placement, PlacedDevice, Placer, PlaceError, State, _expand, check_placement,
+                           columns_of, expansion, gate_clashes, pack_row, place, rmst_length, stretch)
+from nachain.rules import load_rules
+
+ROOT = Path(__file__).resolve().parents[1]
+MAJ3M = ROOT / "cells" / "nachain_maj3m_1" / "nachain_maj3m_1.cdl"
+
+RULES = load_rules()
+COLUMNS = columns_of(RULES)
+
+
+def nfet(name, source, drain, w=420, gate="G", m=1):
+    return Device(name, "sky130_fd_pr__nfet_01v8", drain, gate, source, "VNB", w, 150, m, 0)
+
+
+def pfet(name, source, drain, w=420, gate="G"):
+    return Device(name, "sky130_fd_pr__pfet_01v8_hvt", drain, gate, source, "VPB", w, 150, 1, 0)
+
+
+def maj3m():
+    return read_cell(MAJ3M, "nachain_maj3m_1").devices
+
+
+def inverter():
+    return [nfet("MN", "VGND", "Y", gate="A"), pfet("MP", "VPWR", "Y", gate="A")]
+
+
+def placed(device, row, gate, left, right, left_net, right_net):
+    return PlacedDevice(device, row, gate, left, right, left_net, right_net)
+
+
+def placement(devices):
+    return Placement(tuple(devices), 4, Fraction(0), 0, 1, Fraction(2), 5)
+
+
+def columns_and_nets(result):
+    return [(d.device.name, d.row, d.gate, d.left, d.right, d.left_net, d.right_net)
+            for d in result.devices]
+
+
+# Rectilinear minimum spanning tree
+
+def test_rmst_length_by_hand():
+    # One diagonal step: rectilinear 3 + 4, Euclidean 5, largest step 4
+    assert rmst_length([(0, 0), (3, 4)]) == 7
+
+    # An L of three points: 4 up and 3 across
+    assert rmst_length([(0, 0), (0, 4), (3, 0)]) == 7
+
+    # Two far points joined through a close pair: 6 + 2 + 6, where a star from (0, 0) gives 22
+    assert rmst_length([(0, 0), (10, 0), (5, 1), (5, -1)]) == 14
+
+    # A plus without its centre: three edges of 2 + 2, Euclidean about 8.5
+    assert rmst_length([(2, 0), (0, 2), (-2, 0), (0, -2)]) == 12
+
+    # A plus with its centre: four arms of 2
+    assert rmst_length([(0, 0), (2, 0), (0, 2), (-2, 0), (0, -2)]) == 8
+
+    assert rmst_length([(0, 0), (0, 0), (5, 1), (5, 1)]) == 6
+    assert rmst_length([(7, 9)]) == 0
+    assert rmst_length([(7, 9), (7, 9)]) == 0
+    assert rmst_length([]) == 0
+
+
+# Uniform expansion
+
+def test_expansion_by_hand():
+    # Gate terminals at y 1160, N at 235 + 210 = 445, P at 2485 - 210 = 2275.
+    # Y spans the rows, 1830 high, and its x does not count. A has one
+    # point. Beta 2 adds 2 * 420 * 1830 / 2720 = 19215/34 nm (about 565).
+    terminals = {"Y": {(680, 445), (1940, 2275)}, "A": {(470, 1160)}}
+    assert expansion(terminals, RULES, Fraction(2)) == Fraction(19215, 34)
+
+    # B adds 1160 - 445 = 715 and its width of 5000 adds nothing
+    terminals["B"] = {(0, 445), (5000, 1160)}
+    assert expansion(terminals, RULES, Fraction(2)) == Fraction(2 * 420 * (1830 + 715), 2720)
+    assert expansion(terminals, RULES, Fraction(1, 2)) == Fraction(420 * (1830 + 715), 2 * 2720)
+    assert expansion(terminals, RULES, Fraction(0)) == 0
+    assert expansion({}, RULES, Fraction(2)) == 0
+
+
+def test_inverter_layout_by_hand():
+    # The N and P transistor of an inverter, one object in each row. Both
+    # pack to gate column 1 and contacts 0 and 2, with Y at column 2.
+    n, p = inverter()
+    state = State([Chaining(((Step(n, "VGND", "Y"),),)), Chaining(((Step(p, "VPWR", "Y"),),))],
+                  ["n", "p"], {"n": [(0, 0, False)], "p": [(1, 0, False)]})
+    expanded, sites, cost, wirelength, last = Placer(RULES, [n, p]).layout(state)
+
+    # 19215/34 nm is 1281/476 columns (about 2.69) at 210 nm. Over the last
+    # column 2, column 1 moves by round(1.35) = 1 and column 2 by round(2.69) = 3.
+    assert expanded == {"n": [(n, 2, 0, 5, "VGND", "Y")], "p": [(p, 2, 0, 5, "VPWR", "Y")]}
+    assert last == 5
+
+    # Y runs straight up at one x, A's gates share one point
+    assert wirelength == 1830
+
+    # Diffusion ends at 260 + 5 * 210 + 125 = 1435 nm, 1570 nm with the keep-out: 4 sites
+    assert sites == 4
+    assert cost == Fraction(4 * 460 * 2720, 10 ** 6) + Fraction(1830, 1000)
+
+
+def test_stretch_rounds_half_up():
+    # The move is shift * column / last, rounded half up
+    assert stretch(1, Fraction(99, 100), 2) == 1
+    assert stretch(1, Fraction(1), 2) == 2
+    assert stretch(5, Fraction(49, 10), 10) == 7
+    assert stretch(5, Fraction(5), 10) == 8
+
+    assert stretch(0, Fraction(7), 10) == 0
+    assert stretch(10, Fraction(7), 10) == 17
+    assert stretch(3, Fraction(7), 0) == 3
+
+
+def test_expand_moves_every_column():
+    # Shift 5/2 over last column 5 moves column c by round(c / 2)
+    a, b = nfet("M1", "A", "B"), nfet("M2", "B", "C", w=840)
+    rows = {"n": [(a, 1, 0, 3, "A", "B"), (b, 4, 3, 5, "B", "C")], "p": []}
+    assert _expand(rows, Fraction(5, 2), 5) == {
+        "n": [(a, 2, 0, 5, "A", "B"), (b, 6, 5, 8, "B", "C")], "p": []}
+
+
+# Column grid
+
+def test_columns_of_the_rule_table():
+    # The contacted gate pitch is poly.1a 0.15 + 2 * licon.11 0.05 +
+    # licon.1 0.17 = 0.42 um, and a column is half of it, 210 nm.
+    # Diffusion passes a contact centre by licon.1 / 2 + licon.5a =
+    # 85 + 40 = 125 nm. Column 0 sits that far inside the side keep-out of
+    # difftap.3 / 2 = 135 nm, at 260 nm.
+    # A break needs 125 + 270 + 125 = 520 nm between contact centres, 3 columns.
+    # A width step needs 210 + 125 + 75 + 75 (poly.4) + 75 = 560 nm from
+    # the narrower gate to the wider one, 3 columns. With the contact one
+    # column from the wider gate, its diffusion edge is 210 + 125 - 75 = 260 nm
+    # from that gate, which keeps poly.7 0.25 um.
+    columns = columns_of(RULES)
+    assert (columns.origin, columns.pitch, columns.overhang) == (260, 210, 125)
+    assert (columns.break_gap, columns.step_gap) == (3, 3)
+    assert columns.x(0) == 260 and columns.x(4) == 1100
+
+    # Column 18 ends at 260 + 3780 + 125 + 135 = 4300 nm, in 10 sites of 460
+    assert columns.sites(RULES, 18) == 10
+    assert columns.sites(RULES, 17) == 9
+
+
+# Packing
+
+def test_pack_row_same_width():
+    a, b = nfet("M1", "A", "B"), nfet("M2", "B", "C")
+    expected = [(a, 1, 0, 2, "A", "B"), (b, 3, 2, 4, "B", "C")]
+    assert pack_row([((a, "A", "B"), (b, "B", "C"))], COLUMNS) == expected
+
+    # Two objects sharing an end net share the contact column
+    assert pack_row([((a, "A", "B"),), ((b, "B", "C"),)], COLUMNS) == expected
+
+
+def test_pack_row_width_change():
+    # The contact sits one column from the wider gate, the gates 3 columns apart
+    narrow, wide = nfet("M1", "A", "B"), nfet("M2", "B", "C", w=840)
+    assert pack_row([((narrow, "A", "B"), (wide, "B", "C"))], COLUMNS) == [
+        (narrow, 1, 0, 3, "A", "B"), (wide, 4, 3, 5, "B", "C")]
+
+    wide, narrow = nfet("M1", "A", "B", w=840), nfet("M2", "B", "C")
+    assert pack_row([((wide, "A", "B"), (narrow, "B", "C"))], COLUMNS) == [
+        (wide, 1, 0, 2, "A", "B"), (narrow, 4, 2, 5, "B", "C")]
+
+    # Between objects as well
+    assert pack_row([((wide, "A", "B"),), ((narrow, "B", "C"),)], COLUMNS) == [
+        (wide, 1, 0, 2, "A", "B"), (narrow, 4, 2, 5, "B", "C")]
+
+
+def test_pack_row_break():
+    # Objects without a shared end net are break_gap columns apart
+    a, b, c = nfet("M1", "A", "B"), nfet("M2", "C", "D"), nfet("M3", "D", "E", w=840)
+    assert pack_row([((a, "A", "B"),), ((b, "C", "D"), (c, "D", "E"))], COLUMNS) == [
+        (a, 1, 0, 2, "A", "B"), (b, 6, 5, 8, "C", "D"), (c, 9, 8, 10, "D", "E")]
+
+    # Only the oriented left net counts: M4 ends on B but starts on C
+    d = nfet("M4", "B", "C")
+    assert pack_row([((a, "A", "B"),), ((d, "C", "B"),)], COLUMNS)[1][1:4] == (6, 5, 7)
+    assert pack_row([((a, "A", "B"),), ((d, "B", "C"),)], COLUMNS)[1][1:4] == (3, 2, 4)
+
+
+# Moves
+
+@pytest.mark.parametrize("devices", [maj3m(), inverter()], ids=["maj3m_1", "inverter"])
+def test_moves_keep_a_legal_placement(devices):
+    placer = Placer(RULES, devices, seed=3)
+    state = placer.initial()
+    seen = set()
+    for _ in range(300):
+        state = placer.move(state)
+        result = placer.result(state)
+        check_placement(result, devices, COLUMNS)
+        seen.add(tuple(columns_and_nets(result)))
+    assert len(seen) > 1
+
+
+def test_check_placement_refuses():
+    a, b = nfet("M1", "A", "B"), nfet("M2", "B", "C")
+    good = [placed(a, "n", 1, 0, 2, "A", "B"), placed(b, "n", 3, 2, 4, "B", "C")]
+    check_placement(placement(good), [a, b], COLUMNS)
+
+    bad = {
+        "overlap": [good[0], placed(b, "n", 2, 1, 3, "B", "C")],
+        "row": [good[0], placed(b, "p", 3, 2, 4, "B", "C")],
+        "missing": [good[0]],
+        "twice": [good[0], good[0], good[1]],
+        "gate": [good[0], placed(b, "n", 5, 2, 4, "B", "C")],
+        "nets": [good[0], placed(b, "n", 3, 2, 4, "B", "D")],
+        "break": [good[0], placed(b, "n", 5, 4, 6, "B", "C")],
+        "shared": [good[0], placed(b, "n", 3, 2, 4, "C", "B")],
+    }
+    messages = {
+        "overlap": "M1 and M2 overlap in row n",
+        "row": "M2 is a n device in row p",
+        "missing": r"placement holds \['M1'\], the cell has \['M1', 'M2'\]",
+        "twice": r"placement holds \['M1', 'M1', 'M2'\]",
+        "gate": "M2 has gate column 5 outside its diffusion 2 to 4",
+        "nets": "M2 sits between B and D",
+        "break": "M1 and M2 are 2 columns apart in row n, a break needs 3",
+        "shared": "row n column 2 holds both B and C",
+    }
+    for kind, devices in bad.items():
+        with pytest.raises(PlaceError, match=messages[kind]):
+            check_placement(placement(devices), [a, b], COLUMNS)
+
+    # A width step needs step_gap columns between the gates, in either order
+    wide = nfet("M2", "B", "C", w=840)
+    for first, second in ((a, wide), (wide, a)):
+        left, right = (first, "A", "B"), (second, "B", "C")
+        if first is wide:
+            left, right = (wide, "C", "B"), (a, "B", "A")
+        close = [placed(left[0], "n", 1, 0, 2, left[1], left[2]),
+                 placed(right[0], "n", 3, 2, 4, right[1], right[2])]
+        apart = [placed(left[0], "n", 1, 0, 3, left[1], left[2]),
+                 placed(right[0], "n", 4, 3, 5, right[1], right[2])]
+        check_placement(placement(apart), [a, wide], COLUMNS)
+        with pytest.raises(PlaceError, match="differ in width and their gates are 2 columns "
+                                             "apart in row n, a width step needs 3"):
+            check_placement(placement(close), [a, wide], COLUMNS)
+
+
+# Seeds
+
+def test_same_seed_same_placement():
+    options = {"seed": 4, "max_temperatures": 2}
+    first = Placer(RULES, maj3m(), **options).anneal()
+    second = Placer(RULES, maj3m(), **options).anneal()
+    assert columns_and_nets(first) == columns_and_nets(second)
+    assert (first.cost, first.sites, first.seed) == (second.cost, second.sites, 4)
+
+
+def test_same_seed_under_another_hash_seed():
+    # Set order changes with PYTHONHASHSEED, the placement must not
+    script = ("from nachain.rules import load_rules\n"
+              "from nachain.netlist import read_cell\n"
+              "from nachain.place import Placer\n"
+              f"devices = read_cell({str(MAJ3M)!r}, 'nachain_maj3m_1').devices\n"
+              "result = Placer(load_rules(), devices, seed=4, max_temperatures=2).anneal()\n"
+              "print([(d.device.name, d.gate, d.left, d.right, d.left_net, d.right_net) "
+              "for d in result.devices])\n")
+    outputs = set()
+    for hash_seed in ("1", "2"):
+        environment = dict(os.environ, PYTHONHASHSEED=hash_seed)
+        run = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                             capture_output=True, text=True, check=True)
+        outputs.add(run.stdout)
+    assert len(outputs) == 1
+
+
+# Gate clashes
+
+def test_gate_clashes_by_hand():
+    a, b = nfet("MA", "X", "Y", gate="A"), pfet("MB", "X", "Y", gate="B")
+    same = pfet("MS", "X", "Y", gate="A")
+
+    # N gate of A at 5, P gate of B at 5, 6 and 7: clashes at 5 and 6 only
+    for column, clashes in ((5, 1), (6, 1), (7, 0), (4, 1), (3, 0)):
+        rows = {"n": [(a, 5, 4, 6, "X", "Y")], "p": [(b, column, column - 1, column + 1, "X", "Y")]}
+        assert gate_clashes(rows) == clashes
+
+        # The rows swapped
+        swapped = {"n": [(b, column, column - 1, column + 1, "X", "Y")], "p": [(a, 5, 4, 6, "X", "Y")]}
+        assert gate_clashes(swapped) == clashes
+
+    # Gates of one net share the channel
+    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": [(same, 5, 4, 6, "X", "Y")]}) == 0
+    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")],
+                         "p": [(b, 4, 3, 5, "X", "Y"), (b, 6, 5, 7, "X", "Y")]}) == 2
+    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": []}) == 0
+
+
+# Parameters
+
+def test_bad_parameters():
+    devices = inverter()
+    cases = [
+        ({"trials": 0}, "trials must be a whole number of at least 1, not 0"),
+        ({"beta": -1}, "beta must be at least 0, not -1"),
+        ({"w1": 0.5}, "w1 must be an integer or a Fraction, not 0.5"),
+        ({"w1": True}, "w1 must be an integer or a Fraction, not True"),
+        ({"moves_per_object": 0}, "moves per object must be a whole number of at least 1, not 0"),
+    ]
+    for options, message in cases:
+        with pytest.raises(PlaceError, match=message):
+            place(RULES, devices, **options)
+
+    with pytest.raises(PlaceError, match="no transistors to place"):
+        place(RULES, [])
+    with pytest.raises(PlaceError, match="unknown placer option 'seed'"):
+        place(RULES, devices, seed=3)
+    with pytest.raises(PlaceError, match="m=2; write each finger"):
+        place(RULES, [nfet("MN", "VGND", "Y", gate="A", m=2), devices[1]])
+
+
+# Trials
+
+def test_place_sorts_trials():
+    devices = maj3m()
+    results = place(RULES, devices, trials=3)
+    keys = [(result.sites, result.cost, result.seed) for result in results]
+    assert keys == sorted(keys)
+    assert sorted(result.seed for result in results) == [1, 2, 3]
+    for result in results:
+        check_placement(result, devices, COLUMNS)

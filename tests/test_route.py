@@ -1,0 +1,261 @@
+import itertools
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from nachain.generate import generate
+from nachain.netlist import Device, read_cell
+from nachain.place import Placement, PlacedDevice
+from nachain.route import (SPACING, Grid, RouteError, Router, _distance_squared, net_terminals,
+                           reserve_pins, route)
+from nachain.rules import load_rules
+
+ROOT = Path(__file__).resolve().parents[1]
+NAME = "nachain_maj3m_1"
+INVERTER_PORTS = ("A", "Y", "VGND", "VPWR", "VNB", "VPB")
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules()
+
+
+def inverter(sites=3):
+    """An inverter on columns 0 to 2 of both rows, VGND and VPWR on the left."""
+    n = Device("MN", "sky130_fd_pr__nfet_01v8", "Y", "A", "VGND", "VNB", 420, 150, 1, 0)
+    p = Device("MP", "sky130_fd_pr__pfet_01v8_hvt", "Y", "A", "VPWR", "VPB", 420, 150, 1, 0)
+    devices = (PlacedDevice(n, "n", 1, 0, 2, "VGND", "Y"), PlacedDevice(p, "p", 1, 0, 2, "VPWR", "Y"))
+    return Placement(devices, sites, Fraction(0), 0, 1, Fraction(2), 2)
+
+
+def inverter_grid(rules, sites=3):
+    return Grid(rules, inverter(sites), sites, INVERTER_PORTS)
+
+
+def element(grid, name):
+    return next(item for item in grid.elements if item.name == name)
+
+
+def shapes_on(item, layer):
+    return [box for shape_layer, box in item.shapes if shape_layer == layer]
+
+
+def own(grid, net, name):
+    item = grid.nodes[name]
+    item.owner = net
+    grid.block(item)
+    return item.index
+
+
+# Spacing between shapes
+
+def test_distance_squared_corner_to_corner():
+    # Corners 30 nm apart in x and 40 nm in y are 50 nm apart
+    assert _distance_squared((0, 0, 10, 10), (40, 50, 60, 60)) == 50 ** 2
+    assert _distance_squared((40, 50, 60, 60), (0, 0, 10, 10)) == 50 ** 2
+    assert _distance_squared((0, 0, 10, 10), (25, 5, 30, 8)) == 15 ** 2
+    assert _distance_squared((0, 0, 10, 10), (10, 10, 20, 20)) == 0
+    assert _distance_squared((0, 0, 10, 10), (5, 5, 6, 6)) == 0
+
+
+def test_conflicts_follow_the_spacing_rules(rules):
+    grid = inverter_grid(rules)
+
+    # Every pair by brute force
+    expected = [set() for _ in grid.elements]
+    drawn = [(item.index, layer, box) for item in grid.elements if item.kind != "dropped"
+             for layer, box in item.shapes if layer in SPACING]
+    for (a, layer_a, box_a), (b, layer_b, box_b) in itertools.combinations(drawn, 2):
+        if a != b and layer_a == layer_b and \
+                _distance_squared(box_a, box_b) < rules[SPACING[layer_a]] ** 2:
+            expected[a].add(b)
+            expected[b].add(a)
+    assert grid.conflicts == expected
+
+    # Pairs exactly at the spacing rule do not conflict
+    pairs = [
+        ("li1", grid.nodes[("li1", 3, 380)], grid.nodes[("li1", 3, 720)]),
+        ("met1", grid.nodes[("met1", 3, 1160)], grid.nodes[("met1", 3, 1530)]),
+        ("poly", element(grid, ("wire", ("gate", "MN"), ("poly", 1, 1160))),
+         element(grid, ("licon", 3, "v", 0))),
+    ]
+    for layer, a, b in pairs:
+        (box_a,), boxes_b = shapes_on(a, layer), shapes_on(b, layer)
+        assert min(_distance_squared(box_a, box) for box in boxes_b) == rules[SPACING[layer]] ** 2
+        assert b.index not in grid.conflicts[a.index]
+
+
+@pytest.mark.parametrize("layer, name", [
+    ("li1", ("li1", 3, 1530)),
+    ("met1", ("met1", 3, 1530)),
+    ("poly", ("poly", 3, 1160)),
+])
+def test_near_at_the_spacing_limit(rules, layer, name):
+    grid = inverter_grid(rules)
+    target = grid.nodes[name]
+    (box,) = shapes_on(target, layer)
+    spacing = rules[SPACING[layer]]
+
+    def box_right_of(gap):
+        return (box[2] + gap, box[1], box[2] + gap + 100, box[3])
+
+    def box_above(gap):
+        return (box[0], box[3] + gap, box[2], box[3] + gap + 100)
+
+    assert target.index not in grid.near(layer, box_right_of(spacing))
+    assert target.index in grid.near(layer, box_right_of(spacing - 5))
+    assert target.index not in grid.near(layer, box_above(spacing))
+    assert target.index in grid.near(layer, box_above(spacing - 5))
+
+
+def test_owned_element_refuses_other_nets(rules):
+    grid = inverter_grid(rules)
+    owned = grid.nodes[("li1", 3, 1530)]
+    beside = grid.nodes[("li1", 4, 1530)]
+    above = grid.nodes[("li1", 3, 1870)]
+    assert beside.index in grid.conflicts[owned.index]
+    assert above.index not in grid.conflicts[owned.index]
+    for item in (owned, beside, above):
+        assert grid.usable(item.index, "B")
+
+    own(grid, "A", owned.name)
+    assert grid.usable(owned.index, "A")
+    assert not grid.usable(owned.index, "B")
+    assert grid.usable(beside.index, "A")
+    assert not grid.usable(beside.index, "B")
+    assert grid.usable(above.index, "B")
+
+
+# Negotiated congestion
+
+def test_negotiation_resolves_a_crossing(rules):
+    grid = inverter_grid(rules, sites=6)
+
+    # P runs along one level and Q up one column across it
+    ends = {"P": [("li1", 5, 1530), ("li1", 9, 1530)], "Q": [("li1", 7, 720), ("li1", 7, 2210)]}
+    nets = {}
+    for net, names in ends.items():
+        indices = [own(grid, net, name) for name in names]
+        nets[net] = ([{index} for index in indices], set(indices))
+
+    router = Router(grid)
+    assert router.run(nets) > 1
+    shut = set()
+    for index in router.routes["P"]:
+        shut |= grid.conflicts[index] | {index}
+    assert not shut & router.routes["Q"]
+
+
+# Pin reservations
+
+def test_reservation_takes_the_cheaper_candidate(rules):
+    # A candidate costs its distance from the net's probe route, so the
+    # access column nearest that route wins whichever side it is on
+    chosen = []
+    for column in (4, 11):
+        grid = inverter_grid(rules, sites=6)
+        probe = {"Z": {grid.nodes[("li1", column, 1530)].index}}
+        reservation = reserve_pins(grid, ["Z"], probe)["Z"]
+        assert {x for x, _ in reservation.points} == {grid.access_x[column]}
+        chosen.append(reservation.points)
+    assert chosen[0] != chosen[1]
+
+
+def test_pin_without_a_free_column_cannot_reserve(rules):
+    grid = inverter_grid(rules)
+    for item in grid.elements:
+        if item.kind == "node" and item.layer == "li1" and item.owner is None:
+            item.owner = "Q"
+            grid.block(item)
+    with pytest.raises(RouteError, match="pin A cannot reserve") as caught:
+        reserve_pins(grid, ["A"], {"A": set()})
+    assert caught.value.nets == ("A",)
+
+
+def test_port_without_a_device_is_refused(rules):
+    with pytest.raises(RouteError, match="pin Z connects to no transistor") as caught:
+        route(rules, inverter(sites=4), 4, INVERTER_PORTS + ("Z",))
+    assert "Z" in caught.value.nets
+
+
+# Diffusion contact pads
+
+# A pad reaches licon.1 + 2 li.5 + li.3 = 0.17 + 0.16 + 0.17 = 0.5 um, more
+# than two columns (0.42 um) and less than three (0.63 um)
+@pytest.mark.parametrize("nets, expected", [
+    ({("n", 0): "P", ("n", 2): "Q"}, ["h", "v"]),
+    ({("n", 0): "P", ("n", 2): "P"}, ["h", "h"]),
+    ({("n", 0): "P", ("n", 3): "Q"}, ["h", "h"]),
+    ({("p", 0): "P", ("p", 2): "Q", ("p", 4): "R"}, ["h", "v", "h"]),
+], ids=["other net two columns", "same net", "other net three columns", "after a turn"])
+def test_contact_spreads(rules, nets, expected):
+    grid = inverter_grid(rules)
+    spreads = grid._contact_spreads(nets)
+    assert {place: net for place, (net, _) in spreads.items()} == nets
+    assert [spreads[place][1] for place in sorted(nets)] == expected
+
+
+# Whole cells
+
+@pytest.fixture(scope="module")
+def maj3m(rules):
+    subckt = read_cell(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
+    return subckt, generate(rules, subckt, trials=2)
+
+
+def test_unroutable_cell_names_its_nets(rules, maj3m):
+    subckt, generated = maj3m
+    placement = generated.placement
+
+    # Iterations enough for the probe routing but not for the routing
+    # around the reservations, so that the one round of reservations fails
+    grid = Grid(rules, placement, placement.sites, subckt.ports)
+    probe = Router(grid).run(net_terminals(grid, ["A", "B", "C", "X"], {})[0])
+    assert generated.routed.iterations > probe
+    with pytest.raises(RouteError, match="after 1 rounds of pin reservations") as caught:
+        route(rules, placement, placement.sites, subckt.ports, iterations=probe, rounds=1)
+    error = caught.value
+    nets = {net for device in subckt.devices for net in (device.drain, device.gate, device.source)}
+    assert error.nets and set(error.nets) <= nets
+    for net in error.nets:
+        assert net in str(error)
+
+
+def test_maj3m_1_routes(rules, maj3m):
+    subckt, generated = maj3m
+    routed = generated.routed
+    grid = routed.grid
+    pins = {"A", "B", "C", "X"}
+
+    # Reservations on li1 vertical tracks in two track rows
+    assert set(routed.reservations) == pins
+    rows = {rules.track_y(index) for index in range(rules.row_height // rules.track_pitch_y + 1)}
+    for net, reservation in routed.reservations.items():
+        (x0, y0), (x1, y1) = reservation.points
+        assert x0 == x1 and (x0 - rules.track_x0) % rules.track_pitch_x == 0, net
+        assert y0 != y1 and {y0, y1} <= rows, net
+        for x, y in reservation.grown:
+            assert x == x0 and y in rows and y not in (y0, y1), net
+
+    # No element near another net's
+    for (net_a, used_a), (net_b, used_b) in itertools.combinations(routed.nets.items(), 2):
+        shut = set()
+        for index in used_a:
+            shut |= grid.conflicts[index] | {index}
+        assert not shut & used_b, (net_a, net_b)
+
+    # Each net's elements join its terminals
+    nets, _ = net_terminals(grid, sorted(pins), routed.reservations)
+    for net, (groups, _) in nets.items():
+        used = routed.nets[net]
+        reached = set(groups[0])
+        frontier = list(reached)
+        while frontier:
+            for link, other in grid.adjacent[frontier.pop()]:
+                if link in used and other in used and other not in reached:
+                    reached.add(other)
+                    frontier.append(other)
+        assert all(group & reached for group in groups), net
+
+    assert set(generated.cell.pins) == pins

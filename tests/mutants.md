@@ -54,9 +54,8 @@ and does not fail CI.
 | draw_pin_label_unchecked | a pin label outside its pin shape is accepted | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[above-reversed]` |
 | draw_sites_zero_accepted | sites <= 0 changed to sites < 0 | nachain/draw.py:35 | `tests/test_draw.py::test_sites_must_be_a_positive_whole_number[0]` |
 | draw_write_error_unwrapped | write() wraps only RuntimeError, not OSError | nachain/draw.py:245 | `tests/test_draw.py::test_write_to_unwritable_path_is_refused[proc_directory]` |
-| layout_c5_min | the VGND and VPWR contact column c5 takes the nearer of its two limits | cells/nachain_maj3m_1/layout.py:86 | `signoff drc` |
-| layout_c6_min | the X column c6 takes the nearer of its two limits | cells/nachain_maj3m_1/layout.py:89 | `tests/test_maj3m_1.py::test_pins_reach_two_track_rows` |
-| layout_g5_min | the inverter gate g5 takes the nearer of its two limits | cells/nachain_maj3m_1/layout.py:87 | `signoff drc` |
+| generate_no_licon | the drawn cell leaves out every licon of the routing | nachain/generate.py:21 | `tests/test_generate.py::test_drawn_shapes_cover_the_routing` |
+| generate_returns_none | generate() returns nothing instead of raising when no trial routes | nachain/generate.py:124 | `tests/test_generate.py::test_failed_routing_is_not_drawn` |
 | lef_areaid_none_accepted | the areaid_sc count check refuses only more than one shape | nachain/lef.py:61 | `tests/test_lef.py::test_refused[areaid-missing]` |
 | lef_body_names_on_li1 | li1 labels may use the body names VPB and VNB | nachain/lef.py:225 | `tests/test_lef.py::test_refused[li1-VPB]` |
 | lef_direction_without_pin | a --direction value with no pin name is accepted | nachain/lef.py:336 | `tests/test_lef.py::test_command_line_direction_without_pin[=INPUT]` |
@@ -92,6 +91,24 @@ and does not fail CI.
 | netlist_unicode_digits | the length pattern uses \d, which accepts digits of other scripts | nachain/netlist.py:26 | `tests/test_netlist.py::test_bad_card[MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=\u0660.15-not a length]` |
 | netlist_unit_micron_only | only a u suffix scales to nanometres, so a bare length is taken as nanometres | nachain/netlist.py:78 | `tests/test_netlist.py::test_lengths[W=1 L=0.15-1000-150-1]` |
 | netlist_width_floor_inclusive | the W floor check refuses a width equal to the floor | nachain/netlist.py:152 | `tests/test_netlist.py::test_lengths[W=0.42 L=0.15-420-150-1]` |
+| place_break_gap_rounds_down | the break gap in columns is rounded down, so a break is narrower than difftap.3 | nachain/place.py:87 | `tests/test_place.py::test_columns_of_the_rule_table` |
+| place_break_gap_short | objects without a shared net are packed one column closer than the break needs | nachain/place.py:154 | `tests/test_place.py::test_pack_row_break` |
+| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:250 | `tests/test_place.py::test_gate_clashes_by_hand` |
+| place_contact_beside_narrower | at a width change the shared contact is placed beside the narrower gate | nachain/place.py:160 | `tests/test_place.py::test_pack_row_width_change` |
+| place_expansion_width | the expansion sums each net's width instead of its height | nachain/place.py:255 | `tests/test_place.py::test_expansion_by_hand` |
+| place_mirror_keeps_order | a mirrored subchain swaps each transistor's nets but keeps the transistor order | nachain/place.py:137 | `tests/test_place.py::test_moves_keep_a_legal_placement[maj3m_1]` |
+| place_overlap_accepted | the placement check accepts diffusion that overlaps by one column | nachain/place.py:467 | `tests/test_place.py::test_check_placement_refuses` |
+| place_rmst_largest_step | a rectilinear tree edge counts only the larger of its x and y steps | nachain/place.py:206 | `tests/test_place.py::test_rmst_length_by_hand` |
+| place_stretch_rounds_down | the stretched column is rounded down instead of half up | nachain/place.py:182 | `tests/test_place.py::test_stretch_rounds_half_up` |
+| place_trials_largest_first | place returns its trials largest first | nachain/place.py:494 | `tests/test_place.py::test_place_sorts_trials` |
+| route_block_skips_owner | an owned element blocks its conflict set but stays open to other nets itself | nachain/route.py:527 | `tests/test_route.py::test_owned_element_refuses_other_nets` |
+| route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:496 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
+| route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
+| route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:814 | `tests/test_route.py::test_maj3m_1_routes` |
+| route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:648 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
+| route_reserve_one_row | a reservation takes both access points in its lower track row | nachain/route.py:578 | `tests/test_route.py::test_maj3m_1_routes` |
+| route_returns_failed_round | route() returns the last round's routing, conflicts and all, when every round of pin reservations fails | nachain/route.py:915 | `tests/test_route.py::test_unroutable_cell_names_its_nets` |
+| route_spreads_never_turn | a diffusion contact's pad never turns across the row, even beside another net's pad | nachain/route.py:426 | `tests/test_route.py::test_contact_spreads[other net two columns]` |
 | rules_any_layer | a rule may name the unknown layer nodiff | nachain/rules.py:208 | `tests/test_rules.py::test_bad_table` |
 | rules_area_in_um | area rules are scaled like lengths | nachain/rules.py:225 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
 | rules_centre_not_checked | a gate-contact channel centre off the grid passes | nachain/rules.py:278 | `tests/test_rules.py::test_off_grid` |
@@ -116,7 +133,7 @@ and does not fail CI.
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
 | tracks_decimal_rounding | micrometres are scaled with Decimal arithmetic, which rounds past 28 digits | nachain/tracks.py:36 | `tests/test_pinaccess_tracks.py::test_micrometres_that_are_not_whole_nanometres_fail[0.17000000000000000000000000001]` |
 
-104 of 104 planted faults are caught.
+121 of 121 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
