@@ -73,11 +73,12 @@ class Element:
 
 @dataclass
 class Reservation:
-    """Two access points of one pin on a li1 column, and those its growth added."""
+    """Two access points of one pin, the li1 that joins them, and the points growth added."""
 
     net: str
     points: tuple
     elements: tuple
+    columns: tuple
     grown: list = field(default_factory=list)
 
 
@@ -575,7 +576,82 @@ def _candidates(grid, net):
                 continue
             rows = [y for y in grid.track_rows if low - half_li <= y <= high + half_li]
             if len(rows) >= 2:
-                found.append((((x_track, rows[0]), (x_track, rows[1])), elements))
+                found.append((((x_track, rows[0]), (x_track, rows[1])), elements, ((k, x_track),)))
+    return found
+
+
+def _route_points(grid, route):
+    """Access points on a route's li1, each with the elements that hold it and its column."""
+    half_li = grid.rules["li.1"] // 2
+    elements = grid.elements
+    points = []
+    for index in sorted(route):
+        element = elements[index]
+        if element.layer != "li1" or element.kind not in ("node", "wire"):
+            continue
+        if element.kind == "node":
+            if element.name[0] != "li1":
+                continue
+            k = element.name[1]
+            rows = [y for y in grid.track_rows if element.y - half_li <= y <= element.y + half_li]
+            anchor = (index,)
+        else:
+            a, b = (elements[end] for end in element.ends)
+            if a.x != b.x or a.name[0] != "li1" or b.name[0] != "li1":
+                continue
+            k = a.name[1]
+            low, high = sorted((a.y, b.y))
+            rows = [y for y in grid.track_rows if low + half_li < y < high - half_li]
+            anchor = (a.index, index, b.index)
+        if k in grid.access_x:
+            points.extend(((grid.access_x[k], y), anchor, k) for y in rows)
+    return points
+
+
+def _li1_path(grid, route, start, end):
+    """Nodes and wires of the route's li1 from one node to another, or None."""
+    elements = grid.elements
+    links = {}
+    for index in route:
+        element = elements[index]
+        if element.kind == "wire" and element.layer == "li1":
+            a, b = element.ends
+            if elements[a].name[0] == "li1" and elements[b].name[0] == "li1":
+                links.setdefault(a, []).append((index, b))
+                links.setdefault(b, []).append((index, a))
+    parent = {start: None}
+    queue = [start]
+    for node in queue:
+        if node == end:
+            path = [node]
+            while parent[node] is not None:
+                wire, node = parent[node]
+                path += [wire, node]
+            return path
+        for wire, other in links.get(node, ()):
+            if other not in parent:
+                parent[other] = (wire, node)
+                queue.append(other)
+    return None
+
+
+def _route_candidates(grid, net, route):
+    """Two access points in different rows on the net's own li1, with the li1 that joins them."""
+    found = []
+    points = _route_points(grid, route)
+    for (first, first_anchor, first_k), (second, second_anchor, second_k) in \
+            itertools.combinations(points, 2):
+        if first[1] == second[1]:
+            continue
+        path = _li1_path(grid, route, first_anchor[0], second_anchor[0])
+        if path is None:
+            continue
+        elements = tuple(sorted(set(path) | set(first_anchor) | set(second_anchor)))
+        if not all(grid.usable(index, net) for index in elements):
+            continue
+        columns = tuple(sorted({(first_k, first[0]), (second_k, second[0])}))
+        found.append((tuple(sorted((first, second), key=lambda point: point[1])), elements,
+                      columns))
     return found
 
 
@@ -636,8 +712,10 @@ def reserve_pins(grid, pins, probe, tried=None):
             raise RouteError(f"pin {net} connects to no transistor", [net])
         others = set().union(*(used for other, used in probe.items() if other != net))
         pads = _gate_pads(grid, net)
+        mine_met1 = {index for index in mine if grid.elements[index].layer in ("met1", "mcon")}
         ranked = []
-        for points, elements in _candidates(grid, net):
+        candidates = _route_candidates(grid, net, mine) + _candidates(grid, net)
+        for points, elements, columns in candidates:
             if points in tried.get(net, ()):
                 continue
             shut = _shut(grid, net, elements, _clearances(grid, points))
@@ -645,14 +723,15 @@ def reserve_pins(grid, pins, probe, tried=None):
                 continue
             distance = sum(min(abs(x - ox) + abs(y - oy) for ox, oy in own) for x, y in points)
             new = sum(1 for index in elements if index not in mine)
-            score = distance + TAKEN_COST * (len(shut & others) + len(shut & pads) + new)
-            ranked.append((score, points, elements))
-        ranked.sort(key=lambda item: (item[0], item[1]))
+            taken = len(shut & others) + len(shut & pads) + len(shut & mine_met1)
+            score = distance + TAKEN_COST * (taken + new)
+            ranked.append((score, points, elements, columns))
+        ranked.sort(key=lambda item: (item[0], item[1], item[2]))
         options[net] = ranked
 
     reservations = {}
     for net in sorted(pins, key=lambda net: (len(options[net]), net)):
-        for _, points, elements in options[net]:
+        for _, points, elements, columns in options[net]:
             if not all(grid.usable(index, net) for index in elements):
                 continue
             clearances = _clearances(grid, points)
@@ -664,7 +743,7 @@ def reserve_pins(grid, pins, probe, tried=None):
             for layer, box in clearances:
                 owner = net if layer == "li1" else EVERY_NET
                 grid.add_fixed(layer, ("access", net), box, owner)
-            reservations[net] = Reservation(net, points, elements)
+            reservations[net] = Reservation(net, points, elements, columns)
             break
         else:
             raise RouteError(f"pin {net} cannot reserve two access points in two track rows",
@@ -708,41 +787,46 @@ def _point_clear(grid, result, net, point):
 
 
 def grow_pins(grid, result, reservations):
-    """Grow each pin on li1 along its access column over free space.
+    """Grow each pin on li1 along its access columns over free space.
 
-    Each node and wire added must be free of every other net's shapes, and
-    growth in one direction stops at the first track row where a via would not
-    keep its clearance. The new access points are kept in the reservation.
+    Growth starts from the highest and the lowest li1 node the reservation
+    holds on the column. Each node and wire added must be free of every other
+    net's shapes, and growth in one direction stops at the first track row
+    where a via would not keep its clearance. The new access points are kept
+    in the reservation.
     """
     half_li = grid.rules["li.1"] // 2
     for net, reservation in sorted(reservations.items()):
-        bottom, _, top = (grid.elements[index] for index in reservation.elements)
-        k = grid.column_x.index(bottom.x)
-        x_track = reservation.points[0][0]
-        levels = sorted(grid.column_levels[k])
         covered = {y for _, y in reservation.points}
-        for step in (1, -1):
-            node = top if step == 1 else bottom
-            while True:
-                index = levels.index(node.y) + step
-                if not 0 <= index < len(levels):
-                    break
-                following = grid.nodes.get(("li1", k, levels[index]))
-                wire = next((link for link, other in grid.adjacent[node.index]
-                             if following is not None and other == following.index
-                             and grid.elements[link].kind == "wire"), None)
-                if wire is None or not all(_free(grid, result, item, net)
-                                           for item in (wire, following.index)):
-                    break
-                low, high = sorted((node.y, following.y))
-                rows = [y for y in grid.track_rows
-                        if low - half_li <= y <= high + half_li and y not in covered]
-                if not all(_point_clear(grid, result, net, (x_track, y)) for y in rows):
-                    break
-                result[net].update((wire, following.index))
-                covered.update(rows)
-                reservation.grown.extend((x_track, y) for y in rows)
-                node = following
+        for k, x_track in reservation.columns:
+            held = sorted((grid.elements[index] for index in reservation.elements
+                           if grid.elements[index].name[:2] == ("li1", k)),
+                          key=lambda element: element.y)
+            if not held:
+                continue
+            levels = sorted(grid.column_levels[k])
+            for step in (1, -1):
+                node = held[-1] if step == 1 else held[0]
+                while True:
+                    index = levels.index(node.y) + step
+                    if not 0 <= index < len(levels):
+                        break
+                    following = grid.nodes.get(("li1", k, levels[index]))
+                    wire = next((link for link, other in grid.adjacent[node.index]
+                                 if following is not None and other == following.index
+                                 and grid.elements[link].kind == "wire"), None)
+                    if wire is None or not all(_free(grid, result, item, net)
+                                               for item in (wire, following.index)):
+                        break
+                    low, high = sorted((node.y, following.y))
+                    rows = [y for y in grid.track_rows
+                            if low - half_li <= y <= high + half_li and y not in covered]
+                    if not all(_point_clear(grid, result, net, (x_track, y)) for y in rows):
+                        break
+                    result[net].update((wire, following.index))
+                    covered.update(rows)
+                    reservation.grown.extend((x_track, y) for y in rows)
+                    node = following
 
 
 # PathFinder
@@ -871,7 +955,8 @@ def net_terminals(grid, pins, reservations):
         terminals.setdefault(net, []).append({node.index})
         fixed.setdefault(net, set()).add(node.index)
     for net, reservation in reservations.items():
-        terminals.setdefault(net, []).append({reservation.elements[0], reservation.elements[2]})
+        terminals.setdefault(net, []).append({index for index in reservation.elements
+                                              if grid.elements[index].kind == "node"})
         fixed.setdefault(net, set()).update(reservation.elements)
     for net, rails in grid.rails.items():
         if net in terminals:

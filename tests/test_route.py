@@ -7,8 +7,8 @@ import pytest
 from nachain.generate import generate
 from nachain.netlist import Device, read_cell
 from nachain.place import Placement, PlacedDevice
-from nachain.route import (SPACING, Grid, RouteError, Router, _distance_squared, net_terminals,
-                           reserve_pins, route)
+from nachain.route import (SPACING, Grid, RouteError, Router, _distance_squared,
+                           _route_candidates, net_terminals, reserve_pins, route)
 from nachain.rules import load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -160,6 +160,40 @@ def test_reservation_takes_the_cheaper_candidate(rules):
         assert {x for x, _ in reservation.points} == {grid.access_x[column]}
         chosen.append(reservation.points)
     assert chosen[0] != chosen[1]
+
+
+def test_route_candidates_follow_the_net_li1(rules):
+    grid = inverter_grid(rules, sites=6)
+    k = min(column for column in grid.access_x if column > 2)
+    x = grid.access_x[k]
+    nodes = [grid.nodes[("li1", k, y)].index for y in (1530, 1870, 2210)]
+    wires = [link for a, b in zip(nodes, nodes[1:]) for link, other in grid.adjacent[a]
+             if other == b and grid.elements[link].kind == "wire"]
+    route = set(nodes) | set(wires)
+
+    # Three rows on one column give three pairs, each joined by the li1 between
+    found = {points: (elements, columns) for points, elements, columns
+             in _route_candidates(grid, "Z", route)}
+    assert set(found) == {((x, 1530), (x, 1870)), ((x, 1530), (x, 2210)),
+                          ((x, 1870), (x, 2210))}
+    assert set(found[((x, 1530), (x, 2210))][0]) == route
+    assert found[((x, 1530), (x, 2210))][1] == ((k, x),)
+
+    # Without the lower wire the node at 1.53 um joins nothing
+    route.discard(wires[0])
+    assert {points for points, _, _ in _route_candidates(grid, "Z", route)} == {
+        ((x, 1870), (x, 2210))}
+
+    # Two points in one row never make a pair
+    m = min(column for column in grid.access_x if column > k)
+    along = [grid.nodes[("li1", column, 1870)].index for column in range(k, m + 1)]
+    down = grid.nodes[("li1", m, 1530)].index
+    route = set(along) | {down} | {link for a, b in zip(along + [down], along[1:] + [down])
+                                   for link, other in grid.adjacent[a]
+                                   if other == b and grid.elements[link].kind == "wire"}
+    assert {points for points, _, _ in _route_candidates(grid, "Z", route)} == {
+        ((grid.access_x[m], 1530), (x, 1870)),
+        ((grid.access_x[m], 1530), (grid.access_x[m], 1870))}
 
 
 def test_pin_without_a_free_column_cannot_reserve(rules):

@@ -105,9 +105,10 @@ and does not fail CI.
 | route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:496 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
 | route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
 | route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:814 | `tests/test_route.py::test_maj3m_1_routes` |
-| route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:648 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
-| route_reserve_one_row | a reservation takes both access points in its lower track row | nachain/route.py:578 | `tests/test_route.py::test_maj3m_1_routes` |
+| route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:729 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
+| route_reserve_one_row | a column candidate takes both access points in its lower track row | nachain/route.py:579 | `tests/test_route.py::test_maj3m_1_routes` |
 | route_returns_failed_round | route() returns the last round's routing, conflicts and all, when every round of pin reservations fails | nachain/route.py:915 | `tests/test_route.py::test_unroutable_cell_names_its_nets` |
+| route_route_candidates_one_row | a pin candidate on its own route may take two points in one track row | nachain/route.py:644 | `tests/test_route.py::test_route_candidates_follow_the_net_li1` |
 | route_spreads_never_turn | a diffusion contact's pad never turns across the row, even beside another net's pad | nachain/route.py:426 | `tests/test_route.py::test_contact_spreads[other net two columns]` |
 | rules_any_layer | a rule may name the unknown layer nodiff | nachain/rules.py:208 | `tests/test_rules.py::test_bad_table` |
 | rules_area_in_um | area rules are scaled like lengths | nachain/rules.py:225 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
@@ -133,7 +134,7 @@ and does not fail CI.
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
 | tracks_decimal_rounding | micrometres are scaled with Decimal arithmetic, which rounds past 28 digits | nachain/tracks.py:36 | `tests/test_pinaccess_tracks.py::test_micrometres_that_are_not_whole_nanometres_fail[0.17000000000000000000000000001]` |
 
-121 of 121 planted faults are caught.
+122 of 122 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
