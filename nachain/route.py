@@ -786,6 +786,16 @@ def _point_clear(grid, result, net, point):
     return True
 
 
+def _taken(grid, reservation):
+    """Elements that a reservation shuts to other nets."""
+    taken = set(reservation.elements)
+    for index in reservation.elements:
+        taken |= grid.conflicts[index]
+    for layer, box in _clearances(grid, reservation.points):
+        taken |= grid.near(layer, box)
+    return taken
+
+
 def grow_pins(grid, result, reservations):
     """Grow each pin on li1 along its access columns over free space.
 
@@ -996,9 +1006,14 @@ def route(rules, placement, sites, ports, iterations=ITERATIONS, rounds=RESERVE_
         except RouteError as failure:
             error = failure
 
-        # Pins in conflict move on, or every pin when the trouble is elsewhere
-        moved = [net for net in error.nets if net in reservations] or list(reservations)
-        for net in moved:
+        # Pins in conflict move on; for another net, the pins whose
+        # reservations block its first route; else every pin
+        moved = [net for net in error.nets if net in reservations]
+        if not moved:
+            wanted = set().union(*(probe.routes.get(net, set()) for net in error.nets))
+            moved = [net for net, reservation in reservations.items()
+                     if wanted & _taken(grid, reservation)]
+        for net in moved or list(reservations):
             tried.setdefault(net, set()).add(reservations[net].points)
     else:
         raise RouteError(f"{error} (after {rounds} rounds of pin reservations)", error.nets)
