@@ -62,50 +62,47 @@ is the same network in pfets, so XB is the complement of the majority and the
 inverter restores it. The nfets are 0.65 um wide, the majority pfets 0.64 um
 and the inverter pfet 1.0 um.
 
-Both rows hold one unbroken diffusion chain in the same gate order, so every
-gate is one straight poly column. From left to right the diffusion nets and
-gates are::
+The generator places and routes the cell from its CDL (doc/generator.rst).
+Both rows hold one unbroken diffusion chain in the same gate order, and every
+gate but the inverter's is one straight poly column through the channel. The
+inverter's pfet is wider than the majority pfets, so its gate sits one column
+further right than the nfet's, and the two meet on poly in the channel. From
+left to right the diffusion nets and gates are::
 
-    N row:  N_C | A | VGND | B | N_AB | A | XB | C | N_C | B | VGND | XB | X
-    P row:  P_C | A | VPWR | B | P_AB | A | XB | C | P_C | B | VPWR | XB | X
+    N row:  N_C | A | VGND | B | N_C | C | XB | A | N_AB | B | VGND | XB | X
+    P row:  P_C | A | VPWR | B | P_C | C | XB | A | P_AB | B | VPWR | XB | X
 
-Every signal net is on li1 or poly. The two A gates meet on li1 in the
-gate-contact channel and the two B gates on a poly strap above the P row. XB
-crosses the channel at its own contacts and runs along the upper N track, above
-the N_C and VGND contacts, to the inverter's gate pad. N_C runs along the lower
-N track and P_C above the short majority pfets, so the VGND and VPWR contacts
-between their ends reach the rails through two short met1 stubs, which are part
-of the rail pins.
-
-Each input pin reaches from its gate pad in the channel up into the P row on a
-li1 track column, so it has access points in the track rows at y = 1.19 um and
-y = 1.53 um. X runs over the whole height on the last track column. The pins
-are:
+A and B each cross the cell once on met1, from one gate pad to the other. XB
+joins its N and P contacts on li1 through the channel. The pins hold these
+access points, on li1 track columns.
 
 .. list-table::
    :header-rows: 1
    :widths: 15 25 60
 
    * - Pin
-     - Track columns (um)
-     - Shape
+     - Track column (um)
+     - Rows of its access points (um)
    * - A
-     - 0.69
-     - Channel strip over both A pads, with a stem into the P row
+     - 0.23
+     - 1.19 and 1.53
    * - B
-     - 2.53
-     - Pad on the right B gate, with a stem into the P row
+     - 2.99
+     - 1.19 and 1.53
    * - C
      - 2.07
-     - Pad and stem, beside XB's crossing of the channel
+     - 1.53 and 1.87
    * - X
-     - 3.45
-     - Narrow strip from the N row to the top of the P row
+     - 3.91
+     - 0.51, 0.85, 1.19, 1.53 and 1.87, three of them grown after routing
 
-The nfets are 0.65 um wide, the majority pfets 0.64 um and the inverter pfet
-1.0 um. The cell is 8 sites wide (3.68 by 2.72 um), the same as
-sky130_fd_sc_hd__maj3_1. Its placement and routes are written by hand in its
-layout script until the placer and router regenerate it.
+In OpenROAD's count, A has 2 on-grid points where sky130_fd_sc_hd__maj3_1's A
+has 4, which is a row of signoff/pending.
+
+The cell is 10 sites wide (4.60 by 2.72 um, 12.512 um2), two sites
+more than sky130_fd_sc_hd__maj3_1 (8 sites, 10.01 um2) and than the hand
+layout it replaces. The generator does not route it in 9 sites
+(doc/generator.rst, Results).
 
 nachain_maj3m_2 (not built yet)
 -------------------------------

@@ -4,11 +4,11 @@ Design review
 This table lists every finding of the design review with its failing case, its
 severity, the fix we made and the test or run that covers it now. Findings R1
 to R14 come from the review of the architecture, S1 to S3 from a second review
-of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a
-read of the project's own checks at commit 54dd0a6, and G1 to G5 from building
-the clusters and chains of the generator. Where the test comes with
-a later step of the architecture's Order of work, the row says that the
-finding is not covered yet and names the step.
+of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a read
+of the project's own checks at commit 54dd0a6, G1 to G5 from building the
+clusters and chains of the generator, and L1 to L7 from building the placer
+and router. Where the test comes with a later step of the architecture's Order
+of work, the row says that the finding is not covered yet and names the step.
 
 A figure in the Failing case column comes from the review of the plan and was
 not run here, unless the row names a run, script, test or hand calculation of
@@ -57,10 +57,10 @@ were not run again here, except where the row names a run of ours.
      - high
      - Every grid node carries its real shape and a conflict set that other
        nets may not use, and a gate pad may move to a free neighbouring column.
-     - The hand layout of nachain_maj3m_1 spaces its gate pads by poly.2 at
-       least and runs XB to the inverter on li1 along the N row, and
-       ``signoff`` DRC passes on it in ``make check``. The router's conflict
-       sets and their test come with the placer and router.
+     - tests/test_route.py::test_conflicts_follow_the_spacing_rules compares
+       the router's conflict sets with every pair of shapes and sets pairs at
+       each spacing rule, and ``signoff`` DRC passes on the generated
+       nachain_maj3m_1 in ``make check``.
    * - R3
      - One ngspice process per transient, with about 4 s of model loading
        each, put characterisation of the central cells over 100 minutes on
@@ -170,7 +170,10 @@ were not run again here, except where the row names a run of ours.
      - low
      - Trials are routed in order of area, the first that routes is kept, and
        the cell widens at most twice.
-     - Not covered yet. It comes with the placer and router.
+     - nachain/generate.py routes the trials in order of area and widens at
+       most twice. tests/test_place.py::test_place_sorts_trials checks the
+       order and tests/test_generate.py::test_failed_routing_is_not_drawn a
+       cell that no trial routes.
    * - P1
      - The first nachain_maj3m_1 ran XB over the B and C gate pads on met1,
        and each input pin was a 0.17 um pad on the single channel row.
@@ -203,10 +206,12 @@ were not run again here, except where the row names a run of ours.
      - Growing pins after routing finds no room: the landed cell's contacts
        and straps blocked every second row for A, B and C.
      - medium
-     - The router reserves two access points per pin before it routes any
-       net, and a trial that cannot reserve them counts as unroutable.
-     - The hand layout reserves them by construction. The router's test comes
-       with the placer and router.
+     - The router reserves two access points per pin, and a trial that cannot
+       reserve them counts as unroutable. It reserves them after a first
+       routing, not before (L4).
+     - tests/test_route.py::test_maj3m_1_routes and ``make pinaccess``, where
+       every pin of the generated nachain_maj3m_1 has on-grid points in two
+       rows.
    * - P4
      - A hold point has no D-to-Q delay to measure, because Q keeps its old
        value.
@@ -373,3 +378,65 @@ were not run again here, except where the row names a run of ours.
      - None. The case set holds the latches' clusters at a limit of 8, and the
        default clusters are held to the count from their odd nets only.
      - tests/test_chain.py::test_latch_clusters_at_the_default_limit.
+   * - L1
+     - Gate pads of neighbouring gates two columns (0.42 um) apart come
+       0.15 um apart on poly, against poly.2's 0.21 um, so a compact chain
+       such as nachain_maj3m_1's cannot give every gate a pad. Found by
+       routing the placer's trials at 8 and 9 sites.
+     - high
+     - A gate pad may sit 0.06 um off its column or in a neighbouring column,
+       and expansion adds columns between gates. The cell routes at 10 sites,
+       not at 9.
+     - ``cells/nachain_maj3m_1/layout.py --beta 1 --widenings 0`` fails on
+       every trial at 9 sites (doc/generator.rst, Results), and the cell
+       signs off at 10 sites in ``make check``.
+   * - L2
+     - The paper's uniform expansion moves whole objects. nachain_maj3m_1's
+       rows are one chain each, so all the added width landed at the right
+       end and none between the gates.
+     - high
+     - Every gate and diffusion column moves in proportion to its x, which
+       stretches shared diffusion and keeps aligned gates aligned.
+     - tests/test_place.py::test_expansion_by_hand and
+       tests/test_place.py::test_expand_moves_every_column.
+   * - L3
+     - A contact pad across its row (0.33 um of li1) leaves no room for the
+       next li1 level, and pads along the row conflict with another net's
+       contact two columns away.
+     - medium
+     - Pads spread along the row unless the previous contact of another net
+       within reach did, and a pad across the row sits where it keeps the
+       next level free when the narrowest device allows it.
+     - tests/test_route.py::test_contact_spreads.
+   * - L4
+     - Pin reservations made before any routing sat on other nets' only
+       paths. In the first runs C's points blocked A's gate pad and X's points
+       left XB no path, and no trial routed at 10 sites.
+     - high
+     - Every net is routed once without reservations, each pin then reserves
+       points on its own route where it can, and pins blocking a net move on
+       for up to 4 rounds.
+     - tests/test_route.py::test_route_candidates_follow_the_net_li1,
+       tests/test_route.py::test_reservation_takes_the_cheaper_candidate and
+       tests/test_route.py::test_maj3m_1_routes.
+   * - L5
+     - The router's 0.21 um columns and the 0.46 um li1 tracks meet at about
+       two columns in five, and OpenROAD took no on-grid point at a met1
+       vertical track inside C's pin, which ``make pinaccess`` showed as 0
+       on-grid points for C.
+     - medium
+     - Access points lie on li1 tracks only, which keep the site pitch
+       wherever the cell is placed.
+     - ``make pinaccess`` on the generated cell.
+   * - L6
+     - An N gate and a P gate of different nets in the same or neighbouring
+       columns both need the channel there and cannot keep poly.2.
+     - medium
+     - The placer's cost counts such gate clashes with weight w3.
+     - tests/test_place.py::test_gate_clashes_by_hand.
+   * - L7
+     - A pin grows only along its access columns, so nachain_maj3m_1's A has
+       2 on-grid points where the kit's maj3_1 has 4.
+     - low
+     - None yet. The shortfall is a row of signoff/pending.
+     - ``make pinaccess`` reports it and passes only with that row.

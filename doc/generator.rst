@@ -1,12 +1,16 @@
 Generator
 =========
 
-The generator turns a cell's hand-written CDL into a layout. Its first step,
-``nachain/chain.py``, forms clusters of transistors and chains each cluster
+The generator turns a cell's hand-written CDL into a layout in four steps.
+``nachain/chain.py`` forms clusters of transistors and chains each cluster
 with the least number of diffusion breaks, following Sections 2, 3.1 and 3.2
 of "Transistor Placement for Noncomplementary Digital VLSI Cell Synthesis"
-(Riepe and Sakallah). The placer and router that use the chains are not built
-yet, and ``nachain_maj3m_1`` is still placed by hand.
+(Riepe and Sakallah). ``nachain/place.py`` places the chains' pieces in the two
+diffusion rows by simulated annealing (Sections 3.4 and 3.5).
+``nachain/route.py`` routes the placed cell on poly, li1 and met1, and
+``nachain/generate.py`` runs the trials and draws the result with
+``nachain/draw.py``. A cell's layout script names its CDL and its options and
+calls ``generate``.
 
 Clusters
 --------
@@ -123,3 +127,294 @@ We expect no miss. The least number of trails that cover a graph follows
 from its odd nets alone, so a miss would point at a bug in one of the two
 counts. The latches' clusters at the default limit are held to that count
 only, by a unit test, and not to a search.
+
+Placement
+---------
+
+The placeable objects are the subchains of every cluster's chaining. N
+subchains go in the N row and P subchains in the P row, and each row keeps one
+left-to-right sequence of its objects, which is the paper's sequence pair
+restricted to two fixed rows. An object may be mirrored.
+
+Objects sit on the router's column grid. Its step is half the contacted gate
+pitch, 0.21 um, and column 0 lies at x = 0.26 um, the first place where a
+diffusion contact keeps the side keep-out. Packing a row walks its objects
+left to right. Inside a subchain, gate and diffusion columns alternate, so
+gates are two columns apart. Two objects whose facing ends hold the same net
+share their diffusion column. Every step is derived from the rule table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Case
+     - Columns
+     - Rule that sets it
+   * - Gate to gate in a chain
+     - 2
+     - Contacted gate pitch, poly.1a + 2 licon.11 + licon.1
+   * - Gate to gate across a width change
+     - 3
+     - The shared contact sits beside the wider gate, and the diffusion step
+       keeps poly.4 from the narrower gate's poly and poly.7 past the wider
+       gate
+   * - Diffusion column to diffusion column across a break
+     - 3
+     - difftap.3 between the two diffusion ends
+
+The placer anneals the four moves of Section 3.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Move
+     - What it does
+   * - swap
+     - Exchanges two objects of one row.
+   * - translate
+     - Takes one object out of its row and inserts it at another position.
+   * - mirror
+     - Flips one object left to right.
+   * - reorder
+     - Replaces a cluster's chaining by Basaran's move (see Chainings) and
+       puts the new subchains, unmirrored, in the old ones' places.
+
+The cost is w1 times the cell area plus w2 times the sum over signal nets of
+the rectilinear minimum spanning tree of the net's terminals, plus w3 times
+the gate clashes. A gate's terminal is its column at the centre of the
+gate-contact channel, so N and P gates of one net in one column cost nothing.
+A diffusion terminal is its column at the centre of the narrowest device of
+its row. VGND and VPWR are left out, because each contact reaches its rail
+straight down or up. The architecture also counts each pin's position. We do
+not, because the router chooses where pins go.
+
+A gate clash is an N gate and a P gate of different nets in the same or
+neighbouring columns. Both would need the gate-contact channel there, where
+their poly cannot keep poly.2 apart, so such a placement cannot route. The
+paper's cost has no such term. We added it after the router failed on every
+such trial.
+
+Before the cost is taken, routing space is inserted by uniform expansion. The
+row height is fixed, so only Equation 2's x part applies: the width grows by
+beta times the contacted gate pitch times the summed heights of the nets'
+bounding boxes over the row height. Equation 3 then moves every gate and
+diffusion column right in proportion to its x, rounded to the nearest column.
+The paper moves whole objects, and objects that share diffusion keep one
+factor. Our rows are often one chain each, as in nachain_maj3m_1, and moving
+whole objects would then add all the width at the right end. Moving each
+column instead stretches the shared diffusion between gates and never breaks
+it, and N and P gates that were aligned stay aligned. Width is then rounded up
+to whole sites.
+
+The schedule is adaptive. The initial temperature makes a random walk's mean
+uphill step accepted with probability 0.9. Each temperature tries a fixed
+number of moves, and the temperature falls by 0.5, 0.9, 0.95 or 0.8 as the
+share of accepted moves is above 0.96, above 0.8, above 0.15 or lower. The
+anneal stops after a fixed number of temperatures without a new best, and the
+best placement seen is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - trials
+     - 20
+     - Placements with seeds 1 to 20, each annealed on its own.
+   * - w1, w2, w3
+     - 1, 1, 2
+     - Weights per um2 of area, per um of tree length and per gate clash.
+   * - beta
+     - 2
+     - Scale of the uniform expansion.
+   * - beta step
+     - 1
+     - Added to beta at each widening.
+   * - moves per object
+     - 40
+     - Moves at each temperature for each object, and at least 200.
+   * - random walk
+     - 100
+     - Moves of the walk that sets the initial temperature.
+   * - stall
+     - 6
+     - Temperatures without a new best before the anneal stops.
+   * - temperature limit
+     - 150
+     - Most temperatures in one anneal.
+
+Every limit is a count and every trial has its own seed, so a cell's
+placement does not depend on the machine. ``check_placement`` confirms that
+every transistor is placed once, in its row, between its two diffusion
+columns, with no overlap, with breaks and width steps of the columns above,
+and with one net in each diffusion column.
+
+Routing
+-------
+
+The router works on a grid of three layers, poly, li1 and met1, joined by
+licon in the gate-contact channel and by mcon. Its columns are the placer's.
+Its li1 levels are the diffusion contact rows and the levels above them at the
+track pitch, up to li1 spacing from the gate-contact channel, the channel
+itself, and the same from the P side. met1 uses the same levels where it keeps
+m1.2 from the rails, and poly runs along the channel and from each gate into
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Level
+     - y (um)
+     - Use
+   * - N contacts
+     - 0.38
+     - Diffusion contacts of the N row, with the pad along the row
+   * - N upper
+     - 0.72
+     - li1 and met1 over the N row
+   * - Channel
+     - 1.16
+     - Gate contacts, li1, met1 and poly
+   * - P lower, P middle
+     - 1.53, 1.87
+     - li1 and met1 over the P row
+   * - P contacts
+     - 2.21
+     - Diffusion contacts of the P row, with the pad along the row
+
+A contact pad spreads along its row, which leaves the next level free. Where
+the previous contact of another net within reach already spreads along the
+row, the pad turns across it instead, at y = 0.51 um in the N row and at
+y = 2.29 um in the P row, where it keeps the P middle level free. N
+diffusion is drawn from the bottom of its row and P diffusion from the top, so
+these rows hold a contact in the narrowest device.
+
+The grid is finer than the wire pitch, so every node, wire and via carries the
+shapes that would be drawn for it. Two elements conflict when shapes on one
+layer come closer than that layer's spacing rule (li.3, m1.2, poly.2, licon.2
+or ct.2). Contacts, gates and rails are owned by their nets, and an owned
+element shuts its conflict set to every other net. Poly that would come
+within poly.4 of diffusion is not offered, except a gate's own extension into
+the channel. A gate contact may sit up to 0.06 um off its column, as far as
+its pad still covers a gate there, with its li1 pad along the channel or
+across it. A pad may also sit in a neighbouring column, joined to the gate by
+poly in the channel.
+
+Nets are routed by A* with negotiated congestion (PathFinder). Each net grows
+a tree from its first terminal, the rail for VGND and VPWR, and joins the
+nearest of the rest until all are joined. An element costs its base cost
+plus its history, times one plus the present factor for each other net that
+uses it or its conflict set. After each iteration the history of every
+element in conflict grows, and the present factor grows too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Cost or limit
+     - Value
+     - Meaning
+   * - li1, poly, met1 wire
+     - 1, 2, 12 per nm
+     - met1 is dear, because each met1 shape is an obstruction to the block
+       router
+   * - licon, mcon
+     - 400, 4000
+     - Cost of one via
+   * - iterations
+     - 40
+     - Most PathFinder iterations
+   * - present factor
+     - 0.5, times 1.6 an iteration
+     - Weight of another net's use
+   * - history step
+     - 400
+     - Added to an element left in conflict
+   * - reservation rounds
+     - 4
+     - Most rounds of pin reservations
+
+Pin access
+----------
+
+OpenROAD takes the x of a li1 pin's on-grid access points from the li1
+tracks, at 0.23 + 0.46 i um, and their y from the horizontal tracks, at
+0.17 + 0.34 j um. Only the li1 tracks lie on the site pitch, so only they
+stay on the grid wherever the cell is placed. The met1 vertical tracks, on a
+0.34 um pitch, do not. A column whose li1 holds a li1 track is an access column.
+
+Each signal pin reserves two access points, on two neighbouring li1 nodes of
+one access column whose li1 covers two track rows. The reservation owns those
+nodes and the wire between them, shuts the li1 around a via at each point to
+other nets, and shuts the met1 pad of that via with its m1.2 clearance to every
+net. The architecture asks for reservations before any net is routed. We
+first route every net without them, and each pin then takes the candidate
+that is nearest its own route and takes the fewest elements from other nets'
+routes. All nets are then routed again around the reservations. When that
+fails, the pins among the nets left in conflict give up their points and take
+the next best, for four rounds. Reservations made before any routing sat on
+other nets' only paths, as design review L4 records.
+
+After routing, each pin grows along its access column over li1 that no other
+net uses or comes near, and stops at the first track row where a via would not
+keep its clearance. Growth along other columns is not built, so a pin may
+have fewer access points than its kit counterpart, as nachain_maj3m_1's A does
+(signoff/pending).
+
+Generation
+----------
+
+``generate`` places the trials and routes them in order of area. The first
+that routes is drawn. When none routes, beta grows by one step and the trials
+are placed again, at most twice, and generation then fails with the reasons
+of the last trials. The drawing fills gaps narrower than the spacing inside
+one net on poly, li1 and met1, so no net leaves a notch between its own
+shapes, and poly fill keeps poly.4 from diffusion. Each pin's shape is the li1
+polygon that holds its reservation, labelled at its first access point. The
+layout script prints one report line, for example::
+
+    nachain_maj3m_1: 10 sites, 12.512 um2; routed trial seed 1 of 20 at beta 2
+    after 1 routing attempts, 9 iterations; wire li1 15.700 um, poly 7.140 um,
+    met1 4.850 um; 6.0 s on one core; grid step 0.210 um
+
+``signoff`` is the judge of the result. The generator writes no check of its
+own beyond the placement check above.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Cell
+     - Width
+     - Area
+     - Generation time on one core
+   * - nachain_maj3m_1
+     - 10 sites
+     - 12.512 um2
+     - 7.6 s
+   * - sky130_fd_sc_hd__maj3_1, for scale
+     - 8 sites
+     - 10.01 um2
+     -
+
+The time is the median wall time of three runs of
+``build/venv/bin/python cells/nachain_maj3m_1/layout.py`` pinned to one core,
+at commit c371bce on 2026-12-20, with the default 20 trials. All 20 trials of
+nachain_maj3m_1 come to 10 sites at one cost, in two distinct placements, and
+the first routes. The cell passes ``signoff``'s drc, abutment, lvs, pex, lef,
+original and routed checks in ``make check`` at that commit.
+
+The same script with ``--beta 1 --widenings 0`` places every trial in 9 sites
+and routes none of them. The reason it gives for seeds 1 to 3 is that nets
+are still in conflict after 40 iterations in the fourth round of pin
+reservations. A scratch script, not kept, ran the first routing alone on
+seeds 1 to 3 at 9 sites, and each routed in 7 iterations. The 9-site cell
+therefore fails once pins reserve their access points, and design review L1
+and L4 record why.

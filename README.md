@@ -7,13 +7,12 @@ with klayout.db by our own Python package, `nachain`. The cells follow the
 sky130_fd_sc_hd template, so they abut the kit's cells and place in its rows.
 
 The library is young. One cell, `nachain_maj3m_1` (a mirror majority gate with
-an output inverter), is drawn, passes the drawn checks and is placed and routed
-in a small block, the showcase, that `signoff` judges as the library's routed
-block. Its placement and routes are written by hand in its layout script until
-the placer and router regenerate it. The placer's first step, which forms
-clusters of transistors and chains them with the least number of diffusion
-breaks, is built and compared with a brute-force search (`doc/generator.rst`).
-Everything not built yet is listed in `signoff/pending`.
+an output inverter), is generated from its CDL by our placer and router, passes
+the drawn checks and is placed and routed in a small block, the showcase, that
+`signoff` judges as the library's routed block. The generator chains the
+transistors, places the chains by simulated annealing and routes them on poly,
+li1 and met1 (`doc/generator.rst`). Everything not built yet is listed in
+`signoff/pending`.
 
 ## Set-up
 
@@ -68,9 +67,12 @@ and has a row in `signoff/pending`.
 | `nachain/decks.py` | reads the values that the kit's KLayout and Magic decks state and compares the table with them |
 | `nachain/netlist.py` | CDL reader |
 | `nachain/chain.py` | diffusion graphs, clusters, Euler chainings, the reorder move and the brute-force reference |
+| `nachain/place.py` | simulated-annealing placement of the chains in the two diffusion rows |
+| `nachain/route.py` | grid router on poly, li1 and met1, with pin access reservations |
+| `nachain/generate.py` | trials, widening and drawing of a generated cell |
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
-| `cells/NAME/` | each cell's CDL and layout script |
+| `cells/NAME/` | each cell's CDL and layout script, which names the generator's options and prints its report |
 | `lef/`, `verilog/` | committed views; the LEF is generated and compared with the rebuilt one |
 | `flow/pinaccess/` | OpenROAD pin-access report and its check |
 | `flow/showcase/` | the showcase block for ORFS and the read-back of its masters |
