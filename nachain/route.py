@@ -198,7 +198,6 @@ class Grid:
         # the x of a li1 pin's on-grid points from the li1 tracks only, which
         # lie on the site pitch wherever the cell is placed.
         self.access_x = {}
-        half_li = r["li.1"] // 2
         for k, x in enumerate(self.column_x):
             index = -(-(x - half_li + 1 - r.track_x0) // r.track_pitch_x)
             track = r.track_x(index)
