@@ -255,9 +255,9 @@ class Grid:
         # Contacts, with the pad along the row unless a neighbour's pad is in the way
         self.column_levels = {k: set(self.levels) for k in columns}
         for (row, k), (net, spread) in self._contact_spreads(contact_nets).items():
-            x = self.column_x[k] if k < len(self.column_x) else None
-            if x is None:
+            if k >= len(self.column_x):
                 raise RouteError(f"no room for the {net} contact in row {row} column {k}")
+            x = self.column_x[k]
             y = self.contact_y[row] if spread == "h" else self.across_y[row]
             pad = _box(x, y, li_pad, half_li) if spread == "h" else _box(x, y, half_li, li_pad)
             shapes = [("li1", _box(x, y, half_li, half_li)),
@@ -303,7 +303,6 @@ class Grid:
                 node = self._add("node", "li1", ("rail", net, k), [], self.column_x[k], y,
                                  owner=net)
                 self.rails[net].append(node)
-            half_rail = r.rail_width // 2
             self._add("fixed", "met1", ("rail met1", net),
                       [("met1", (0, y - half_rail, self.width, y + half_rail))], owner=net)
             self._add("fixed", "li1", ("rail li1", net),
@@ -333,7 +332,7 @@ class Grid:
         # Rail wires from the contact rows
         for net, side in RAIL_NETS.items():
             for rail in self.rails[net]:
-                k = self.column_x.index(rail.x)
+                k = rail.name[2]
                 levels = sorted(self.column_levels[k])
                 a = self.nodes.get(("li1", k, levels[0] if side == "bottom" else levels[-1]))
                 if a is None:
@@ -555,6 +554,12 @@ def _terminal_points(grid, net):
     return points
 
 
+def _wire_between(grid, a, b):
+    """The wire joining two nodes, or None."""
+    return next((link for link, other in grid.adjacent[a.index]
+                 if other == b.index and grid.elements[link].kind == "wire"), None)
+
+
 def _candidates(grid, net):
     """Two neighbouring li1 nodes of an access column, with the track rows their li1 covers."""
     half_li = grid.rules["li.1"] // 2
@@ -566,8 +571,7 @@ def _candidates(grid, net):
             b = grid.nodes.get(("li1", k, high))
             if a is None or b is None:
                 continue
-            wire = next((via for via, other in grid.adjacent[a.index]
-                         if other == b.index and grid.elements[via].kind == "wire"), None)
+            wire = _wire_between(grid, a, b)
             if wire is None:
                 continue
             elements = (a.index, wire, b.index)
@@ -750,20 +754,14 @@ def reserve_pins(grid, pins, probe, tried=None):
     return reservations
 
 
-def _free(grid, result, index, net):
+def _free(grid, users, index, net):
     """True when net may add the element without touching another net's shapes."""
     if not grid.usable(index, net):
         return False
-    owners = {other for other, used in result.items() if index in used}
-    if owners - {net}:
-        return False
-    for other in grid.conflicts[index]:
-        if any(other in used for owner, used in result.items() if owner != net):
-            return False
-    return True
+    return all(users.get(other, set()) <= {net} for other in grid.conflicts[index] | {index})
 
 
-def _point_clear(grid, result, net, point):
+def _point_clear(grid, users, net, point):
     """True when a via at the point keeps li1 spacing to other nets and met1 spacing to all.
 
     Other access points' clearances do not count, because OpenROAD drops one
@@ -774,14 +772,10 @@ def _point_clear(grid, result, net, point):
             element = grid.elements[index]
             if element.name[0] == "access":
                 continue
-            if layer == "met1" and (element.owner is not None
-                                    or any(index in used for used in result.values())):
+            if layer == "met1" and (element.owner is not None or users.get(index)):
                 return False
-            if layer == "li1":
-                if element.owner is not None and element.owner != net:
-                    return False
-                if any(index in used for owner, used in result.items() if owner != net):
-                    return False
+            if layer == "li1" and ({element.owner} | users.get(index, set())) - {net, None}:
+                return False
     return True
 
 
@@ -805,6 +799,10 @@ def grow_pins(grid, result, reservations):
     in the reservation.
     """
     half_li = grid.rules["li.1"] // 2
+    users = {}
+    for owner, used in result.items():
+        for index in used:
+            users.setdefault(index, set()).add(owner)
     for net, reservation in sorted(reservations.items()):
         covered = {y for _, y in reservation.points}
         for k, x_track in reservation.columns:
@@ -821,18 +819,18 @@ def grow_pins(grid, result, reservations):
                     if not 0 <= index < len(levels):
                         break
                     following = grid.nodes.get(("li1", k, levels[index]))
-                    wire = next((link for link, other in grid.adjacent[node.index]
-                                 if following is not None and other == following.index
-                                 and grid.elements[link].kind == "wire"), None)
-                    if wire is None or not all(_free(grid, result, item, net)
+                    wire = None if following is None else _wire_between(grid, node, following)
+                    if wire is None or not all(_free(grid, users, item, net)
                                                for item in (wire, following.index)):
                         break
                     low, high = sorted((node.y, following.y))
                     rows = [y for y in grid.track_rows
                             if low - half_li <= y <= high + half_li and y not in covered]
-                    if not all(_point_clear(grid, result, net, (x_track, y)) for y in rows):
+                    if not all(_point_clear(grid, users, net, (x_track, y)) for y in rows):
                         break
                     result[net].update((wire, following.index))
+                    for item in (wire, following.index):
+                        users.setdefault(item, set()).add(net)
                     covered.update(rows)
                     reservation.grown.extend((x_track, y) for y in rows)
                     node = following
