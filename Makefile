@@ -5,7 +5,7 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := nachain_maj3m_1
+CELLS := nachain_maj3m_1 nachain_dicelat_1 nachain_tmrlat_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

@@ -122,42 +122,116 @@ nachain_maj3a_1 (not built yet)
 nachain_maj3a_1 is an AOI222 followed by an output inverter, estimated at 14
 devices.
 
-nachain_dicelat_1 (not built yet)
----------------------------------
+nachain_dicelat_1
+-----------------
 
-nachain_dicelat_1 is a DICE latch that is transparent while GATE is high. It
-stores its value on four nodes, X1 to X4, in the usual interlocked ring, where
-each node is driven by its two neighbours. The ring recovers from an upset of
-any one node but not of X1 and X3 together or X2 and X4 together, so the rules
-below keep a single strike from reaching either pair. While GATE is high,
-transmission gates write D into X1 and X3 and its complement into X2 and X4,
-and Q is an inverter on X2.
+nachain_dicelat_1 is a DICE latch that is transparent while GATE is high, with
+Q = D. It stores its value on four nodes, X1 to X4, in the usual interlocked
+ring. Node Xi is pulled up by a pfet whose gate is X(i-1) and pulled down by
+an nfet whose gate is X(i+1), so each node is held by both of its neighbours.
+X1 and X3 hold D and X2 and X4 hold its complement. A strike that flips one
+node turns on one device in each neighbour, but each neighbour is still held
+by its other, unflipped neighbour, and the ring pulls the struck node back.
+The ring does not recover when X1 and X3 flip together, or X2 and X4, so the
+rules below keep a single strike from reaching either pair.
 
-The latch must hold for every single-node strike of up to 414 fC, the locked
-bound for the hardened cells. Its design follows these rules.
+While GATE is high, four transmission gates write D into X1 and X3 and its
+complement into X2 and X4, and Q is an inverter on X2.
 
 - Each transmission-gate pfet has its own GATE inverter (design review R6). A
   shared inverter is one node whose strike opens all four gates.
-- X2 and X4 each have their own D inverter (design review S1). A shared one,
-  struck below ground, lets both transmission gates pull X2 and X4 down
-  together.
-- D is buffered inside the cell, so the D pin drives only transistor gates,
-  and each transmission gate has its own final inverter (design review S2).
-  The characteriser's write check at the slow corner goes through these
-  inverters.
-- All four nodes have the same nfet-to-pfet strength ratio, so in every node
-  the device that holds the stored level is stronger than the one a struck
-  neighbour turns on.
+- Each transmission gate has its own final D inverter (design review S1). D
+  drives DB's inverter and the final inverters of X2 and X4, and DB drives
+  the final inverters of X1 and X3, so the D pin drives only three inverter
+  gates (design review S2). A shared final inverter of X2 and X4, struck below
+  ground, would let both transmission gates pull X2 and X4 down together.
+- All four nodes have the same ring widths, nfet and pfet 0.42 um.
 
-The device count therefore rises above the architecture's estimate of 28, and
-we fix it when the cell is built.
+Each node holds a 1 in one stored state and a 0 in the other, so every node
+must recover from a strike in both directions, and the ring is symmetric
+with the same nfet-to-pfet strength ratio on all four nodes. A node at 0 is
+held by its nfet, which at equal width is stronger than the hvt pfet that a
+struck neighbour turns on, so it stays low while the strike lasts. A node at 1
+that a struck neighbour pulls down is pulled back by its pfet once the
+neighbour recovers, because its other neighbour still holds that pfet on. We
+keep the ring at the least width, 0.42 um, because the transmission gates
+must overpower it on every write, and the write bench below checks that they
+do through a weak driver at the slow corner. The single-node strike bound of
+414 fC is held by the SEU bench, which is not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Stage
+     - nfet W (um)
+     - pfet W (um)
+     - Devices
+   * - Ring, one nfet and one pfet on each node
+     - 0.42
+     - 0.42
+     - 8
+   * - Transmission gates
+     - 0.42
+     - 0.42
+     - 8
+   * - GATE inverters, one for each transmission-gate pfet
+     - 0.42
+     - 0.42
+     - 8
+   * - D inverters, DB's and four final ones
+     - 0.42
+     - 0.42
+     - 10
+   * - Output inverter on X2
+     - 0.65
+     - 1.00
+     - 2
+   * - Total
+     -
+     -
+     - 36
+
+The node map gives every net of the CDL that is not a port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Net
+     - Meaning
+   * - X1
+     - Storage node, holds D
+   * - X2
+     - Storage node, holds the complement of D, drives the output inverter
+   * - X3
+     - Storage node, holds D
+   * - X4
+     - Storage node, holds the complement of D
+   * - D1
+     - Final inverter output written into X1, equal to D
+   * - D2
+     - Final inverter output written into X2, the complement of D
+   * - D3
+     - Final inverter output written into X3, equal to D
+   * - D4
+     - Final inverter output written into X4, the complement of D
+   * - DB
+     - Complement of D, input of the final inverters of X1 and X3
+   * - GN1
+     - Complement of GATE, gate of X1's transmission-gate pfet
+   * - GN2
+     - Complement of GATE, gate of X2's transmission-gate pfet
+   * - GN3
+     - Complement of GATE, gate of X3's transmission-gate pfet
+   * - GN4
+     - Complement of GATE, gate of X4's transmission-gate pfet
 
 nachain_dicelat_2 (not built yet)
 ---------------------------------
 
-nachain_dicelat_2 is nachain_dicelat_1 with a double output stage. It follows
-the same rules and bound, so it too will exceed the architecture's estimate of
-30 devices.
+nachain_dicelat_2 is nachain_dicelat_1 with a double output stage, estimated
+at 38 devices. It follows the same rules and bound.
 
 nachain_gglat_1 (not built yet)
 -------------------------------
@@ -168,15 +242,113 @@ by a short inverter chain, so a strike shorter than that delay cannot change the
 C-element's output. Its critical charge is measured with the same SEU bench as
 the hardened cells and reported, but it is not held to their bound.
 
-nachain_tmrlat_1 (not built yet)
---------------------------------
+nachain_tmrlat_1
+----------------
 
 nachain_tmrlat_1 holds three plain transmission-gate latches that share D and
-GATE, each with its own GATE inverter (design review R6), and a mirror majority
-voter on their outputs drives Q. The architecture estimates 42 devices. A
-strike can flip one latch, and Q stays right because the voter outvotes it. The
-flipped latch is corrected only at the next write, so the cell tolerates one
-upset between writes, and it is held to the same bound as the DICE latches.
+GATE, and a mirror majority voter on their outputs drives Q through an output
+inverter, so Q = D. In latch i, D's inverter drives DBi, the transmission gate
+writes DBi into the storage node Mi while GATE is high, the inverter on Mi
+drives Ri, and a clocked inverter from Ri holds Mi while GATE is low. Each
+latch has its own D inverter and its own GATE inverter (design review R6 and
+S1), so no single node reaches more than one latch. A strike can flip one
+latch, and Q stays right because the voter outvotes it. The flipped latch is
+corrected only at the next write, so the cell tolerates one upset between
+writes, and it is held to the same bound as the DICE latches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Stage
+     - nfet W (um)
+     - pfet W (um)
+     - Devices
+   * - D inverters, one for each latch
+     - 0.42
+     - 0.42
+     - 6
+   * - GATE inverters, one for each latch
+     - 0.42
+     - 0.42
+     - 6
+   * - Transmission gates
+     - 0.42
+     - 0.42
+     - 6
+   * - Inverters on M1 to M3
+     - 0.42
+     - 0.42
+     - 6
+   * - Clocked inverters holding M1 to M3
+     - 0.42
+     - 0.42
+     - 12
+   * - Mirror majority of R1 to R3
+     - 0.42
+     - 0.42
+     - 10
+   * - Output inverter
+     - 0.65
+     - 1.00
+     - 2
+   * - Total
+     -
+     -
+     - 48
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Net
+     - Meaning
+   * - DB1
+     - Complement of D in latch 1, written into M1
+   * - DB2
+     - Complement of D in latch 2, written into M2
+   * - DB3
+     - Complement of D in latch 3, written into M3
+   * - GN1
+     - Complement of GATE in latch 1
+   * - GN2
+     - Complement of GATE in latch 2
+   * - GN3
+     - Complement of GATE in latch 3
+   * - M1
+     - Storage node of latch 1, holds the complement of D
+   * - M2
+     - Storage node of latch 2, holds the complement of D
+   * - M3
+     - Storage node of latch 3, holds the complement of D
+   * - R1
+     - Output of latch 1, equal to D, a voter input
+   * - R2
+     - Output of latch 2, equal to D, a voter input
+   * - R3
+     - Output of latch 3, equal to D, a voter input
+   * - NK1
+     - Between the two nfets of latch 1's clocked inverter
+   * - NK2
+     - Between the two nfets of latch 2's clocked inverter
+   * - NK3
+     - Between the two nfets of latch 3's clocked inverter
+   * - PK1
+     - Between the two pfets of latch 1's clocked inverter
+   * - PK2
+     - Between the two pfets of latch 2's clocked inverter
+   * - PK3
+     - Between the two pfets of latch 3's clocked inverter
+   * - N_V12
+     - Between the voter's nfets on R1 and R2
+   * - N_V3
+     - Between the voter's nfet on R3 and its parallel nfets on R1 and R2
+   * - P_V12
+     - Between the voter's pfets on R1 and R2
+   * - P_V3
+     - Between the voter's pfet on R3 and its parallel pfets on R1 and R2
+   * - QB
+     - Voter output, the complement of the majority, drives the output inverter
 
 Characterisation rules
 ----------------------

@@ -6,8 +6,8 @@ severity, the fix we made and the test or run that covers it now. Findings R1
 to R14 come from the review of the architecture, S1 to S3 from a second review
 of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a read
 of the project's own checks at commit 54dd0a6, G1 to G5 from building the
-clusters and chains of the generator, and L1 to L7 from building the placer
-and router. Where the test comes with a later step of the architecture's Order
+clusters and chains of the generator, L1 to L7 from building the placer
+and router, and L8 to L11 from generating the two latches. Where the test comes with a later step of the architecture's Order
 of work, the row says that the finding is not covered yet and names the step.
 
 A figure in the Failing case column comes from the review of the plan and was
@@ -16,10 +16,10 @@ ours. Runs named as ``make check`` or ``make pinaccess`` are repeated by CI on
 every commit.
 
 The second review found S1 to S3 by reading the plan and the specification.
-Nothing was simulated in that review, and we have not simulated the cases
-since, because the parts they concern are not built. Each case held on reading,
-its fix is now a rule in Cells (in the latch sections or in Characterisation
-rules), and each case is a row of signoff/pending until its part is built.
+Nothing was simulated in that review. Each case held on reading, and its fix
+is a rule in Cells (in the latch sections or in Characterisation rules). The
+write bench now simulates S2's case. S1 and S3 are not simulated yet and stay
+rows of signoff/pending until the SEU bench and the characteriser are built.
 
 Findings P1 to P12 come from probes of the plan's flows on the kit's cells
 and the first landed cell, made in the design review. Their figures (access
@@ -100,7 +100,10 @@ were not run again here, except where the row names a run of ours.
      - high
      - Each DICE transmission gate and each TMR latch gets its own GATE
        inverter, and the SEU bench strikes every internal net.
-     - Not covered yet. Its test comes with the DICE and TMR latches.
+     - The CDL of both latches has one GATE inverter for each transmission
+       gate, held by tests/test_latches.py against the node map in
+       doc/cells.rst (a fault that shares one of the DICE's GATE inverters is
+       caught). The strikes come with the SEU bench.
    * - R7
      - The kit latch's hold sits near zero, so bisecting to 1 ps on how fast Q
        settles cannot give a value that works and fails when cut by 30%.
@@ -287,8 +290,9 @@ were not run again here, except where the row names a run of ours.
      - X2 and X4 each get their own D inverter, and every strike runs with D
        at both values, because a bench with D only opposite the stored value
        misses this case.
-     - Not covered yet. The SEU bench with D at both values comes with the
-       SEU bench.
+     - nachain_dicelat_1 has a final D inverter for each transmission gate,
+       held by tests/test_latches.py. The strikes with D at both values come
+       with the SEU bench.
    * - S2
      - D writes X1 and X3 through transmission gates against a ring that is
        never switched off, so a weak driver such as a kit nor4_1 (about one
@@ -298,8 +302,11 @@ were not run again here, except where the row names a run of ours.
      - D is buffered inside the cell so the pin drives only transistor gates,
        each transmission gate has its own final inverter, and the slow-corner
        write check goes through them.
-     - Not covered yet. The write check comes with the DICE latch and the
-       characteriser.
+     - The write benches write_dicelat_1 and write_tmrlat_1 in
+       ``signoff run`` drive D through the kit's nor4_1 and write each value
+       over the other with a 0.40 ns GATE pulse, at both corners, on the
+       extracted netlists (nachain/write_bench.py). tests/test_write_bench.py
+       shows the judge failing a 5 ps pulse.
    * - S3
      - Setup bisected on the stored value alone lands at the metastable edge,
        where Q resolves about 200 ps late (the review's estimate), so a path
@@ -432,7 +439,8 @@ were not run again here, except where the row names a run of ours.
      - An N gate and a P gate of different nets in the same or neighbouring
        columns both need the channel there and cannot keep poly.2.
      - medium
-     - The placer's cost counts such gate clashes with weight w3.
+     - The placer's cost counted such gate clashes with weight w3. L8
+       replaced the term by separating the gates.
      - tests/test_place.py::test_gate_clashes_by_hand.
    * - L7
      - A pin grows only along its access columns, so nachain_maj3m_1's A has
@@ -440,3 +448,43 @@ were not run again here, except where the row names a run of ours.
      - low
      - None yet. The shortfall is a row of signoff/pending.
      - ``make pinaccess`` reports it and passes only with that row.
+   * - L8
+     - With the clash term of L6, trials of nachain_tmrlat_1 still held N and
+       P gates of different nets in one column, and the router found no path
+       for GN2 at 29 sites and for D at 62 sites.
+     - high
+     - Packing separates such gates by inserting columns before the cost is
+       taken, and ``check_placement`` refuses any clash.
+     - tests/test_place.py::test_separate_gates_by_hand and
+       tests/test_place.py::test_check_placement_refuses_gate_clashes.
+   * - L9
+     - One anneal of all 36 DICE transistors left 10 to 13 signal nets across
+       the densest cut, against about eight horizontal tracks, and no trial
+       routed even at 46 sites.
+     - high
+     - Cells of many transistors are placed in groups by recursive min-cut
+       bisection and annealed group by group, which brought the densest cut
+       to 6 to 8 nets. Both latches then route at beta 2, at about four times
+       the area of sky130_fd_sc_hd__dlxtp_1, and none of 20 DICE trials routes
+       at beta 1.
+     - tests/test_place.py::test_arrange_cuts_between_blocks and the
+       generation of both latches in every ``make check``. The area is
+       recorded in doc/cells.rst.
+   * - L10
+     - OpenROAD found no on-grid access point on nachain_dicelat_1's D. The
+       via li1 at a li1 track 0.03 um off the pin's column left a notch
+       against the pin's own li1.
+     - high
+     - The drawing covers every access point with the li1 of an mcon.
+     - tests/test_generate.py::test_access_points_are_covered_by_li1 and
+       ``make pinaccess``.
+   * - L11
+     - On nachain_dicelat_1 two licon cuts of one net sat 0.09 um apart
+       (licon.2), and the gap fill closed a met1 gap of exactly 0.14 um into a
+       neck 0.08 um wide (m1.1). ``signoff``'s drc found both.
+     - high
+     - A net never uses a via whose cut lies within the cut spacing of its
+       own cuts, and the gap fill leaves a gap of exactly the spacing open.
+     - tests/test_route.py::test_route_net_keeps_its_cuts_apart,
+       tests/test_generate.py::test_gap_fill_closes_gaps_below_the_spacing
+       and ``signoff``'s drc in ``make check``.

@@ -100,9 +100,9 @@ The case set in ``tests/cases/chain`` is written by
 ``tests/cases/chain/generate.py`` with seed 1. ``random.cdl`` holds 16 random
 transistor sets of each size from 1 to 8, of which 58 have parallel
 transistors and 37 fall into disconnected parts. ``cells.cdl`` holds the
-clusters of ``nachain_maj3m_1`` and of the DICE and TMR latches. The latch
-netlists beside it follow the architecture's Cells section, with sizes that
-are not final, until the cells' own CDL is written. Their clusters at the
+clusters of ``nachain_maj3m_1`` and of the DICE and TMR latches. Its latch
+netlists were written from the architecture's Cells section before the cells'
+own CDL, and their sizes and inverter counts differ from it. Their clusters at the
 default limit (up to 18 transistors) are beyond the brute force, so the case
 set holds them at a limit of 8.
 
@@ -181,19 +181,24 @@ The placer anneals the four moves of Section 3.4.
        puts the new subchains, unmirrored, in the old ones' places.
 
 The cost is w1 times the cell area plus w2 times the sum over signal nets of
-the rectilinear minimum spanning tree of the net's terminals, plus w3 times
-the gate clashes. A gate's terminal is its column at the centre of the
-gate-contact channel, so N and P gates of one net in one column cost nothing.
-A diffusion terminal is its column at the centre of the narrowest device of
-its row. VGND and VPWR are left out, because each contact reaches its rail
-straight down or up. The architecture also counts each pin's position. We do
-not, because the router chooses where pins go.
+the rectilinear minimum spanning tree of the net's terminals. A gate's
+terminal is its column at the centre of the gate-contact channel, so N and P
+gates of one net in one column cost nothing. A diffusion terminal is its
+column at the centre of the narrowest device of its row. VGND and VPWR are
+left out, because each contact reaches its rail straight down or up. The
+architecture also counts each pin's position. We do not, because the router
+chooses where pins go.
 
-A gate clash is an N gate and a P gate of different nets in the same or
-neighbouring columns. Both would need the gate-contact channel there, where
-their poly cannot keep poly.2 apart, so such a placement cannot route. The
-paper's cost has no such term. We added it after the router failed on every
-such trial.
+An N gate and a P gate of different nets in the same or neighbouring columns
+would both need the gate-contact channel there, where their poly cannot keep
+poly.2 apart, so such a placement cannot route. Packing therefore separates
+them before the cost is taken. The leftmost such pair is mended first by
+moving the right-hand gate, and everything at or right of its column in its
+row, to two columns past the other gate. On a tie the P gate moves. The
+moved gate's left contact stays, so its diffusion grows and no chain breaks,
+and the area term pays for every inserted column. An earlier cost term that
+only counted such clashes left clashes in the latches' trials, which then
+could not route (design review L8).
 
 Before the cost is taken, routing space is inserted by uniform expansion. The
 row height is fixed, so only Equation 2's x part applies: the width grows by
@@ -224,9 +229,9 @@ best placement seen is kept.
    * - trials
      - 20
      - Placements with seeds 1 to 20, each annealed on its own.
-   * - w1, w2, w3
-     - 1, 1, 2
-     - Weights per um2 of area, per um of tree length and per gate clash.
+   * - w1, w2
+     - 1, 1
+     - Weights per um2 of area and per um of tree length.
    * - beta
      - 2
      - Scale of the uniform expansion.
@@ -247,7 +252,44 @@ best placement seen is kept.
      - Most temperatures in one anneal.
 
 Every limit is a count and every trial has its own seed, so a cell's
-placement does not depend on the machine. ``check_placement`` confirms that
+placement does not depend on the machine.
+
+Groups
+------
+
+One anneal of all of a latch's transistors leaves too many nets across the
+middle of the cell. On nachain_dicelat_1 the densest cut crossed 10 to 13
+signal nets, where the rows offer about eight horizontal tracks, and no
+trial routed even at 46 sites (design review L9). A cell's layout script may
+therefore name a group size. A cell with more transistors than that is
+split by recursive min-cut bisection into groups of at most that many, left
+to right. Each bisection is Fiduccia-Mattheyses over every signal net of both
+polarities, so each cut between neighbouring groups is one that few nets
+cross. Of the two halves of a split, the one that shares more nets with the
+groups already on its left goes first.
+
+Each group is annealed on its own, without expansion, with the trial's seed.
+The groups are put side by side, each starting a diffusion break past the
+rightmost column so far, and the whole cell is then separated and expanded
+as above. On nachain_dicelat_1 in groups of 9 the densest cut fell to 6 to 8
+nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cell
+     - Group size
+     - Why
+   * - nachain_maj3m_1
+     - none
+     - 12 transistors, one anneal
+   * - nachain_dicelat_1
+     - 9
+     - Four groups of about one ring node each
+   * - nachain_tmrlat_1
+     - 12
+     - Four groups, about one latch or the voter each ``check_placement`` confirms that
 every transistor is placed once, in its row, between its two diffusion
 columns, with no overlap, with breaks and width steps of the columns above,
 and with one net in each diffusion column.
@@ -293,6 +335,11 @@ y = 2.29 um in the P row, where it keeps the P middle level free. N
 diffusion is drawn from the bottom of its row and P diffusion from the top, so
 these rows hold a contact in the narrowest device.
 
+met1 nodes and wires are 0.14 um wide (m1.1), and an mcon via carries its
+own met1 pad, 0.23 by 0.29 um, in either direction. Wires without vias thus
+pack at the met1 pitch. With the pad on every node, neighbouring met1 levels
+0.34 um apart conflicted, which left half the met1 tracks unused.
+
 The grid is finer than the wire pitch, so every node, wire and via carries the
 shapes that would be drawn for it. Two elements conflict when shapes on one
 layer come closer than that layer's spacing rule (li.3, m1.2, poly.2, licon.2
@@ -309,7 +356,11 @@ a tree from its first terminal, the rail for VGND and VPWR, and joins the
 nearest of the rest until all are joined. An element costs its base cost
 plus its history, times one plus the present factor for each other net that
 uses it or its conflict set. After each iteration the history of every
-element in conflict grows, and the present factor grows too.
+element in conflict grows, and the present factor grows too. Conflicts are
+between nets. Within one net the only shapes that may not come close are
+cuts, because the drawing merges a net's own poly, li1 and met1 but not its
+licon and mcon. A net therefore never steps onto a via whose cut lies within
+licon.2 or ct.2 of a cut it already uses.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +412,11 @@ other nets' only paths, as design review L4 records.
 
 After routing, each pin grows along its access column over li1 that no other
 net uses or comes near, and stops at the first track row where a via would not
-keep its clearance. Growth along other columns is not built, so a pin may
+keep its clearance. The drawing covers every access point with the li1 of an
+mcon, a 0.17 um square. An access column's li1 track lies up to 0.085 um off
+the column, and OpenROAD refused points whose via li1 left a notch against
+the pin's own li1. nachain_dicelat_1's D had no on-grid point until the
+squares were drawn (design review L10). Growth along other columns is not built, so a pin may
 have fewer access points than its kit counterpart, as nachain_maj3m_1's A does
 (signoff/pending).
 
@@ -373,7 +428,9 @@ that routes is drawn. When none routes, beta grows by one step and the trials
 are placed again, at most twice, and generation then fails with the reasons
 of the last trials. The drawing fills gaps narrower than the spacing inside
 one net on poly, li1 and met1, so no net leaves a notch between its own
-shapes, and poly fill keeps poly.4 from diffusion. Each pin's shape is the li1
+shapes, and poly fill keeps poly.4 from diffusion. A gap of exactly the
+spacing is legal and stays open, because filling it joined two met1 pads of
+nachain_dicelat_1 by a neck 0.08 um wide. Each pin's shape is the li1
 polygon that holds its reservation, labelled at its first access point. The
 layout script prints one report line, for example::
 

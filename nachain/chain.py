@@ -261,14 +261,17 @@ def balance_bounds(count, balance):
     return int(min(low, count // 2)), int(max(high, count - count // 2))
 
 
-def bipartition(devices, balance=BALANCE, rng=None, passes=FM_PASSES, starts=FM_STARTS):
+def bipartition(devices, balance=BALANCE, rng=None, passes=FM_PASSES, starts=FM_STARTS,
+                nets_of=None):
     """Split devices in two by Fiduccia-Mattheyses, keeping the balance.
 
-    Each start grows one side breadth-first over shared diffusion from a
-    random transistor, which FM then improves. The split of least cut over
-    all starts is kept, the first on a tie.
+    Each start grows one side breadth-first over shared nets from a random
+    transistor, which FM then improves. The split of least cut over all
+    starts is kept, the first on a tie. The nets are the diffusion nets of
+    one polarity, unless nets_of gives each transistor's nets, when the
+    transistors may be of both polarities.
     """
-    devices = check_devices(devices)
+    devices = _checked(devices, nets_of)
     balance = _balance(balance)
     _positive_count("passes", passes)
     _positive_count("starts", starts)
@@ -276,10 +279,10 @@ def bipartition(devices, balance=BALANCE, rng=None, passes=FM_PASSES, starts=FM_
         raise ChainError(f"cannot split {len(devices)} transistor in two")
     rng = rng or random.Random(1)
 
-    nets, members = _hypergraph(devices)
+    nets, members = _hypergraph(devices, nets_of)
     best = None
     for _ in range(starts):
-        side, cut = refine(devices, _grown_start(nets, members, rng), balance, passes)
+        side, cut = refine(devices, _grown_start(nets, members, rng), balance, passes, nets_of)
         if best is None or cut < best[1]:
             best = (side, cut)
 
@@ -288,8 +291,16 @@ def bipartition(devices, balance=BALANCE, rng=None, passes=FM_PASSES, starts=FM_
             tuple(d for d, s in zip(devices, side) if s == 1))
 
 
-def _hypergraph(devices):
-    nets = [set(diffusion_nets(device)) for device in devices]
+def _checked(devices, nets_of):
+    if nets_of is None:
+        return check_devices(devices)
+    devices = _sequence(devices)
+    _check_names(devices)
+    return devices
+
+
+def _hypergraph(devices, nets_of=None):
+    nets = [set((nets_of or diffusion_nets)(device)) for device in devices]
     members = {}
     for index, pair in enumerate(nets):
         for net in pair:
@@ -323,7 +334,7 @@ def _grown_start(nets, members, rng):
     return side
 
 
-def refine(devices, side, balance=BALANCE, passes=FM_PASSES):
+def refine(devices, side, balance=BALANCE, passes=FM_PASSES, nets_of=None):
     """FM passes from a start, given as 0 or 1 for each device. Returns (side, cut).
 
     Each pass moves every transistor once, the one of highest gain first,
@@ -333,7 +344,7 @@ def refine(devices, side, balance=BALANCE, passes=FM_PASSES):
     Passes stop when one gives no gain, or after the given count. Gains are
     recomputed at each move, because our clusters hold tens of transistors.
     """
-    devices = check_devices(devices)
+    devices = _checked(devices, nets_of)
     balance = _balance(balance)
     _positive_count("passes", passes)
     side = list(side)
@@ -344,7 +355,7 @@ def refine(devices, side, balance=BALANCE, passes=FM_PASSES):
     if not low <= side.count(0) <= high:
         raise ChainError(f"the start puts {side.count(0)} of {count} transistors on one side, "
                          f"outside the balance of {low} to {high}")
-    nets, members = _hypergraph(devices)
+    nets, members = _hypergraph(devices, nets_of)
 
     def cut():
         return sum(1 for cells in members.values() if len({side[i] for i in cells}) > 1)

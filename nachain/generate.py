@@ -6,13 +6,19 @@ are placed again, at most twice, and then generation fails with the reasons
 of the smallest trial.
 """
 
+import argparse
+import sys
 import time
 from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
 
 import klayout.db as db
 
 from .draw import CellWriter, DrawError
-from .place import BETA, BETA_STEP, TRIALS, columns_of, place
+from .netlist import NetlistError, read_cell
+from .place import BETA, BETA_STEP, TRIALS, PlaceError, columns_of, place
+from .rules import load_rules
 from .route import RouteError, route
 from .tracks import format_um
 
@@ -60,7 +66,26 @@ def _net_shapes(routed):
                 continue
             for layer, box in element.shapes:
                 shapes.setdefault(net, {}).setdefault(layer, []).append(box)
+
+    # A via's li1 at each access point. OpenROAD refuses a point whose via
+    # li1 leaves a notch against the pin's own li1, so the pin covers it; the
+    # router kept other nets' li1 clear of it.
+    half = grid.rules["ct.1_a"] // 2
+    for net, reservation in routed.reservations.items():
+        for x, y in (*reservation.points, *reservation.grown):
+            shapes.setdefault(net, {}).setdefault("li1", []).append(
+                (x - half, y - half, x + half, y + half))
     return shapes
+
+
+def gap_fill(region, spacing):
+    """Shapes that close every gap of one net narrower than the spacing.
+
+    A gap of exactly the spacing is legal and stays open, because closing it
+    can leave a neck narrower than the layer's width.
+    """
+    half = (spacing - 1) // 2
+    return region.sized(half, half, 2).sized(-half, -half, 2) - region
 
 
 def draw(rules, name, placement, routed):
@@ -72,9 +97,7 @@ def draw(rules, name, placement, routed):
     for _, (left, bottom, right, top) in grid.diffusion:
         cell.diffusion(left, bottom, right, top)
 
-    # Nets. Gaps narrower than the spacing inside one net are filled, so that
-    # no net leaves a notch between its own shapes; poly fill keeps poly.4
-    # from diffusion.
+    # Nets, with their gaps filled; poly fill keeps poly.4 from diffusion
     diffusion = db.Region([db.Box(*rect) for _, rect in grid.diffusion]).merged()
     near_diffusion = diffusion.sized(rules["poly.4"])
     regions = {}
@@ -85,8 +108,7 @@ def draw(rules, name, placement, routed):
                 continue
             region = db.Region([db.Box(*box) for box in boxes]).merged()
             if layer in CLOSED_LAYERS:
-                half = grid.spacing[layer] // 2
-                fill = region.sized(half, half, 2).sized(-half, -half, 2) - region
+                fill = gap_fill(region, grid.spacing[layer])
                 if layer == "poly":
                     fill -= near_diffusion
                 region = (region + fill).merged()
@@ -133,3 +155,29 @@ def generate(rules, subckt, trials=TRIALS, beta=BETA, beta_step=BETA_STEP,
                              time.process_time() - start)
     raise GenerateError(f"{subckt.name}: no trial routed after {widenings} widenings; "
                         f"at the last beta: " + "; ".join(reasons[:3]))
+
+
+def cell_main(script, trials=TRIALS, beta=BETA, widenings=WIDENINGS, group=None, argv=None):
+    """Command line of a cell's layout script, cells/NAME/layout.py.
+
+    The cell is named by the script's folder and read from NAME.cdl beside
+    it. The defaults are the cell's own; the options override them.
+    """
+    folder = Path(script).resolve().parent
+    name = folder.name
+    root = folder.parents[1]
+    parser = argparse.ArgumentParser(description=f"Generate {name}")
+    parser.add_argument("-o", "--output", default=str(root / "build" / "gds" / f"{name}.gds"))
+    parser.add_argument("--trials", type=int, default=trials)
+    parser.add_argument("--beta", type=Fraction, default=beta)
+    parser.add_argument("--widenings", type=int, default=widenings)
+    parser.add_argument("--group", type=int, default=group)
+    args = parser.parse_args(argv)
+    try:
+        subckt = read_cell(folder / f"{name}.cdl", name)
+        generated = generate(load_rules(), subckt, trials=args.trials, beta=args.beta,
+                             widenings=args.widenings, group=args.group)
+    except (GenerateError, PlaceError, NetlistError) as error:
+        sys.exit(f"error: {error}")
+    print(generated.report())
+    print(generated.cell.write(args.output))

@@ -19,7 +19,7 @@ import random
 from dataclasses import dataclass
 from fractions import Fraction
 
-from .chain import ChainError, check_devices, clusters, euler_chaining, reorder
+from .chain import ChainError, bipartition, check_devices, clusters, euler_chaining, reorder
 
 ROWS = ("n", "p")
 SUPPLIES = ("VGND", "VPWR")
@@ -27,7 +27,6 @@ SUPPLIES = ("VGND", "VPWR")
 TRIALS = 20
 W1 = Fraction(1)
 W2 = Fraction(1)
-W3 = Fraction(2)
 BETA = Fraction(2)
 BETA_STEP = Fraction(1)
 MOVES_PER_OBJECT = 40
@@ -175,11 +174,21 @@ def pack_row(objects, columns):
     return [tuple(item) for item in placed]
 
 
-def stretch(column, shift, last):
-    """A column after uniform expansion (Equation 3), rounded to the grid."""
+def stretcher(shift, last):
+    """The column map of uniform expansion (Equation 3), rounded half up to the grid.
+
+    Every column moves right by shift times its share of the last column.
+    """
     if last == 0:
-        return column
-    return column + math.floor(shift * column / last + Fraction(1, 2))
+        return lambda column: column
+    shift = Fraction(shift)
+    numerator = 2 * shift.numerator
+    offset = shift.denominator * last
+    divisor = 2 * offset
+
+    def moved(column):
+        return column + (numerator * column + offset) // divisor
+    return moved
 
 
 def _expand(rows, shift, last):
@@ -189,8 +198,8 @@ def _expand(rows, shift, last):
     only at the right end. Each gate and contact column moves instead, which
     stretches shared diffusion and never breaks it.
     """
-    return {row: [(device, stretch(gate, shift, last), stretch(left, shift, last),
-                   stretch(right, shift, last), left_net, right_net)
+    moved = stretcher(shift, last)
+    return {row: [(device, moved(gate), moved(left), moved(right), left_net, right_net)
                   for device, gate, left, right, left_net, right_net in placed]
             for row, placed in rows.items()}
 
@@ -250,11 +259,134 @@ def gate_clashes(rows):
                if abs(n_gate - p_gate) <= 1 and n_net != p_net)
 
 
+def _first_clash(rows):
+    """The leftmost clash as (row to move, its gate column, columns to add), or None."""
+    found = None
+    for n_device, n_gate, *_ in rows.get("n", ()):
+        for p_device, p_gate, *_ in rows.get("p", ()):
+            if abs(n_gate - p_gate) > 1 or n_device.gate == p_device.gate:
+                continue
+            left = min(n_gate, p_gate)
+            if found is not None and left >= found[0]:
+                continue
+            row, gate = ("n", n_gate) if n_gate > p_gate else ("p", p_gate)
+            found = (left, row, gate, left + 2 - gate)
+    return None if found is None else found[1:]
+
+
+def separate_gates(rows):
+    """Insert columns until no N and P gates of different nets clash.
+
+    The leftmost clash is mended first by moving the right-hand gate, and
+    everything to its right in its row, to two columns past the other gate.
+    The gate's own left contact stays, so its diffusion grows and no chain
+    is broken. Columns only move right, so the clash-free part on the left
+    grows with every step.
+    """
+    rows = {row: [list(item) for item in placed] for row, placed in rows.items()}
+    while True:
+        clash = _first_clash(rows)
+        if clash is None:
+            return {row: [tuple(item) for item in placed] for row, placed in rows.items()}
+        row, gate, added = clash
+        for item in rows[row]:
+            for position in (1, 2, 3):
+                if item[position] >= gate:
+                    item[position] += added
+
+
 def expansion(terminals, rules, beta):
     """Added width in nm from Equation 2, with the row height fixed."""
     heights = sum(max(y for _, y in points) - min(y for _, y in points)
                   for points in terminals.values())
     return beta * rules.contacted_gate_pitch * Fraction(heights, rules.row_height)
+
+
+def finish(rules, packed, beta, w1=W1, w2=W2):
+    """Separate clashing gates and expand packed rows; return the layout and its cost.
+
+    The layout is (rows, sites, cost, wirelength, last column).
+    """
+    columns = columns_of(rules)
+    rows_y = terminal_rows(rules)
+    packed = separate_gates(packed)
+    last = max((item[3] for placed in packed.values() for item in placed), default=0)
+
+    terminals = net_terminals(packed, columns, rows_y)
+    extra = expansion(terminals, rules, beta)
+    expanded = _expand(packed, extra / columns.pitch, last)
+    last = max((item[3] for placed in expanded.values() for item in placed), default=0)
+
+    terminals = net_terminals(expanded, columns, rows_y)
+    wirelength = sum(rmst_length(points) for points in terminals.values())
+    sites = columns.sites(rules, last)
+    area = Fraction(sites * rules.site_width * rules.row_height, 10 ** 6)
+    cost = w1 * area + w2 * Fraction(wirelength, 1000)
+    return expanded, sites, cost, wirelength, last
+
+
+def _placement(layout, seed, beta):
+    expanded, sites, cost, wirelength, last = layout
+    devices = []
+    for row in ROWS:
+        for device, gate, left, right, left_net, right_net in expanded[row]:
+            devices.append(PlacedDevice(device, row, gate, left, right, left_net, right_net))
+    placement = Placement(tuple(devices), sites, cost, wirelength, seed, beta, last)
+    placement.contact_columns()
+    return placement
+
+
+# Groups
+
+def signal_nets(device):
+    return {net for net in (device.drain, device.gate, device.source) if net not in SUPPLIES}
+
+
+def arrange(devices, limit, rng):
+    """Groups of at most limit transistors, left to right, by recursive min-cut bisection.
+
+    Each cut between neighbouring groups is a bisection of least cut, so few
+    nets cross it. Of two halves, the one that shares more nets with the
+    groups already on its left goes first.
+    """
+    groups = []
+
+    def split(part, left_nets):
+        if len(part) <= limit:
+            groups.append(part)
+            return
+        first, second = bipartition(part, rng=rng, nets_of=signal_nets)
+        shared = [len(set().union(*map(signal_nets, half)) & left_nets)
+                  for half in (first, second)]
+        if shared[1] > shared[0]:
+            first, second = second, first
+        split(first, left_nets)
+        split(second, left_nets | set().union(*map(signal_nets, first)))
+
+    split(tuple(devices), set())
+    return groups
+
+
+def place_groups(rules, devices, limit, beta=BETA, seed=1, w1=W1, w2=W2, **options):
+    """One trial placed group by group and put side by side, then expanded as a whole.
+
+    Each group is annealed on its own without expansion. The next group
+    starts a diffusion break past the rightmost column so far, in both rows.
+    """
+    columns = columns_of(rules)
+    rng = random.Random(seed)
+    packed = {row: [] for row in ROWS}
+    start = 0
+    for group in arrange(devices, limit, rng):
+        placed = Placer(rules, group, beta=0, w1=w1, w2=w2, seed=seed, **options).anneal()
+        for item in placed.devices:
+            packed[item.row].append((item.device, item.gate + start, item.left + start,
+                                     item.right + start, item.left_net, item.right_net))
+        start = max(item[3] for row in packed.values() for item in row) + columns.break_gap
+    for row in ROWS:
+        packed[row].sort(key=lambda item: item[1])
+    return _placement(finish(rules, packed, _fraction("beta", beta, allow_zero=True), w1, w2),
+                      seed, beta)
 
 
 # Annealing state
@@ -282,7 +414,7 @@ class State:
 class Placer:
     """Anneal one trial of a cell's placement."""
 
-    def __init__(self, rules, devices, beta=BETA, w1=W1, w2=W2, w3=W3, seed=1,
+    def __init__(self, rules, devices, beta=BETA, w1=W1, w2=W2, seed=1,
                  moves_per_object=MOVES_PER_OBJECT, stall=STALL_TEMPERATURES,
                  max_temperatures=MAX_TEMPERATURES):
         self.rules = rules
@@ -292,7 +424,6 @@ class Placer:
         self.beta = _fraction("beta", beta, allow_zero=True)
         self.w1 = _fraction("w1", w1, allow_zero=True)
         self.w2 = _fraction("w2", w2, allow_zero=True)
-        self.w3 = _fraction("w3", w3, allow_zero=True)
         self.seed = seed
         self.moves_per_object = _count("moves per object", moves_per_object)
         self.stall = _count("stall temperatures", stall)
@@ -315,20 +446,7 @@ class Placer:
     def layout(self, state):
         """Placed devices after expansion, the width in sites and the cost."""
         packed = {row: pack_row(state.objects(row), self.columns) for row in ROWS}
-        last = max((item[3] for placed in packed.values() for item in placed), default=0)
-
-        terminals = net_terminals(packed, self.columns, self.rows_y)
-        extra = expansion(terminals, self.rules, self.beta)
-        expanded = _expand(packed, extra / self.columns.pitch, last)
-        last = max((item[3] for placed in expanded.values() for item in placed), default=0)
-
-        terminals = net_terminals(expanded, self.columns, self.rows_y)
-        wirelength = sum(rmst_length(points) for points in terminals.values())
-        clashes = gate_clashes(expanded)
-        sites = self.columns.sites(self.rules, last)
-        area = Fraction(sites * self.rules.site_width * self.rules.row_height, 10 ** 6)
-        cost = self.w1 * area + self.w2 * Fraction(wirelength, 1000) + self.w3 * clashes
-        return expanded, sites, cost, wirelength, last
+        return finish(self.rules, packed, self.beta, self.w1, self.w2)
 
     def cost(self, state):
         return self.layout(state)[2]
@@ -407,14 +525,7 @@ class Placer:
         return self.result(best)
 
     def result(self, state):
-        expanded, sites, cost, wirelength, last = self.layout(state)
-        devices = []
-        for row in ROWS:
-            for device, gate, left, right, left_net, right_net in expanded[row]:
-                devices.append(PlacedDevice(device, row, gate, left, right, left_net, right_net))
-        placement = Placement(tuple(devices), sites, cost, wirelength, self.seed, self.beta, last)
-        placement.contact_columns()
-        return placement
+        return _placement(self.layout(state), self.seed, self.beta)
 
 
 def _cooling(acceptance):
@@ -479,14 +590,28 @@ def check_placement(placement, devices, columns):
                     raise PlaceError(f"{name} and {other} differ in width and their gates are "
                                      f"{second.gate - first.gate} columns apart in row {row}, "
                                      f"a width step needs {columns.step_gap}")
+
+    # N and P gates of different nets two columns apart or more
+    for n_placed in placement.devices:
+        for p_placed in placement.devices:
+            if n_placed.row == "n" and p_placed.row == "p" and \
+                    abs(n_placed.gate - p_placed.gate) <= 1 and \
+                    n_placed.device.gate != p_placed.device.gate:
+                raise PlaceError(f"the gates of {n_placed.device.name} and "
+                                 f"{p_placed.device.name} clash in columns {n_placed.gate} "
+                                 f"and {p_placed.gate}")
     placement.contact_columns()
 
 
-OPTIONS = ("w1", "w2", "w3", "moves_per_object", "stall", "max_temperatures")
+OPTIONS = ("w1", "w2", "moves_per_object", "stall", "max_temperatures")
 
 
-def place(rules, devices, trials=TRIALS, beta=BETA, **options):
-    """Anneal trials with seeds 1 to trials; return them smallest area first."""
+def place(rules, devices, trials=TRIALS, beta=BETA, group=None, **options):
+    """Anneal trials with seeds 1 to trials; return them smallest area first.
+
+    With group, a cell of more transistors than that is placed in groups of
+    at most that many (place_groups).
+    """
     unknown = sorted(set(options) - set(OPTIONS))
     if unknown:
         raise PlaceError(f"unknown placer option {unknown[0]!r}; the options are "
@@ -494,18 +619,23 @@ def place(rules, devices, trials=TRIALS, beta=BETA, **options):
     try:
         devices = tuple(devices)
         for polarity in ROWS:
-            group = [device for device in devices if device.polarity == polarity]
-            if group:
-                check_devices(group)
+            same = [device for device in devices if device.polarity == polarity]
+            if same:
+                check_devices(same)
     except ChainError as error:
         raise PlaceError(str(error)) from None
     if not devices:
         raise PlaceError("no transistors to place")
     _count("trials", trials)
+    if group is not None:
+        _count("group size", group)
 
     results = []
     for seed in range(1, trials + 1):
-        placement = Placer(rules, devices, beta=beta, seed=seed, **options).anneal()
+        if group is not None and len(devices) > group:
+            placement = place_groups(rules, devices, group, beta=beta, seed=seed, **options)
+        else:
+            placement = Placer(rules, devices, beta=beta, seed=seed, **options).anneal()
         check_placement(placement, devices, columns_of(rules))
         results.append(placement)
     return sorted(results, key=lambda placement: (placement.sites, placement.cost, placement.seed))

@@ -228,8 +228,9 @@ class Grid:
         half_licon = r["licon.1"] // 2
         half_mcon = r["ct.1_a"] // 2
         half_gate = r.gate_length // 2
-        met1_across = half_mcon + r["met1.4"]
-        met1_along = half_mcon + r["m1.5"]
+        half_met1 = r["m1.1"] // 2
+        pad_across = half_mcon + r["met1.4"]
+        pad_along = half_mcon + r["m1.5"]
         li_pad = half_licon + r["li.5"]
         columns = range(len(self.column_x))
 
@@ -276,12 +277,13 @@ class Grid:
                 if ("li1", k, y) not in self.nodes and self._inside("li1", box):
                     self._add("node", "li1", ("li1", k, y), [("li1", box)], x, y, cost=NODE_COST)
 
-        # met1 nodes, clear of the rails
+        # met1 nodes at the least width, clear of the rails. An mcon's pad
+        # belongs to the via, so wires without vias pack at the met1 pitch.
         half_rail = r.rail_width // 2
         for k in columns:
             x = self.column_x[k]
             for y in self.levels:
-                box = _box(x, y, met1_across, met1_across)
+                box = _box(x, y, half_met1, half_met1)
                 clear = (box[1] - half_rail >= r["m1.2"]
                          and r.row_height - half_rail - box[3] >= r["m1.2"])
                 if self._inside("met1", box) and clear:
@@ -309,7 +311,7 @@ class Grid:
                       [("li1", (0, y - half_li, self.width, y + half_li))], owner=net)
 
         # Wires on each layer
-        wire_width = {"li1": (half_li, half_li), "met1": (met1_along, met1_across),
+        wire_width = {"li1": (half_li, half_li), "met1": (half_met1, half_met1),
                       "poly": (half_gate, half_gate)}
         for layer in ("li1", "met1", "poly"):
             along, across = wire_width[layer]
@@ -384,9 +386,12 @@ class Grid:
                 met1 = self.nodes.get(("met1", k, y))
                 if li1 is None or met1 is None:
                     continue
-                shapes = [("mcon", _box(x, y, half_mcon, half_mcon))]
-                self._add("via", "mcon", ("mcon", k, y), shapes, x, y,
-                          ends=(li1.index, met1.index), cost=VIA_COST["mcon"])
+                cut = ("mcon", _box(x, y, half_mcon, half_mcon))
+                for spread, pad in (("h", _box(x, y, pad_along, pad_across)),
+                                    ("v", _box(x, y, pad_across, pad_along))):
+                    if self._inside("met1", pad):
+                        self._add("via", "mcon", ("mcon", k, y, spread), [cut, ("met1", pad)],
+                                  x, y, ends=(li1.index, met1.index), cost=VIA_COST["mcon"])
 
         # Poly that would come too near diffusion is not offered
         self._drop_near_diffusion()
@@ -848,6 +853,7 @@ class Router:
         self.present = PRESENT_START
         self.routes = {}
         self.unit = min(WIRE_COST.values())
+        self._cuts = {}
 
     def occupancy(self, index, net):
         users = self.pressure[index]
@@ -865,8 +871,21 @@ class Router:
                 if users[net] == 0:
                     del users[net]
 
-    def search(self, net, tree, targets):
-        """Cheapest path from any tree node to any target node (A*)."""
+    def cut_neighbours(self, index):
+        """Vias whose cut lies within the cut spacing of this via's cut."""
+        found = self._cuts.get(index)
+        if found is None:
+            grid = self.grid
+            found = set()
+            for layer, box in grid.elements[index].shapes:
+                if layer in ("licon", "mcon"):
+                    found |= {other for other in grid.near(layer, box)
+                              if other != index and grid.elements[other].kind == "via"}
+            self._cuts[index] = found
+        return found
+
+    def search(self, net, tree, targets, shut=frozenset()):
+        """Cheapest path from any tree node to any target node (A*), avoiding shut links."""
         grid = self.grid
         elements = grid.elements
         goal = [(elements[index].x, elements[index].y) for index in targets]
@@ -891,7 +910,7 @@ class Router:
                 return path
             base = best[node]
             for link, other in grid.adjacent[node]:
-                if not grid.usable(link, net) or not grid.usable(other, net):
+                if link in shut or not grid.usable(link, net) or not grid.usable(other, net):
                     continue
                 step = base + self.cost(link, net) + self.cost(other, net)
                 if step < best.get(other, float("inf")):
@@ -901,15 +920,24 @@ class Router:
         return None
 
     def route_net(self, net, terminals, fixed):
+        """The net's elements, or None. Its own vias keep the cut spacing from each other."""
+        elements = self.grid.elements
         tree = set(terminals[0])
         used = set(fixed)
+        shut = set()
+        for index in used:
+            if elements[index].kind == "via":
+                shut |= self.cut_neighbours(index)
         remaining = [set(group) for group in terminals[1:]]
         while remaining:
             targets = set().union(*remaining)
-            path = self.search(net, tree, targets)
+            path = self.search(net, tree, targets, shut)
             if path is None:
                 return None
             used.update(path)
+            for index in path:
+                if elements[index].kind == "via":
+                    shut |= self.cut_neighbours(index)
             tree.update(index for index in path if self.grid.elements[index].kind == "node")
             reached = next(group for group in remaining if group & tree)
             remaining.remove(reached)

@@ -278,7 +278,7 @@ def test_refine_from_a_poor_start():
 def test_bipartition_keeps_the_least_cut_of_its_starts(monkeypatch, cuts):
     # Each start's result marks its place in the side of the first transistor
     results = iter([((number % 2, 0, 1, 1), cut) for number, cut in enumerate(cuts)])
-    monkeypatch.setattr(chain, "refine", lambda devices, side, balance, passes: next(results))
+    monkeypatch.setattr(chain, "refine", lambda devices, side, balance, passes, nets_of: next(results))
     first, _ = bipartition(path(4), starts=4)
     best = cuts.index(min(cuts))
     assert (path(4)[0] in first) == (best % 2 == 0)
@@ -330,6 +330,33 @@ def test_bipartition_cut_within_the_balance():
     devices += [nfet(f"K{index}", "R", "S") for index in range(9)]
     for seed in range(20):
         assert cut_size(bipartition(devices, rng=random.Random(seed))) == 0
+
+
+def test_bipartition_of_both_polarities_with_their_nets():
+    # Two NAND2 gates joined by Y. Their N and P transistors share no
+    # diffusion, so only the gate nets tie each gate together.
+    def nand(prefix, a, b, y):
+        return [nfet(f"{prefix}N1", "VGND", f"{prefix}_N", gate=a),
+                nfet(f"{prefix}N2", f"{prefix}_N", y, gate=b),
+                pfet(f"{prefix}P1", "VPWR", y, gate=a), pfet(f"{prefix}P2", "VPWR", y, gate=b)]
+
+    def signal_nets(device):
+        return {device.drain, device.gate, device.source} - {"VGND", "VPWR"}
+
+    devices = nand("U1", "A", "B", "Y") + nand("U2", "Y", "C", "Z")
+    for seed in range(5):
+        parts = bipartition(devices, rng=random.Random(seed), nets_of=signal_nets)
+        assert sorted(sorted(d.name for d in part) for part in parts) == [
+            ["U1N1", "U1N2", "U1P1", "U1P2"], ["U2N1", "U2N2", "U2P1", "U2P2"]]
+
+    # FM from alternate sides, a cut of four nets
+    side, cut = refine(devices, [0, 1, 0, 1, 0, 1, 0, 1], nets_of=signal_nets)
+    assert (tuple(side), cut) == ((0, 0, 0, 0, 1, 1, 1, 1), 1)
+
+    with pytest.raises(ChainError, match="a cluster holds one polarity"):
+        bipartition(devices)
+    with pytest.raises(ChainError, match="a cluster holds one polarity"):
+        refine(devices, [0, 0, 0, 0, 1, 1, 1, 1])
 
 
 def test_bad_parameters():

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from nachain import generate as generate_module
-from nachain.generate import GenerateError, generate
+from nachain.generate import GenerateError, gap_fill, generate
 from nachain.netlist import read_cell
 from nachain.route import RouteError, route
 from nachain.rules import load_rules
@@ -45,6 +45,29 @@ def test_drawn_shapes_cover_the_routing(generated):
         assert any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in cell.pins[net]), net
 
     assert generated.report().startswith(f"{NAME}: {cell.sites} sites")
+
+
+def test_access_points_are_covered_by_li1(rules, generated):
+    # A square of the mcon size, 170 nm, around every access point
+    li1 = drawn(generated.cell, "li1")
+    half = rules["ct.1_a"] // 2
+    for net, reservation in generated.routed.reservations.items():
+        for x, y in (*reservation.points, *reservation.grown):
+            square = db.Region(db.Box(x - half, y - half, x + half, y + half))
+            assert (square - li1).is_empty(), (net, x, y)
+
+
+@pytest.mark.parametrize("spacing", [140, 170])
+def test_gap_fill_closes_gaps_below_the_spacing(spacing):
+    def boxes(gap):
+        return db.Region([db.Box(0, 0, 100, 300), db.Box(100 + gap, 0, 200 + gap, 300)])
+
+    # A gap 5 nm narrower than the spacing is filled whole
+    gap = db.Region(db.Box(100, 0, 95 + spacing, 300))
+    assert (gap_fill(boxes(spacing - 5), spacing) ^ gap).is_empty()
+
+    # A gap of exactly the spacing stays open
+    assert gap_fill(boxes(spacing), spacing).is_empty()
 
 
 def test_failed_routing_is_not_drawn(rules, tmp_path, monkeypatch):

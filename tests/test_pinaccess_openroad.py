@@ -46,7 +46,7 @@ def table(tmp_path_factory):
     needs_openroad()
     out = tmp_path_factory.mktemp("pinaccess")
     command = [sys.executable, str(FLOW / "pin_access.py"), "--out-dir", str(out),
-               "--lef", str(CASES / "blocked.lef"), BLOCKED, KIT]
+               "--lef", str(CASES / "blocked.lef"), "--reference", KIT, BLOCKED, KIT]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stdout + done.stderr
     sys.path.insert(0, str(FLOW))
@@ -102,8 +102,23 @@ def test_check_fails_on_the_blocked_pin(table):
 def test_cell_without_a_lef_macro_fails(tmp_path):
     needs_openroad()
     command = [sys.executable, str(FLOW / "pin_access.py"), "--out-dir", str(tmp_path),
-               "nachain_missing_1", KIT]
+               "--reference", KIT, "nachain_missing_1", KIT]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert "no LEF macro nachain_missing_1" in done.stderr
     assert not (tmp_path / "pin_access_openroad.csv").exists()
+
+
+def test_reference_is_the_kit_cell_with_most_pins_of_the_same_name():
+    sys.path.insert(0, str(FLOW))
+    from pin_access import reference_of
+
+    pins = {"latch": ["D", "GATE", "Q"], "voter": ["A", "B", "C", "X"],
+            "maj3": ["A", "B", "C", "X"], "dlxtp": ["D", "GATE", "Q"], "mux": ["A0", "A1", "S", "X"]}
+    for references in (["maj3", "dlxtp"], ["dlxtp", "maj3"]):
+        assert reference_of("latch", pins, references) == "dlxtp"
+        assert reference_of("voter", pins, references) == "maj3"
+
+    # One shared name against four: the larger share wins in either order
+    assert reference_of("voter", pins, ["mux", "maj3"]) == "maj3"
+    assert reference_of("voter", pins, ["maj3", "mux"]) == "maj3"

@@ -1,4 +1,5 @@
 import os
+import random
 import subprocess
 import sys
 from fractions import Fraction
@@ -6,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from nachain import place as place_module
 from nachain.chain import Chaining, Step
 from nachain.netlist import Device, read_cell
-from nachain.place import (Placement, PlacedDevice, Placer, PlaceError, State, _expand, check_placement,
-                           columns_of, expansion, gate_clashes, pack_row, place, rmst_length, stretch)
+from nachain.place import (Placement, PlacedDevice, Placer, PlaceError, State, _expand, arrange,
+                           check_placement, columns_of, expansion, gate_clashes, pack_row, place,
+                           place_groups, rmst_length, separate_gates, signal_nets, stretcher)
 from nachain.rules import load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,6 +36,17 @@ def maj3m():
 
 def inverter():
     return [nfet("MN", "VGND", "Y", gate="A"), pfet("MP", "VPWR", "Y", gate="A")]
+
+
+def nand(prefix, a, b, y):
+    internal = f"{prefix}_N"
+    return [nfet(f"{prefix}N1", "VGND", internal, gate=a), nfet(f"{prefix}N2", internal, y, gate=b),
+            pfet(f"{prefix}P1", "VPWR", y, gate=a), pfet(f"{prefix}P2", "VPWR", y, gate=b)]
+
+
+def two_nands():
+    """Two NAND2 gates joined by one net, Y, the first's output and the second's input."""
+    return nand("U1", "A", "B", "Y") + nand("U2", "Y", "C", "Z")
 
 
 def placed(device, row, gate, left, right, left_net, right_net):
@@ -112,14 +126,14 @@ def test_inverter_layout_by_hand():
 
 def test_stretch_rounds_half_up():
     # The move is shift * column / last, rounded half up
-    assert stretch(1, Fraction(99, 100), 2) == 1
-    assert stretch(1, Fraction(1), 2) == 2
-    assert stretch(5, Fraction(49, 10), 10) == 7
-    assert stretch(5, Fraction(5), 10) == 8
+    assert stretcher(Fraction(99, 100), 2)(1) == 1
+    assert stretcher(Fraction(1), 2)(1) == 2
+    assert stretcher(Fraction(49, 10), 10)(5) == 7
+    assert stretcher(Fraction(5), 10)(5) == 8
 
-    assert stretch(0, Fraction(7), 10) == 0
-    assert stretch(10, Fraction(7), 10) == 17
-    assert stretch(3, Fraction(7), 0) == 3
+    assert stretcher(Fraction(7), 10)(0) == 0
+    assert stretcher(Fraction(7), 10)(10) == 17
+    assert stretcher(Fraction(7), 0)(3) == 3
 
 
 def test_expand_moves_every_column():
@@ -251,6 +265,23 @@ def test_check_placement_refuses():
             check_placement(placement(close), [a, wide], COLUMNS)
 
 
+def test_check_placement_refuses_gate_clashes():
+    n, p = nfet("MN", "X", "Y", gate="A"), pfet("MP", "X", "Y", gate="B")
+    n_placed = placed(n, "n", 1, 0, 2, "X", "Y")
+
+    def at(device, column):
+        return placement([n_placed, placed(device, "p", column, column - 1, column + 1, "X", "Y")])
+
+    for column in (1, 2):
+        with pytest.raises(PlaceError, match=f"the gates of MN and MP clash in columns 1 and {column}"):
+            check_placement(at(p, column), [n, p], COLUMNS)
+    check_placement(at(p, 3), [n, p], COLUMNS)
+
+    # Gates of one net may share a column
+    same = pfet("MP", "X", "Y", gate="A")
+    check_placement(at(same, 1), [n, same], COLUMNS)
+
+
 # Seeds
 
 def test_same_seed_same_placement():
@@ -301,6 +332,53 @@ def test_gate_clashes_by_hand():
     assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": []}) == 0
 
 
+def test_separate_gates_by_hand():
+    a, b = nfet("MA", "X", "Y", gate="A"), pfet("MB", "X", "Y", gate="B")
+
+    def gates(rows):
+        return {row: [item[1:4] for item in placed] for row, placed in rows.items()}
+
+    # The right-hand gate moves to two columns past the other, on a tie the
+    # P gate. Its left contact stays and its right contact moves with it.
+    cases = [
+        ((5, 6), {"n": [(5, 4, 6)], "p": [(7, 5, 8)]}),
+        ((6, 5), {"n": [(7, 5, 8)], "p": [(5, 4, 6)]}),
+        ((5, 5), {"n": [(5, 4, 6)], "p": [(7, 4, 8)]}),
+        ((5, 7), {"n": [(5, 4, 6)], "p": [(7, 6, 8)]}),
+        ((7, 5), {"n": [(7, 6, 8)], "p": [(5, 4, 6)]}),
+    ]
+    for (n_gate, p_gate), expected in cases:
+        rows = {"n": [(a, n_gate, n_gate - 1, n_gate + 1, "X", "Y")],
+                "p": [(b, p_gate, p_gate - 1, p_gate + 1, "X", "Y")]}
+        assert gates(separate_gates(rows)) == expected, (n_gate, p_gate)
+
+    # N and P gates of one net stay
+    same = pfet("MS", "X", "Y", gate="A")
+    for column in (5, 6):
+        rows = {"n": [(a, 5, 4, 6, "X", "Y")], "p": [(same, column, column - 1, column + 1, "X", "Y")]}
+        assert separate_gates(rows) == rows
+
+    # The row moves by as many columns from the moved gate on, and stays on its left
+    c, d = pfet("MC", "V", "W", gate="C"), pfet("MD", "Y", "Z", gate="D")
+    rows = {"n": [(a, 5, 4, 6, "X", "Y")],
+            "p": [(c, 2, 1, 3, "V", "W"), (b, 6, 5, 7, "X", "Y"), (d, 8, 7, 9, "Y", "Z")]}
+    assert separate_gates(rows) == {
+        "n": [(a, 5, 4, 6, "X", "Y")],
+        "p": [(c, 2, 1, 3, "V", "W"), (b, 7, 5, 8, "X", "Y"), (d, 9, 8, 10, "Y", "Z")]}
+
+
+def test_separate_gates_mends_the_leftmost_clash_first():
+    # Moving MB from 4 to 5 brings MD onto MC at 9, so MD moves again. From
+    # the right, MC would move first and end at 11 instead.
+    a, c = nfet("MA", "X", "Y", gate="A"), nfet("MC", "X", "Y", gate="C")
+    b, d = pfet("MB", "X", "Y", gate="B"), pfet("MD", "X", "Y", gate="D")
+    rows = {"n": [(a, 3, 2, 4, "X", "Y"), (c, 9, 8, 10, "X", "Y")],
+            "p": [(b, 4, 3, 5, "X", "Y"), (d, 8, 7, 9, "X", "Y")]}
+    assert separate_gates(rows) == {
+        "n": [(a, 3, 2, 4, "X", "Y"), (c, 9, 8, 10, "X", "Y")],
+        "p": [(b, 5, 3, 6, "X", "Y"), (d, 11, 8, 12, "X", "Y")]}
+
+
 # Parameters
 
 def test_bad_parameters():
@@ -311,6 +389,7 @@ def test_bad_parameters():
         ({"w1": 0.5}, "w1 must be an integer or a Fraction, not 0.5"),
         ({"w1": True}, "w1 must be an integer or a Fraction, not True"),
         ({"moves_per_object": 0}, "moves per object must be a whole number of at least 1, not 0"),
+        ({"group": 0}, "group size must be a whole number of at least 1, not 0"),
     ]
     for options, message in cases:
         with pytest.raises(PlaceError, match=message):
@@ -334,3 +413,84 @@ def test_place_sorts_trials():
     assert sorted(result.seed for result in results) == [1, 2, 3]
     for result in results:
         check_placement(result, devices, COLUMNS)
+
+
+# Groups
+
+def test_arrange_keeps_every_transistor_within_the_limit():
+    devices = maj3m()
+    for limit in (1, 2, 3, 5, 12):
+        groups = arrange(devices, limit, random.Random(1))
+        assert sorted(d.name for group in groups for d in group) == sorted(d.name for d in devices)
+        assert all(1 <= len(group) <= limit for group in groups), limit
+    assert len(arrange(devices, 12, random.Random(1))) == 1
+
+
+def test_arrange_cuts_between_blocks():
+    devices = two_nands()
+    blocks = [sorted(d.name for d in devices[:4]), sorted(d.name for d in devices[4:])]
+    for seed in range(5):
+        groups = arrange(devices, 4, random.Random(seed))
+        assert sorted(sorted(d.name for d in group) for group in groups) == blocks
+        nets = [set().union(*map(signal_nets, group)) for group in groups]
+        assert nets[0] & nets[1] == {"Y"}
+
+
+def test_arrange_puts_first_the_half_sharing_more_nets(monkeypatch):
+    # G1 shares A and P with G2 and only P with G3
+    g1 = (nfet("M1", "VGND", "P", gate="A"), pfet("M2", "VPWR", "P", gate="A"))
+    g2 = (nfet("M3", "VGND", "Q", gate="P"), pfet("M4", "VPWR", "Q", gate="A"))
+    g3 = (nfet("M5", "VGND", "R", gate="P"), pfet("M6", "VPWR", "R", gate="S"))
+
+    def halves(*splits):
+        table = {frozenset(first + second): (first, second) for first, second in splits}
+        monkeypatch.setattr(place_module, "bipartition",
+                            lambda part, rng, nets_of: table[frozenset(part)])
+
+    # G2 follows G1 whichever way its split with G3 comes
+    for split in ((g3, g2), (g2, g3)):
+        halves((g1, g2 + g3), split)
+        assert arrange(g1 + g2 + g3, 2, random.Random(1)) == [g1, g2, g3]
+
+    # With nothing on its left a split keeps its order
+    halves((g2 + g3, g1), (g3, g2))
+    assert arrange(g1 + g2 + g3, 2, random.Random(1)) == [g3, g2, g1]
+
+
+def test_place_groups_is_legal_and_repeats():
+    devices = two_nands()
+    first = place_groups(RULES, devices, 4, seed=3)
+    check_placement(first, devices, COLUMNS)
+    again = place_groups(RULES, devices, 4, seed=3)
+    assert columns_and_nets(first) == columns_and_nets(again)
+    assert (first.cost, first.sites, first.seed) == (again.cost, again.sites, 3)
+
+    # The two NAND2 blocks lie side by side, a diffusion break apart
+    ends = {}
+    for item in first.devices:
+        ends.setdefault(item.device.name[:2], []).extend((item.left, item.right))
+    (_, left_end), (right_start, _) = sorted((min(columns), max(columns)) for columns in ends.values())
+    assert right_start - left_end >= COLUMNS.break_gap
+
+    # place uses it for a cell of more transistors than the group
+    (grouped,) = place(RULES, devices, trials=1, group=4)
+    assert columns_and_nets(grouped) == columns_and_nets(place_groups(RULES, devices, 4, seed=1))
+
+
+def test_place_groups_only_cells_larger_than_the_group(monkeypatch):
+    limits = []
+    grouped = place_module.place_groups
+
+    def recorded(rules, devices, limit, **options):
+        limits.append(limit)
+        return grouped(rules, devices, limit, **options)
+
+    monkeypatch.setattr(place_module, "place_groups", recorded)
+    devices = two_nands()
+    (flat,) = place(RULES, devices, trials=1)
+    for group in (8, 9):
+        (result,) = place(RULES, devices, trials=1, group=group)
+        assert columns_and_nets(result) == columns_and_nets(flat)
+    assert limits == []
+    place(RULES, devices, trials=1, group=7)
+    assert limits == [7]

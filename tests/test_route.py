@@ -76,7 +76,7 @@ def test_conflicts_follow_the_spacing_rules(rules):
     # Pairs exactly at the spacing rule do not conflict
     pairs = [
         ("li1", grid.nodes[("li1", 3, 380)], grid.nodes[("li1", 3, 720)]),
-        ("met1", grid.nodes[("met1", 3, 1160)], grid.nodes[("met1", 3, 1530)]),
+        ("met1", element(grid, ("mcon", 0, 1160, "h")), element(grid, ("mcon", 0, 1530, "h"))),
         ("poly", element(grid, ("wire", ("gate", "MN"), ("poly", 1, 1160))),
          element(grid, ("licon", 3, "v", 0))),
     ]
@@ -145,6 +145,73 @@ def test_negotiation_resolves_a_crossing(rules):
     for index in router.routes["P"]:
         shut |= grid.conflicts[index] | {index}
     assert not shut & router.routes["Q"]
+
+
+# Cut spacing within a net
+
+def test_cut_neighbours_follow_the_cut_spacing(rules):
+    grid = inverter_grid(rules, sites=6)
+    router = Router(grid)
+
+    def cut(item):
+        (box,) = [box for layer, box in item.shapes if layer in ("licon", "mcon")]
+        return box
+
+    # Every pair of vias by brute force
+    vias = [item for item in grid.elements if item.kind == "via"]
+    for item in vias:
+        spacing = rules[SPACING[item.layer]]
+        expected = {other.index for other in vias if other is not item and other.layer == item.layer
+                    and _distance_squared(cut(item), cut(other)) < spacing ** 2}
+        assert router.cut_neighbours(item.index) == expected, item.name
+
+    # licon cuts 160 nm apart are neighbours, 190 nm apart are not (licon.2 is 170 nm)
+    near = element(grid, ("licon", 3, "h", -60)), element(grid, ("licon", 4, "v", 60))
+    far = element(grid, ("licon", 3, "h", 60)), element(grid, ("licon", 5, "h", 0))
+    assert _distance_squared(cut(near[0]), cut(near[1])) == 160 ** 2
+    assert _distance_squared(cut(far[0]), cut(far[1])) == 190 ** 2
+    assert near[1].index in router.cut_neighbours(near[0].index)
+    assert near[0].index in router.cut_neighbours(near[1].index)
+    assert far[1].index not in router.cut_neighbours(far[0].index)
+    assert far[0].index not in router.cut_neighbours(far[1].index)
+
+    # mcon cuts, where the two pads of one cut are neighbours
+    mcon = element(grid, ("mcon", 4, 1530, "h"))
+    names = {grid.elements[index].name for index in router.cut_neighbours(mcon.index)}
+    assert {("mcon", 4, 1530, "v"), ("mcon", 5, 1530, "h"), ("mcon", 3, 1870, "v")} <= names
+    assert not names & {("mcon", 4, 1530, "h"), ("mcon", 6, 1530, "h"), ("mcon", 4, 2210, "h")}
+
+
+def test_search_avoids_shut_links(rules):
+    grid = inverter_grid(rules, sites=6)
+    router = Router(grid)
+    start, end = grid.nodes[("li1", 5, 1530)].index, grid.nodes[("li1", 6, 1530)].index
+    (direct,) = [link for link, other in grid.adjacent[start] if other == end]
+
+    assert router.search("Z", {start}, {end}) == [end, direct]
+    around = router.search("Z", {start}, {end}, {direct})
+    assert around and around[0] == end and direct not in around
+
+    # With every link from the start shut there is no path
+    shut = {link for link, _ in grid.adjacent[start]}
+    assert router.search("Z", {start}, {end}, shut) is None
+
+
+def test_route_net_keeps_its_cuts_apart(rules):
+    # li1 and met1 terminals at columns 5 and 4, one row apart. One mcon
+    # joins the layers. A second at the other column would be the cheapest
+    # way on, but its cut lies about 175 nm from the first, within ct.2, so
+    # the net runs met1 instead.
+    grid = inverter_grid(rules, sites=6)
+    router = Router(grid)
+    names = [("li1", 5, 1530), ("met1", 5, 1530), ("li1", 4, 1870), ("met1", 4, 1870)]
+    terminals = [{grid.nodes[name].index} for name in names]
+    used = router.route_net("Z", terminals, set().union(*terminals))
+
+    vias = [index for index in used if grid.elements[index].kind == "via"]
+    for index in vias:
+        assert not router.cut_neighbours(index) & used, grid.elements[index].name
+    assert len(vias) == 1
 
 
 # Pin reservations

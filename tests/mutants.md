@@ -22,12 +22,13 @@ and does not fail CI.
 | chain_gain_sign | FM counts a net that a move would cut as a gain | nachain/chain.py:360 | `tests/test_chain.py::test_refine_from_a_poor_start` |
 | chain_gate_joins_components | a shared gate net joins two components | nachain/chain.py:191 | `tests/test_chain.py::test_degrees_and_components` |
 | chain_graph_drops_power | the N diffusion graph leaves out VGND | nachain/chain.py:210 | `tests/test_chain.py::test_diffusion_graphs_of_maj3m_1` |
-| chain_last_start_kept | bipartition keeps the split of its last start, not its best | nachain/chain.py:283 | `tests/test_chain.py::test_bipartition_keeps_the_least_cut_of_its_starts` |
+| chain_last_start_kept | bipartition keeps the split of its last start, not its best | nachain/chain.py:288 | `tests/test_chain.py::test_bipartition_keeps_the_least_cut_of_its_starts` |
 | chain_least_breaks_no_floor | a component with no odd net adds no trail to the least break count | nachain/chain.py:235 | `tests/test_chain.py::test_small_cases_by_hand` |
 | chain_limit_exclusive | a cluster of exactly the limit is split | nachain/chain.py:447 | `tests/test_chain.py::test_cluster_limit` |
 | chain_misses_fail_the_command | the agreement command fails when a case misses | nachain/chain.py:729 | `tests/test_chain.py::test_command_prints_misses_and_passes` |
 | chain_missing_net_accepted | a blank net name is accepted | nachain/chain.py:92 | `tests/test_chain.py::test_missing_net` |
 | chain_moves_not_undone | FM keeps every move of a pass, not its best prefix | nachain/chain.py:396 | `tests/test_chain.py::test_refine_from_a_poor_start` |
+| chain_nets_of_one_polarity | bipartition and refine refuse transistors of both polarities even with nets_of | nachain/chain.py:295 | `tests/test_chain.py::test_bipartition_of_both_polarities_with_their_nets` |
 | chain_no_balance_slack | FM moves only within the balance, so a tight balance freezes it | nachain/chain.py:376 | `tests/test_chain.py::test_refine_from_a_poor_start` |
 | chain_prefix_past_balance | FM keeps a best prefix that breaks the balance | nachain/chain.py:392 | `tests/test_chain.py::test_refine_from_a_poor_start` |
 | chain_reorder_drops_an_edge | the reorder move ends the new subtrail with the old one's last edge, which can repeat one transistor and lose another | nachain/chain.py:599 | `tests/test_chain.py::test_reorder_keeps_breaks_and_transistors` |
@@ -54,8 +55,11 @@ and does not fail CI.
 | draw_pin_label_unchecked | a pin label outside its pin shape is accepted | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[above-reversed]` |
 | draw_sites_zero_accepted | sites <= 0 changed to sites < 0 | nachain/draw.py:35 | `tests/test_draw.py::test_sites_must_be_a_positive_whole_number[0]` |
 | draw_write_error_unwrapped | write() wraps only RuntimeError, not OSError | nachain/draw.py:245 | `tests/test_draw.py::test_write_to_unwritable_path_is_refused[proc_directory]` |
+| generate_gap_fill_closes_spacing | gap_fill also closes a gap of exactly the spacing | nachain/generate.py:87 | `tests/test_generate.py::test_gap_fill_closes_gaps_below_the_spacing[140]` |
+| generate_no_access_li1 | the li1 square of an mcon at each access point is not drawn | nachain/generate.py:69 | `tests/test_generate.py::test_access_points_are_covered_by_li1` |
 | generate_no_licon | the drawn cell leaves out every licon of the routing | nachain/generate.py:21 | `tests/test_generate.py::test_drawn_shapes_cover_the_routing` |
-| generate_returns_none | generate() returns nothing instead of raising when no trial routes | nachain/generate.py:124 | `tests/test_generate.py::test_failed_routing_is_not_drawn` |
+| generate_returns_none | generate() returns nothing instead of raising when no trial routes | nachain/generate.py:149 | `tests/test_generate.py::test_failed_routing_is_not_drawn` |
+| latch_dice_shared_gate_inverter | the DICE latch shares one GATE inverter between the pfets of X3 and X4 | cells/nachain_dicelat_1/nachain_dicelat_1.cdl:24 | `tests/test_latches.py::test_cdl_matches_its_description[nachain_dicelat_1]` |
 | lef_areaid_none_accepted | the areaid_sc count check refuses only more than one shape | nachain/lef.py:61 | `tests/test_lef.py::test_refused[areaid-missing]` |
 | lef_body_names_on_li1 | li1 labels may use the body names VPB and VNB | nachain/lef.py:225 | `tests/test_lef.py::test_refused[li1-VPB]` |
 | lef_direction_without_pin | a --direction value with no pin name is accepted | nachain/lef.py:336 | `tests/test_lef.py::test_command_line_direction_without_pin[=INPUT]` |
@@ -91,24 +95,37 @@ and does not fail CI.
 | netlist_unicode_digits | the length pattern uses \d, which accepts digits of other scripts | nachain/netlist.py:26 | `tests/test_netlist.py::test_bad_card[MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=\u0660.15-not a length]` |
 | netlist_unit_micron_only | only a u suffix scales to nanometres, so a bare length is taken as nanometres | nachain/netlist.py:78 | `tests/test_netlist.py::test_lengths[W=1 L=0.15-1000-150-1]` |
 | netlist_width_floor_inclusive | the W floor check refuses a width equal to the floor | nachain/netlist.py:152 | `tests/test_netlist.py::test_lengths[W=0.42 L=0.15-420-150-1]` |
+| pinaccess_reference_fewest_pins | the report sets a cell beside the kit cell with the fewest pins of the same name | flow/pinaccess/pin_access.py:153 | `tests/test_pinaccess_openroad.py::test_reference_is_the_kit_cell_with_most_pins_of_the_same_name` |
+| place_arrange_over_limit | arrange keeps a group of one transistor more than the limit | nachain/place.py:355 | `tests/test_place.py::test_arrange_keeps_every_transistor_within_the_limit` |
+| place_arrange_unordered | arrange keeps the order of each bisection instead of putting first the half that shares more nets with the groups on its left | nachain/place.py:361 | `tests/test_place.py::test_arrange_puts_first_the_half_sharing_more_nets` |
 | place_break_gap_rounds_down | the break gap in columns is rounded down, so a break is narrower than difftap.3 | nachain/place.py:87 | `tests/test_place.py::test_columns_of_the_rule_table` |
 | place_break_gap_short | objects without a shared net are packed one column closer than the break needs | nachain/place.py:154 | `tests/test_place.py::test_pack_row_break` |
-| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:250 | `tests/test_place.py::test_gate_clashes_by_hand` |
+| place_check_no_gate_clash | check_placement accepts N and P gates of different nets one column apart or in one column | nachain/place.py:595 | `tests/test_place.py::test_check_placement_refuses_gate_clashes` |
+| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:259 | `tests/test_place.py::test_gate_clashes_by_hand` |
 | place_contact_beside_narrower | at a width change the shared contact is placed beside the narrower gate | nachain/place.py:160 | `tests/test_place.py::test_pack_row_width_change` |
 | place_expansion_width | the expansion sums each net's width instead of its height | nachain/place.py:255 | `tests/test_place.py::test_expansion_by_hand` |
+| place_group_at_size | place groups a cell of exactly the group size as well | nachain/place.py:637 | `tests/test_place.py::test_place_groups_only_cells_larger_than_the_group` |
+| place_groups_no_break | place_groups starts the next group on the last column of the one before, without a diffusion break | nachain/place.py:385 | `tests/test_place.py::test_place_groups_is_legal_and_repeats` |
 | place_mirror_keeps_order | a mirrored subchain swaps each transistor's nets but keeps the transistor order | nachain/place.py:137 | `tests/test_place.py::test_moves_keep_a_legal_placement[maj3m_1]` |
 | place_overlap_accepted | the placement check accepts diffusion that overlaps by one column | nachain/place.py:467 | `tests/test_place.py::test_check_placement_refuses` |
 | place_rmst_largest_step | a rectilinear tree edge counts only the larger of its x and y steps | nachain/place.py:206 | `tests/test_place.py::test_rmst_length_by_hand` |
-| place_stretch_rounds_down | the stretched column is rounded down instead of half up | nachain/place.py:182 | `tests/test_place.py::test_stretch_rounds_half_up` |
-| place_trials_largest_first | place returns its trials largest first | nachain/place.py:494 | `tests/test_place.py::test_place_sorts_trials` |
+| place_separate_moves_left_contact | separate_gates moves the moved gate's left contact with it | nachain/place.py:294 | `tests/test_place.py::test_separate_gates_by_hand` |
+| place_separate_moves_left_gate | separate_gates moves the left-hand gate of a clash past the right-hand one, instead of the right-hand gate | nachain/place.py:272 | `tests/test_place.py::test_separate_gates_by_hand` |
+| place_separate_rightmost_first | separate_gates mends the rightmost clash first | nachain/place.py:270 | `tests/test_place.py::test_separate_gates_mends_the_leftmost_clash_first` |
+| place_separate_same_net | separate_gates also separates N and P gates of the same net | nachain/place.py:267 | `tests/test_place.py::test_separate_gates_by_hand` |
+| place_stretch_rounds_down | the stretched column is rounded down instead of half up | nachain/place.py:190 | `tests/test_place.py::test_stretch_rounds_half_up` |
+| place_trials_largest_first | place returns its trials largest first | nachain/place.py:643 | `tests/test_place.py::test_place_sorts_trials` |
 | route_block_skips_owner | an owned element blocks its conflict set but stays open to other nets itself | nachain/route.py:527 | `tests/test_route.py::test_owned_element_refuses_other_nets` |
 | route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:496 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
 | route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
-| route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:814 | `tests/test_route.py::test_maj3m_1_routes` |
+| route_cut_neighbours_licon_only | cut_neighbours finds licon neighbours only, never mcon | nachain/route.py:881 | `tests/test_route.py::test_cut_neighbours_follow_the_cut_spacing` |
+| route_net_ignores_shut_cuts | route_net lets a net use two vias whose cuts are closer than the cut spacing | nachain/route.py:934 | `tests/test_route.py::test_route_net_keeps_its_cuts_apart` |
+| route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:932 | `tests/test_route.py::test_maj3m_1_routes` |
 | route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:729 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
 | route_reserve_one_row | a column candidate takes both access points in its lower track row | nachain/route.py:579 | `tests/test_route.py::test_maj3m_1_routes` |
 | route_returns_failed_round | route() returns the last round's routing, conflicts and all, when every round of pin reservations fails | nachain/route.py:915 | `tests/test_route.py::test_unroutable_cell_names_its_nets` |
 | route_route_candidates_one_row | a pin candidate on its own route may take two points in one track row | nachain/route.py:644 | `tests/test_route.py::test_route_candidates_follow_the_net_li1` |
+| route_search_ignores_shut | search steps over shut links | nachain/route.py:913 | `tests/test_route.py::test_search_avoids_shut_links` |
 | route_spreads_never_turn | a diffusion contact's pad never turns across the row, even beside another net's pad | nachain/route.py:426 | `tests/test_route.py::test_contact_spreads[other net two columns]` |
 | rules_any_layer | a rule may name the unknown layer nodiff | nachain/rules.py:208 | `tests/test_rules.py::test_bad_table` |
 | rules_area_in_um | area rules are scaled like lengths | nachain/rules.py:225 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
@@ -133,8 +150,10 @@ and does not fail CI.
 | table_li_spacing_narrow | the rule table's li.3 set to 0.10 um, which the template checks do not see | tech/sky130A.toml:68 | `tests/test_rule_decks.py::test_table_matches_decks` |
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
 | tracks_decimal_rounding | micrometres are scaled with Decimal arithmetic, which rounds past 28 digits | nachain/tracks.py:36 | `tests/test_pinaccess_tracks.py::test_micrometres_that_are_not_whole_nanometres_fail[0.17000000000000000000000000001]` |
+| write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
+| write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-122 of 122 planted faults are caught.
+141 of 141 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
