@@ -227,6 +227,33 @@ The node map gives every net of the CDL that is not a port.
    * - GN4
      - Complement of GATE, gate of X4's transmission-gate pfet
 
+The generator places the cell in groups of at most nine transistors at beta
+2 (doc/generator.rst, Groups). Of the 20 trials in order of area, seed 14 is
+the first that routes, at 50 sites (23.00 by 2.72 um, 62.560 um2). That is
+4.2 times sky130_fd_sc_hd__dlxtp_1's 12 sites and 15.01 um2, for 36
+transistors against its 16. No trial routes at beta 1. The pins hold these
+on-grid access points in OpenROAD's count (reports/pin_access_openroad.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Pin
+     - Rows of its on-grid points (um)
+     - sky130_fd_sc_hd__dlxtp_1
+   * - D
+     - 0.85 and 1.19
+     - 1.19
+   * - GATE
+     - 0.85 and 1.19
+     - 1.19 and 1.53
+   * - Q
+     - 1.87 and 2.21
+     - 0.51, 1.87 and 2.21
+
+Q has one on-grid point fewer than the kit's, which is a row of
+signoff/pending.
+
 nachain_dicelat_2 (not built yet)
 ---------------------------------
 
@@ -349,6 +376,88 @@ writes, and it is held to the same bound as the DICE latches.
      - Between the voter's pfet on R3 and its parallel pfets on R1 and R2
    * - QB
      - Voter output, the complement of the majority, drives the output inverter
+
+The generator places the cell in groups of at most twelve transistors at
+beta 2. Of the 20 trials in order of area, seed 2 is the first that routes,
+at 53 sites (24.38 by 2.72 um, 66.314 um2), 4.4 times
+sky130_fd_sc_hd__dlxtp_1's 15.01 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Pin
+     - Rows of its on-grid points (um)
+     - sky130_fd_sc_hd__dlxtp_1
+   * - D
+     - 1.53 and 1.87
+     - 1.19
+   * - GATE
+     - 1.19 and 1.53
+     - 1.19 and 1.53
+   * - Q
+     - 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21
+     - 0.51, 1.87 and 2.21
+
+Latch writes
+------------
+
+The write testbench (nachain/write_bench.py) is a ``signoff`` bench of both
+latches at both corners, on their extracted netlists. The kit's
+sky130_fd_sc_hd__nor4_1 drives D from its input A with B, C and D low, which
+is its slowest rising output, and GATE is high for the shortest pulse we
+claim, 0.40 ns between its 50% points. That is the GATE pulse width that
+sky130_fd_sc_hd__dlxtp_1 states at ss_100C_1v60. One transient writes 0 with
+a long pulse, moves D to 1, lets it settle and writes 1 with the short pulse,
+then does the same for 0 over 1. Two nanoseconds after GATE falls, Q and
+every storage node (X1 to X4, or M1 to M3 and R1 to R3) must lie above 90% of
+VDD for a 1 and below 10% for a 0. The figure is the least distance past
+those levels, in percent of VDD, and its limit is 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Cell
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - Limit
+   * - nachain_dicelat_1
+     - 10.0%
+     - 9.9996%
+     - at least 0
+   * - nachain_tmrlat_1
+     - 9.9852%
+     - 9.9634%
+     - at least 0
+
+The figures come from ``make check`` at commit e160095 on 2026-12-20. A
+margin near 10% means every node reached its rail. The unit tests show the
+bench failing a 5 ps pulse on both latches.
+
+Generation times
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell
+     - Sites
+     - Generation time on one core
+   * - nachain_maj3m_1
+     - 10
+     - 5.8 s
+   * - nachain_dicelat_1
+     - 50
+     - 29.3 s
+   * - nachain_tmrlat_1
+     - 53
+     - 42.7 s
+
+Each time is the median wall time of three runs of the cell's
+``cells/NAME/layout.py`` pinned to one core, at commit e160095 on 2026-12-20,
+with the default 20 trials.
 
 Characterisation rules
 ----------------------

@@ -446,32 +446,58 @@ Results
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 30 15 15 15 25
 
    * - Cell
+     - Options
      - Width
      - Area
      - Generation time on one core
    * - nachain_maj3m_1
+     - beta 2
      - 10 sites
      - 12.512 um2
-     - 7.6 s
+     - 5.8 s
+   * - nachain_dicelat_1
+     - beta 2, groups of 9
+     - 50 sites
+     - 62.560 um2
+     - 29.3 s
+   * - nachain_tmrlat_1
+     - beta 2, groups of 12
+     - 53 sites
+     - 66.314 um2
+     - 42.7 s
    * - sky130_fd_sc_hd__maj3_1, for scale
+     -
      - 8 sites
      - 10.01 um2
      -
+   * - sky130_fd_sc_hd__dlxtp_1, for scale
+     -
+     - 12 sites
+     - 15.01 um2
+     -
 
-The time is the median wall time of three runs of
-``build/venv/bin/python cells/nachain_maj3m_1/layout.py`` pinned to one core,
-at commit c371bce on 2026-12-20, with the default 20 trials. All 20 trials of
-nachain_maj3m_1 come to 10 sites at one cost, in two distinct placements, and
-the first routes. The cell passes ``signoff``'s drc, abutment, lvs, pex, lef,
-original and routed checks in ``make check`` at that commit.
+Each time is the median wall time of three runs of the cell's
+``cells/NAME/layout.py`` pinned to one core, at commit e160095 on 2026-12-20,
+with the default 20 trials. nachain_maj3m_1 routes its first trial.
+nachain_dicelat_1 routes seed 14, the third trial in order of area, and
+nachain_tmrlat_1 routes seed 2, the fourth. All three pass ``signoff``'s drc,
+abutment, lvs, pex, lef, original, logic and routed checks in ``make check``
+at that commit.
 
-The same script with ``--beta 1 --widenings 0`` places every trial in 9 sites
-and routes none of them. The reason it gives for seeds 1 to 3 is that nets
-are still in conflict after 40 iterations in the fourth round of pin
-reservations. A scratch script, not kept, ran the first routing alone on
-seeds 1 to 3 at 9 sites, and each routed in 7 iterations. The 9-site cell
-therefore fails once pins reserve their access points, and design review L1
-and L4 record why.
+The latches are about four times the area of sky130_fd_sc_hd__dlxtp_1. Most
+of the width is the expansion that routing needs. In a sweep of seeds 1 to 20
+of nachain_dicelat_1 in groups of 9, none routed at beta 1 (41 to 45 sites),
+where beta 2 gives 50 sites. The sweep was a scratch script, not kept, on the
+working tree of commit e160095. The channel's gate contacts and the li1 that
+crosses it between them are where the routing stays in conflict.
+
+For nachain_maj3m_1, ``layout.py --beta 1 --widenings 0`` places every trial
+in 9 sites and, at commit c371bce, routed none of them: nets stayed in
+conflict after 40 iterations in the fourth round of pin reservations, while
+the first routing alone routed each of seeds 1 to 3. The 9-site cell
+therefore failed once pins reserved their access points, and design review
+L1 and L4 record why. We have not repeated that run since the router's met1
+changed.

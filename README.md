@@ -6,13 +6,20 @@ register bank. Every cell starts from a hand-written CDL netlist and is drawn
 with klayout.db by our own Python package, `nachain`. The cells follow the
 sky130_fd_sc_hd template, so they abut the kit's cells and place in its rows.
 
-The library is young. One cell, `nachain_maj3m_1` (a mirror majority gate with
-an output inverter), is generated from its CDL by our placer and router, passes
-the drawn checks and is placed and routed in a small block, the showcase, that
-`signoff` judges as the library's routed block. The generator chains the
-transistors, places the chains by simulated annealing and routes them on poly,
-li1 and met1 (`doc/generator.rst`). Everything not built yet is listed in
-`signoff/pending`.
+The library is young. Three cells are generated from their CDL by our placer
+and router, pass the drawn checks and are placed and routed in a small block,
+the showcase, that `signoff` judges as the library's routed block.
+
+| cell | function | devices |
+|---|---|---|
+| `nachain_maj3m_1` | mirror majority gate with an output inverter | 12 |
+| `nachain_dicelat_1` | DICE latch, transparent while GATE is high | 36 |
+| `nachain_tmrlat_1` | three latches and a majority voter, transparent while GATE is high | 48 |
+
+The generator chains the transistors, places the chains by simulated
+annealing (in groups for the latches) and routes them on poly, li1 and met1
+(`doc/generator.rst`). `doc/cells.rst` describes each cell. Everything not
+built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -72,6 +79,7 @@ and has a row in `signoff/pending`.
 | `nachain/generate.py` | trials, widening and drawing of a generated cell |
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
+| `nachain/write_bench.py` | the latches' write testbench, run by `signoff` at each corner |
 | `cells/NAME/` | each cell's CDL and layout script, which names the generator's options and prints its report |
 | `lef/`, `verilog/` | committed views; the LEF is generated and compared with the rebuilt one |
 | `flow/pinaccess/` | OpenROAD pin-access report and its check |

@@ -11,13 +11,20 @@ Each nachain cell has its own section in `showcase.v`. The inputs of every
 instance come from kit flip-flops and its outputs are registered again, so
 each of its signal pins is routed to a kit cell. For nachain_maj3m_1 the block
 registers three 8-bit copies of a word and votes them bit by bit with eight
-instances, maj3m_1_0 to maj3m_1_7.
+instances, maj3m_1_0 to maj3m_1_7. Four nachain_dicelat_1 and four
+nachain_tmrlat_1, dicelat_1_0 to dicelat_1_3 and tmrlat_1_0 to tmrlat_1_3,
+share a registered 4-bit D and a registered 4-bit GATE, as a register bank's
+write strobe would drive them, and their Q outputs are registered.
 
 | port | direction | width | function |
 |---|---|---|---|
 | clk | input | 1 | clock of every flip-flop, 10 ns in `showcase.sdc` |
 | a, b, c | input | 8 | the three copies, registered before the vote |
+| d | input | 4 | latch data, registered before the latches |
+| gate | input | 4 | latch enables, registered before the latches |
 | vote | output | 8 | the registered vote |
+| dice_q | output | 4 | the registered Q of the DICE latches |
+| tmr_q | output | 4 | the registered Q of the TMR latches |
 
 No nachain cell has Liberty yet, so Yosys reads each one as a blackbox from its
 functional model in `verilog/`, and OpenSTA has no arcs through it. The paths
