@@ -489,9 +489,9 @@ at that commit.
 
 The latches are about four times the area of sky130_fd_sc_hd__dlxtp_1. Most
 of the width is the expansion that routing needs. In a sweep of seeds 1 to 20
-of nachain_dicelat_1 in groups of 9, none routed at beta 1 (41 to 45 sites),
-where beta 2 gives 50 sites. The sweep was a scratch script, not kept, on the
-working tree of commit e160095. The channel's gate contacts and the li1 that
+of nachain_dicelat_1 in groups of 9, none routed at beta 1 (40 to 47 sites),
+where beta 2 gives 50 sites. The sweep was a scratch script, not kept, that
+called ``place_groups`` and ``route`` for each seed at commit 3ec9fda. The channel's gate contacts and the li1 that
 crosses it between them are where the routing stays in conflict.
 
 For nachain_maj3m_1, ``layout.py --beta 1 --widenings 0`` places every trial
