@@ -79,6 +79,10 @@ BAD_MAGIC = [
     ("magic_empty.tech", ": the magic deck states no rule value"),
     ("magic_no_value.tech", ": the magic deck states no rule value"),
     ("magic_garbled_value.tech", ":10: spacing rule li.3 has no integer value"),
+    ("magic_short_rule.tech", ":10: spacing rule li.3 has no integer value at argument 3"),
+    ("magic_scalefactor_three.tech", ":8: cannot read the drc scalefactor"),
+    ("magic_scalefactor_zero.tech", ":8: cannot read the drc scalefactor"),
+    ("magic_scalefactor_second_zero.tech", ":8: cannot read the drc scalefactor"),
     ("magic_unknown_rule.tech", ":10: unknown drc rule 'spacng'"),
     ("magic_fraction.tech", ":10: width value 281 is not a whole number of nm"),
     ("magic_no_end.tech", ":7: section drc has no end"),
@@ -97,6 +101,17 @@ def test_missing_deck(tmp_path, read):
     path = tmp_path / "nokit.deck"
     with pytest.raises(DeckError, match=re.escape(str(path)) + ": cannot read the deck"):
         read(path)
+
+
+@pytest.mark.parametrize("read", [read_klayout, read_magic], ids=["klayout", "magic"])
+def test_undecodable_deck(tmp_path, read):
+    # A decode error has no strerror, so the reason is the error's own text.
+    path = tmp_path / "latin1.deck"
+    path.write_bytes(b"drc\n\xff\n")
+    with pytest.raises(DeckError) as error:
+        read(path)
+    assert str(error.value) == (f"{path}: cannot read the deck ('utf-8' codec can't decode "
+                                f"byte 0xff in position 4: invalid start byte)")
 
 
 def test_pdk_root_unset(monkeypatch):

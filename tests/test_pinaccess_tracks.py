@@ -92,6 +92,17 @@ def test_point_on_both_column_sets_counts_once_on_li1(grid):
     assert grid.classify(x, ROW_Y) == "li1"
 
 
+def test_total_counts_every_point_on_and_off_the_grid(grid):
+    y = ROW_Y + 3 * PITCH_Y
+    li1 = (LI1_X + 2 * PITCH_LI1, y)
+    met1 = (MET1_X + 3 * PITCH_MET1, y)
+    off = [(li1[0] + 5, y), (met1[0] + 5, y)]
+    count = count_points([li1, met1, *off], grid, Placement(0, 0, "R0", 46000, 2720))
+    assert (count.li1, count.met1, count.off) == (1, 1, 2)
+    assert count.on_grid == 2
+    assert count.total == 4
+
+
 def test_pattern_holds_only_its_tracks_from_first_to_last():
     pattern = Pattern(170, 340, 3)
     assert pattern.holds(170) and pattern.holds(850)

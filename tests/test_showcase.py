@@ -122,6 +122,12 @@ def test_rtl_instances_of_the_fixture():
         (f"maj3m_1_{number}", "nachain_maj3m_1") for number in range(8)]
 
 
+def test_instance_right_after_a_block():
+    # The statement before the cell ends in the word end, which is also a name token.
+    instances = readback.rtl_instances(CASES / "after_block.v", "showcase")
+    assert [(i.name, i.master, i.line) for i in instances] == [("voter", "nachain_maj3m_1", 6)]
+
+
 def test_showcase_uses_every_library_cell():
     library = tomllib.loads((ROOT / "signoff" / "nachain.toml").read_text())["library"]
     instances = readback.rtl_instances(ROOT / "flow" / "showcase" / "showcase.v", "showcase")

@@ -43,6 +43,9 @@ and does not fail CI.
 | decks_magic_widespacing_width | widespacing reads its wide-width threshold as the value | nachain/decks.py:37 | `tests/test_decks.py::test_magic_values` |
 | decks_own_named_only | an own rule is flagged when a deck only names it without a value | nachain/decks.py:316 | `tests/test_decks.py::test_compare_agrees[290-110]` |
 | decks_problems_unsorted | compare returns the problems in table order | nachain/decks.py:319 | `tests/test_decks.py::test_compare_problems_sorted` |
+| decks_reason_none | a deck that cannot be read for an error without a strerror is reported with the reason None | nachain/decks.py:111 | `tests/test_decks.py::test_undecodable_deck[klayout]` |
+| decks_scalefactor_and | the drc scalefactor check joins its count and value tests with and, so a scalefactor of three numbers or of a zero is read | nachain/decks.py:223 | `tests/test_decks.py::test_bad_magic[magic_scalefactor_three.tech]` |
+| decks_value_index_unbounded | a Magic rule value is read by its index with no bound check, so a rule line shorter than its value index raises IndexError instead of DeckError | nachain/decks.py:246 | `tests/test_decks.py::test_bad_magic[magic_short_rule.tech]` |
 | draw_extension_corner_accepted | a pin extension meeting its pin at a corner only is accepted | nachain/draw.py:30 | `tests/test_draw.py::test_pin_extension_must_touch[top_right_corner]` |
 | draw_extension_unchecked | a pin extension apart from its pin is accepted | nachain/draw.py:177 | `tests/test_draw.py::test_pin_extension_must_touch[apart_right]` |
 | draw_fractional_coordinate_truncated | a fractional coordinate is truncated to whole units | nachain/draw.py:53 | `tests/test_draw.py::test_bad_coordinate_is_refused[half-x0]` |
@@ -115,6 +118,8 @@ and does not fail CI.
 | place_separate_same_net | separate_gates also separates N and P gates of the same net | nachain/place.py:267 | `tests/test_place.py::test_separate_gates_by_hand` |
 | place_stretch_rounds_down | the stretched column is rounded down instead of half up | nachain/place.py:190 | `tests/test_place.py::test_stretch_rounds_half_up` |
 | place_trials_largest_first | place returns its trials largest first | nachain/place.py:643 | `tests/test_place.py::test_place_sorts_trials` |
+| read_access_other_master | read_access refuses an access point only when both its master and its pin are foreign, so a point of another master on a pin of the same name passes on to the shape check | flow/pinaccess/read_access.py:128 | `tests/test_pinaccess_read.py::test_point_of_another_pin_fails[other_master]` |
+| readback_token_before_name | the read-back takes the token before a nachain cell name as the instance name | flow/showcase/readback.py:86 | `tests/test_showcase.py::test_instance_right_after_a_block` |
 | route_block_skips_owner | an owned element blocks its conflict set but stays open to other nets itself | nachain/route.py:527 | `tests/test_route.py::test_owned_element_refuses_other_nets` |
 | route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:496 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
 | route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
@@ -150,10 +155,11 @@ and does not fail CI.
 | table_li_spacing_narrow | the rule table's li.3 set to 0.10 um, which the template checks do not see | tech/sky130A.toml:68 | `tests/test_rule_decks.py::test_table_matches_decks` |
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
 | tracks_decimal_rounding | micrometres are scaled with Decimal arithmetic, which rounds past 28 digits | nachain/tracks.py:36 | `tests/test_pinaccess_tracks.py::test_micrometres_that_are_not_whole_nanometres_fail[0.17000000000000000000000000001]` |
+| tracks_total_minus_off | a pin's total of access points subtracts its off-grid points | nachain/tracks.py:140 | `tests/test_pinaccess_tracks.py::test_total_counts_every_point_on_and_off_the_grid` |
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-141 of 141 planted faults are caught.
+147 of 147 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
