@@ -10,7 +10,15 @@ CELLS := nachain_maj3m_1 nachain_dicelat_1 nachain_tmrlat_1
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef views check test chains signoff update-views clean
+# Characterised cells, their kit counterparts and the Liberty corners
+CHAR_CELLS := nachain_maj3m_1
+KIT_CHAR_CELLS := sky130_fd_sc_hd__maj3_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNERS:%=build/lib/nachain__%.lib) $(CORNERS:%=build/lib/kit_reference__%.lib)
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice) $(KIT_CHAR_CELLS:%=build/extracted/%.spice)
+MODELS := $(CHAR_CELLS:%=build/verilog/%.v)
+
+.PHONY: all gds lef lib models views check test chains signoff update-views clean
 
 all: views
 
@@ -20,7 +28,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-views: gds lef
+views: gds lef lib models
 
 gds: $(GDS)
 
@@ -34,9 +42,32 @@ build/lef/%.lef: build/gds/%.gds nachain/lef.py tech/sky130A.toml $(VENV)/instal
 	@mkdir -p build/lef
 	$(PYTHON) -m nachain.lef $< $* -o $@
 
-# Copy rebuilt views and reports over the committed ones, after a deliberate change
-update-views: lef pinaccess
+# Netlists with parasitics from signoff, which the characteriser runs on
+build/extracted/nachain_%.spice: build/gds/nachain_%.gds
+	$(SIGNOFF) extract signoff/nachain.toml nachain_$*
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	$(SIGNOFF) extract signoff/nachain.toml sky130_fd_sc_hd__$*
+
+# Liberty of every library and corner, in one pool of workers
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(CHAR_CELLS:%=lef/%.lef) nachain/char/*.py $(VENV)/installed
+	$(PYTHON) -m nachain.char --out-dir build/lib
+
+# Verilog models with specify delays, from the committed Liberty of the tt corner
+models: $(MODELS)
+
+build/verilog/%.v: lib/nachain__tt_025C_1v80.lib nachain/char/verilog.py $(VENV)/installed
+	@mkdir -p build/verilog
+	$(PYTHON) -m nachain.char.verilog $< $* --out-dir build/verilog
+
+# Copy rebuilt views and reports over the committed ones, after a deliberate change.
+# The Verilog is made again from the Liberty just copied.
+update-views: lef lib pinaccess
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	$(PYTHON) -m nachain.char.verilog lib/nachain__tt_025C_1v80.lib $(CHAR_CELLS) --out-dir verilog
 	cp $(PINACCESS_DIR)/pin_access_openroad.csv $(PINACCESS_DIR)/pin_access_openroad.md reports/
 
 test: $(VENV)/installed

@@ -70,8 +70,10 @@ were not run again here, except where the row names a run of ours.
      - One ngspice process per table or per cell and corner, constraints on
        the kit's 3 by 3 grid, a recounted budget, and 5 of the 7 index points
        as the fallback instead of fewer corners.
-     - Not covered yet. The characteriser measures its own time when it is
-       built.
+     - ``python -m nachain.char.first_step`` timed one setup point and one
+       ss transient of nachain_tmrlat_1 in one ngspice process, and
+       doc/characterisation.rst restates the budget from that run. The
+       models loaded within the first transient there, not in 4 s.
    * - R4
      - A LEF without VPB and VNB leaves the body pins out of the flow's global
        connections, so the routed block's LVS fails on every nachain

@@ -1,8 +1,10 @@
 # ORFS configuration of the showcase block
 #
 # flow/showcase/showcase.mk runs ORFS with this file and sets NACHAIN_HOME (the
-# repository) and NACHAIN_CELLS (the built cells). Each cell is read by Yosys
-# as a blackbox from its functional model, because no cell has Liberty yet.
+# repository), NACHAIN_CELLS (the built cells) and NACHAIN_LIBS (our Liberty
+# of the platform's corner). Yosys reads every cell as a blackbox from its
+# Verilog model, so synthesis never maps logic onto it, and OpenSTA times the
+# cells that the Liberty holds.
 
 ifeq ($(strip $(NACHAIN_HOME)),)
   $(error NACHAIN_HOME is not set; run the flow with make showcase)
@@ -25,6 +27,7 @@ export SYNTH_BLACKBOXES = $(NACHAIN_CELLS)
 export DONT_USE_CELLS += $(NACHAIN_CELLS)
 export ADDITIONAL_LEFS = $(NACHAIN_CELLS:%=$(NACHAIN_HOME)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(NACHAIN_CELLS:%=$(NACHAIN_HOME)/build/gds/%.gds)
+export ADDITIONAL_LIBS = $(NACHAIN_LIBS:%=$(NACHAIN_HOME)/%)
 
 export POST_SYNTH_TCL = $(SHOWCASE_DIR)/untimed.tcl
 

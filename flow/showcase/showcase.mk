@@ -11,6 +11,7 @@ SHOWCASE_GDS := $(SHOWCASE_RESULTS)/6_final.gds
 SHOWCASE_CORES := $(shell nproc)
 SHOWCASE_SOURCES := $(addprefix flow/showcase/,config.mk showcase.v showcase.sdc untimed.tcl) \
                     $(CELLS:%=verilog/%.v)
+SHOWCASE_LIBS := build/lib/nachain__tt_025C_1v80.lib
 
 .PHONY: showcase
 
@@ -18,12 +19,13 @@ showcase: $(SHOWCASE_ODB) $(SHOWCASE_GDS) $(VENV)/installed
 	$(PYTHON) flow/showcase/readback.py --rtl flow/showcase/showcase.v --top showcase \
 		--cells '$(CELLS)' $(SHOWCASE_ODB)
 
-$(SHOWCASE_ODB) $(SHOWCASE_GDS) &: $(SHOWCASE_SOURCES) $(GDS) $(LEF)
+$(SHOWCASE_ODB) $(SHOWCASE_GDS) &: $(SHOWCASE_SOURCES) $(GDS) $(LEF) $(SHOWCASE_LIBS)
 	@test -n "$(FLOW_HOME)" || { echo "showcase: FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(SHOWCASE_WORK)
 	mkdir -p $(SHOWCASE_WORK)
 	set -o pipefail; cd $(SHOWCASE_WORK) && $(MAKE) --file=$(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/flow/showcase/config.mk WORK_HOME=$(CURDIR)/$(SHOWCASE_WORK) \
-		NACHAIN_HOME=$(CURDIR) NACHAIN_CELLS='$(CELLS)' NUM_CORES=$(SHOWCASE_CORES) \
+		NACHAIN_HOME=$(CURDIR) NACHAIN_CELLS='$(CELLS)' NACHAIN_LIBS='$(SHOWCASE_LIBS)' \
+		NUM_CORES=$(SHOWCASE_CORES) \
 		finish 2>&1 | tee flow.log
 	test -s $(SHOWCASE_ODB) && test -s $(SHOWCASE_GDS)

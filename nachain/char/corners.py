@@ -46,7 +46,7 @@ def header(selected, pdk_root=None):
     root = os.environ.get("PDK_ROOT", "") if pdk_root is None else str(pdk_root)
     if not root:
         raise CornerError("PDK_ROOT is not set. It must name the directory that holds sky130A.")
-    combined = Path(root) / COMBINED
+    combined = Path(root).resolve() / COMBINED
     library = combined / LIBRARY
     try:
         text = library.read_text()
@@ -68,7 +68,7 @@ def header(selected, pdk_root=None):
             if not path.is_file():
                 raise CornerError(f"{library}: .lib {selected.process} includes {path}, "
                                   f"which does not exist")
-            lines.append(f".include {path}")
+            lines.append(f'.include "{path}"')
     if not any(line.startswith(".include") for line in lines):
         raise CornerError(f"{library}: .lib {selected.process} includes no model file")
     lines.append(f".temp {selected.temp:g}")

@@ -92,7 +92,11 @@ class Session:
         self.pending = b""
         self.selector = selectors.DefaultSelector()
         self.selector.register(self.descriptor, selectors.EVENT_READ)
-        self.run([])
+        try:
+            self.run([])
+        except SimulationError:
+            self.close()
+            raise
 
     def run(self, commands, what="the deck", optional=()):
         """Send commands; return their output lines, or raise on any failure."""

@@ -16,6 +16,7 @@ def bracket(function, start, step, limit):
     """
     if step <= 0:
         raise SearchError(f"the bracket step must be positive, not {step}")
+    first_step = step
     count = 1
     value = function(start)
     passes = value is not None and value <= 0
@@ -30,7 +31,7 @@ def bracket(function, start, step, limit):
             return (step_x, following), (x, value), count
         x, value = step_x, following
         step *= 2
-    raise SearchError(f"no bracket after {limit} runs from {start} in steps from {step}")
+    raise SearchError(f"no bracket after {limit} runs from {start} in steps from {first_step}")
 
 
 def secant(function, passing, failing, tolerance, limit, count=0):

@@ -1,0 +1,146 @@
+Characterisation
+================
+
+The characteriser in ``nachain/char`` will write the Liberty files of every
+cell at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs on the
+netlists that ``signoff extract`` writes. Its rules are in doc/cells.rst,
+Characterisation rules. This page describes what is built so far and the first
+step of the architecture's plan, which times the runs before whole tables are
+run.
+
+Design
+------
+
+Each search runs in one ngspice process in pipe mode. The deck, with the
+corner's models, is read once, and every point after that is an alterparam, a
+reset and a transient, sent from Python. Python keeps the search logic, so the
+setup and hold searches are ordinary functions with tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - What it does
+   * - ``corners.py``
+     - The two corners, and the model lines of each from the process's
+       section of the kit's ``libs.tech/combined/sky130.lib.spice``, the
+       same lines that ``signoff`` loads
+   * - ``ngspice.py``
+     - One ngspice process with one thread, driven command by command. An
+       ngspice error, a failed measure, a garbled number or a process that
+       ends is an error naming the cell, corner and point, never a number.
+   * - ``search.py``
+     - A bracket that steps away from a start point, doubling its step, and
+       the bracketed secant (Illinois variant) that narrows it to 0.1 ps,
+       each with a count limit
+   * - ``latch.py``
+     - The setup of a latch's D on the falling edge of GATE, with the rule of
+       design review S3
+   * - ``first_step.py``
+     - Times one transient and one setup point of a latch
+
+A setup run drives D and GATE with straight ramps whose 20% to 80% time is
+the slew, and measures D to Q between the 50% points and Q after GATE has
+fallen. It passes when Q ends within 10% of VDD of the new value and D to Q is
+within 10% of its delay with a long setup of 5 ns. The search brackets that
+boundary from a start point and closes the bracket to 0.1 ps, and the passing
+end is the setup time. Transients use a 10 ps step. On tmrlat_1 at ss a 1 ps
+step moved the setup by 0.02 ps and took seven times as long.
+
+First step
+----------
+
+We ran ``build/venv/bin/python -m nachain.char.first_step
+build/extracted/CELL.spice [--corner tt_025C_1v80]`` at commit 8467822 on
+2026-12-20, pinned to one core of the 8-core machine, on the netlists of
+``signoff extract signoff/nachain.toml CELL``. The setup point is the middle
+of the kit's 3 by 3 constraint grid at the corner (both slews 2.5 ns at ss and
+0.5 ns at tt), with D rising and Q loaded by 5 fF. Each search started from the
+long-setup D to Q delay, with no neighbouring point to bracket from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 12 14 14
+
+   * - Cell
+     - Corner
+     - ngspice start (s)
+     - One transient (s)
+     - Setup (ps)
+     - Transients
+     - Setup point (s)
+   * - nachain_tmrlat_1
+     - ss_100C_1v60
+     - 0.19
+     - 0.28 to 0.31
+     - 1423.2
+     - 11
+     - 2.50
+   * - nachain_tmrlat_1
+     - tt_025C_1v80
+     - 0.19
+     - 0.18 to 0.19
+     - 343.7
+     - 13
+     - 1.80
+   * - nachain_dicelat_1
+     - ss_100C_1v60
+     - 0.18
+     - 0.25 to 0.26
+     - 2522.5
+     - 15
+     - 3.15
+   * - sky130_fd_sc_hd__dlxtp_1
+     - ss_100C_1v60
+     - 0.17
+     - 0.13
+     - 415.3
+     - 13
+     - 1.24
+
+The first transient, which loads the models, took no longer than the second.
+The architecture's budget counted 3.6 to 8.9 s for loading the models in
+every process. We did not see that here, so the number of processes matters
+little, and the transients and their count set the time.
+
+The kit's own Liberty states 0.683 ns for sky130_fd_sc_hd__dlxtp_1 at this
+point (setup_falling, rise_constraint, GATE and D slews 2.5 ns), where we find
+0.415 ns on its extracted netlist. We have not yet found the reason. The kit
+states the same 10% delay degradation for the constraint, and the difference
+is too small to be a factor of 2 or a swapped edge.
+
+Budget, restated
+----------------
+
+From these runs we count transients for the whole library at 0.3 s each for
+a latch and 12 transients a constraint point. No voter was timed, so we take
+0.12 s a voter transient from dlxtp_1's 0.13 s, a cell of similar size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part, for each corner
+     - Transients
+     - Time on one core
+   * - Each latch: D to Q and GATE to Q, 7 by 7, both edges (196); setup and
+       hold, 3 by 3, both edges (432); GATE pulse width (36)
+     - about 670
+     - 200 s
+   * - sky130_fd_sc_hd__dlxtp_1, delays on the 3 by 3 sub-grid
+     - about 500
+     - 150 s
+   * - Each voter: 3 inputs, both edges, 7 by 7, two side states
+     - 588
+     - 70 s
+   * - sky130_fd_sc_hd__maj3_1 on the 3 by 3 sub-grid
+     - 108
+     - 13 s
+
+For the four latches, four voters and the two kit cells at both corners
+this is about 41 core-minutes, 5 minutes on 8 cores and 21 minutes on 2
+cores. The architecture's row said 5 and 18 minutes. Its fallback to 5 of the
+7 index points applies if CI on 2 cores would pass 55 minutes in all, which
+we will know when the tables run. Searches that start from the neighbouring
+grid point's result should need fewer than the 11 to 15 transients above.

@@ -33,11 +33,12 @@ OpenROAD-flow-scripts under `$FLOW_HOME`. Make creates a Python environment in
 | `make` | builds every view of every cell (the main job until the register-bank study exists, when it becomes `make study`) |
 | `make check` | builds the views, runs the unit tests, the chaining comparison, the pin-access check and the showcase block, then `signoff run signoff/nachain.toml` |
 
-Three more targets run parts of `make check` on their own.
+Four more targets run parts of `make check` on their own.
 
 | command | what it does |
 |---|---|
 | `make chains` | chains every case of `tests/cases/chain` by Euler trails and by brute force, prints how often the two break counts agree and every case where they do not; a disagreement does not fail it |
+| `make lib` | extracts the characterised cells with `signoff extract` and writes their Liberty, and the kit's counterparts', at both corners into `build/lib` |
 | `make pinaccess` | runs OpenROAD's pin_access on every cell beside the kit's maj3_1 and dlxtp_1, writes `build/pinaccess/pin_access_openroad.md` and fails when a pin of ours lacks two on-grid access points in two track rows |
 | `make showcase` | places and routes the showcase block with ORFS in `build/showcase` and checks that every nachain instance kept its master |
 
@@ -80,13 +81,14 @@ and has a row in `signoff/pending`.
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
 | `nachain/write_bench.py` | the latches' write testbench, run by `signoff` at each corner |
+| `nachain/char/` | the characteriser, so far its ngspice session, constraint search and first timing step (`doc/characterisation.rst`) |
 | `cells/NAME/` | each cell's CDL and layout script, which names the generator's options and prints its report |
-| `lef/`, `verilog/` | committed views; the LEF is generated and compared with the rebuilt one |
+| `lef/`, `lib/`, `verilog/` | committed views; the LEF and Liberty are generated and compared with the rebuilt ones, and a Verilog model with specify delays is generated from the committed Liberty |
 | `flow/pinaccess/` | OpenROAD pin-access report and its check |
 | `flow/showcase/` | the showcase block for ORFS and the read-back of its masters |
 | `reports/` | generated reports, compared with the rebuilt ones by `signoff` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | cell descriptions and the design-review table |
+| `doc/` | cell descriptions, the generator, characterisation and the design-review table |
 | `tests/` | unit tests, with inputs we write in `tests/cases/` and deliberate test bugs in `tests/faults/` |
 
 Generated files (GDS, extraction output, logs) go to `build/` and are never
