@@ -18,7 +18,7 @@ LIBS := $(CORNERS:%=build/lib/nachain__%.lib) $(CORNERS:%=build/lib/kit_referenc
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice) $(KIT_CHAR_CELLS:%=build/extracted/%.spice)
 MODELS := $(CHAR_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef lib models views check test chains signoff update-views clean
+.PHONY: all gds lef lib models report views check test chains signoff update-views clean
 
 all: views
 
@@ -28,7 +28,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-views: gds lef lib models
+views: gds lef lib models report
 
 gds: $(GDS)
 
@@ -62,12 +62,21 @@ build/verilog/%.v: lib/nachain__tt_025C_1v80.lib nachain/char/verilog.py $(VENV)
 	@mkdir -p build/verilog
 	$(PYTHON) -m nachain.char.verilog $< $* --out-dir build/verilog
 
+# Our cells beside the kit's, from the committed Liberty
+report: build/reports/kit_comparison.md
+
+build/reports/kit_comparison.md build/reports/kit_comparison.csv &: \
+		$(CORNERS:%=lib/nachain__%.lib) $(CORNERS:%=lib/kit_reference__%.lib) \
+		nachain/char/compare.py nachain/char/read_liberty.py $(VENV)/installed
+	$(PYTHON) -m nachain.char.compare --lib-dir lib --out-dir build/reports
+
 # Copy rebuilt views and reports over the committed ones, after a deliberate change.
 # The Verilog is made again from the Liberty just copied.
 update-views: lef lib pinaccess
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	$(PYTHON) -m nachain.char.verilog lib/nachain__tt_025C_1v80.lib $(CHAR_CELLS) --out-dir verilog
+	$(PYTHON) -m nachain.char.compare --lib-dir lib --out-dir reports
 	cp $(PINACCESS_DIR)/pin_access_openroad.csv $(PINACCESS_DIR)/pin_access_openroad.md reports/
 
 test: $(VENV)/installed

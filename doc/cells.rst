@@ -59,22 +59,23 @@ nachain_maj3m_1 is a mirror majority gate followed by an output inverter, and
 gives X = AB + BC + CA with 12 devices. The majority gate pulls its inner node
 XB low when A and B are high, or when C and either A or B are high. Its pull-up
 is the same network in pfets, so XB is the complement of the majority and the
-inverter restores it. The nfets are 0.65 um wide, the majority pfets 0.64 um
-and the inverter pfet 1.0 um.
+inverter restores it. Every majority device is 0.42 um wide, as in
+sky130_fd_sc_hd__maj3_1, and the inverter's nfet is 0.65 um and its pfet
+1.0 um. The majority devices were 0.64 and 0.65 um wide until the kit
+comparison (reports/kit_comparison.md) showed 1.44 times maj3_1's energy and
+1.61 times its input capacitance, and we sized them down.
 
-The generator places and routes the cell from its CDL (doc/generator.rst).
-Both rows hold one unbroken diffusion chain in the same gate order, and every
-gate but the inverter's is one straight poly column through the channel. The
-inverter's pfet is wider than the majority pfets, so its gate sits one column
-further right than the nfet's, and the two meet on poly in the channel. From
-left to right the diffusion nets and gates are::
+The generator places and routes the cell from its CDL at beta 1
+(doc/generator.rst). Both rows hold one unbroken diffusion chain in the same
+gate order, so every gate is one poly column through the channel, and the
+inverter's gate sits a width step from the majority gates. From left to
+right the diffusion nets and gates are::
 
-    N row:  N_C | A | VGND | B | N_C | C | XB | A | N_AB | B | VGND | XB | X
-    P row:  P_C | A | VPWR | B | P_C | C | XB | A | P_AB | B | VPWR | XB | X
+    N row:  X | XB | VGND | B | N_AB | A | XB | C | N_C | A | VGND | B | N_C
+    P row:  X | XB | VPWR | B | P_AB | A | XB | C | P_C | A | VPWR | B | P_C
 
-A and B each cross the cell once on met1, from one gate pad to the other. XB
-joins its N and P contacts on li1 through the channel. The pins hold these
-access points, on li1 track columns.
+The pins hold these on-grid access points in OpenROAD's count
+(reports/pin_access_openroad.md).
 
 .. list-table::
    :header-rows: 1
@@ -84,25 +85,25 @@ access points, on li1 track columns.
      - Track column (um)
      - Rows of its access points (um)
    * - A
-     - 0.23
-     - 1.19 and 1.53
+     - 1.15
+     - 1.53 and 1.87
    * - B
-     - 2.99
+     - 3.45
      - 1.19 and 1.53
    * - C
-     - 2.07
-     - 1.53 and 1.87
-   * - X
      - 3.91
-     - 0.51, 0.85, 1.19, 1.53 and 1.87, three of them grown after routing
+     - 0.85, 1.19, 1.53 and 1.87
+   * - X
+     - 0.23
+     - 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21
 
-In OpenROAD's count, A has 2 on-grid points where sky130_fd_sc_hd__maj3_1's A
-has 4, which is a row of signoff/pending.
+A has 2 on-grid points where sky130_fd_sc_hd__maj3_1's A has 4, which is a
+row of signoff/pending.
 
-The cell is 10 sites wide (4.60 by 2.72 um, 12.512 um2), two sites
-more than sky130_fd_sc_hd__maj3_1 (8 sites, 10.01 um2) and than the hand
-layout it replaces. The generator does not route it in 9 sites
-(doc/generator.rst, Results).
+The cell is 9 sites wide (4.14 by 2.72 um, 11.261 um2), one site more than
+sky130_fd_sc_hd__maj3_1 (8 sites, 10.01 um2). Against maj3_1 its worst delay
+is 1.04 times, its worst energy 1.22 times and its worst input capacitance
+1.23 times (reports/kit_comparison.md), each a row of signoff/pending.
 
 nachain_maj3m_2 (not built yet)
 -------------------------------

@@ -1,12 +1,13 @@
 Characterisation
 ================
 
-The characteriser in ``nachain/char`` will write the Liberty files of every
-cell at tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs on the
-netlists that ``signoff extract`` writes. Its rules are in doc/cells.rst,
-Characterisation rules. This page describes what is built so far and the first
-step of the architecture's plan, which times the runs before whole tables are
-run.
+The characteriser in ``nachain/char`` writes the Liberty files of our cells at
+tt_025C_1v80 and ss_100C_1v60 from our own ngspice runs on the netlists that
+``signoff extract`` writes. Its rules are in doc/cells.rst, Characterisation
+rules. So far it characterises the voter nachain_maj3m_1 and the kit's
+sky130_fd_sc_hd__maj3_1, and it times the setup search of a latch. The
+latches' arcs are not built yet, so the Liberty holds no latch, and each
+latch's Liberty and arcs items are rows of signoff/pending.
 
 Design
 ------
@@ -39,6 +40,93 @@ setup and hold searches are ordinary functions with tests.
        design review S3
    * - ``first_step.py``
      - Times one transient and one setup point of a latch
+   * - ``comb.py``
+     - Delay, transition and energy tables of a combinational cell, pin
+       capacitance and leakage
+   * - ``liberty.py``, ``read_liberty.py``
+     - The Liberty writer, and a reader for the views made from it
+   * - ``verilog.py``
+     - The Verilog model with specify delays, from the committed Liberty
+   * - ``compare.py``
+     - reports/kit_comparison.md, our cells beside the kit's
+   * - ``__main__.py``
+     - ``python -m nachain.char --out-dir build/lib``, every library and
+       corner in one pool of workers
+
+Combinational cells
+-------------------
+
+``make lib`` runs ``signoff extract`` on each characterised cell and then the
+characteriser, one worker per cell and corner, each with its own folder under
+build/char and one ngspice session. A voter's arc is taken from each input in
+every side state that lets the output follow it, on the kit counterpart's 7 by
+7 grid of slews and loads. Each table entry keeps the slowest side state's
+delay, with that state's transition and energy, because ``signoff``'s arcs
+check simulates the slowest state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - How we take it
+   * - Delay
+     - From the input's 50% point to the output's 50% point
+   * - Transition
+     - From 20% to 80% of the output's swing
+   * - Energy
+     - The charge drawn from VPWR times VDD over the run, less the final
+       state's leakage over the same time, less the load's C times VDD squared
+       on a rising output
+   * - Capacitance
+     - The charge that the input's source delivers over a ramp and 2 ns after
+       it, over VDD, rising and falling, in the first side state
+   * - Leakage
+     - The power that every source delivers in an operating point, in each of
+       the eight input states
+
+The kit's maj3_1 is characterised by the same code on the sub-grid of its
+slew and load indices 2, 4 and 6, into lib/kit_reference__CORNER.lib. The
+committed Liberty files are compared with the rebuilt ones by ``signoff``.
+The Verilog model verilog/nachain_maj3m_1.v and the kit comparison are made
+from the committed Liberty only, so a rebuilt Liberty that moves within the
+rebuilt check's 1% leaves them word for word the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - Corner
+     - Transients
+     - Time on one core
+   * - nachain_maj3m_1
+     - tt_025C_1v80
+     - 594
+     - 66.0 s
+   * - nachain_maj3m_1
+     - ss_100C_1v60
+     - 594
+     - 95.0 s
+   * - sky130_fd_sc_hd__maj3_1
+     - tt_025C_1v80
+     - 114
+     - 11.4 s
+   * - sky130_fd_sc_hd__maj3_1
+     - ss_100C_1v60
+     - 114
+     - 15.5 s
+
+The times are the characteriser's own lines from ``make lib`` on 2026-12-20,
+with four workers on the 8-core machine, for nachain_maj3m_1 with its 0.42 um
+majority devices at commit MAJ_COMMIT and for maj3_1 at commit 22e239f. The
+voter's transients took 0.11 s at tt and 0.16 s at ss, close to the 0.12 s
+that the budget below assumed.
+
+``signoff``'s liberty and arcs checks pass every item of nachain_maj3m_1 at
+both corners in ``make check``. As a second calculation, maj3_1's A to X fall
+delay at 0.122 ns and 0.0088 pF in lib/kit_reference__tt_025C_1v80.lib is
+within 10% of the kit's own tt Liberty (tests/test_char_arcs.py).
 
 A setup run drives D and GATE with straight ramps whose 20% to 80% time is
 the slew, and measures D to Q between the 50% points and Q after GATE has

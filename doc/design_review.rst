@@ -394,11 +394,12 @@ were not run again here, except where the row names a run of ours.
        routing the placer's trials at 8 and 9 sites.
      - high
      - A gate pad may sit 0.06 um off its column or in a neighbouring column,
-       and expansion adds columns between gates. The cell routes at 10 sites,
-       not at 9.
-     - ``cells/nachain_maj3m_1/layout.py --beta 1 --widenings 0`` fails on
-       every trial at 9 sites (doc/generator.rst, Results), and the cell
-       signs off at 10 sites in ``make check``.
+       and expansion adds columns between gates. The cell with 0.64 and
+       0.65 um majority devices routed at 10 sites, not at 9. With every
+       majority device at 0.42 um and the least-width met1 of the router, it routes at
+       9 sites.
+     - The cell signs off at 9 sites in ``make check``, generated at beta 1
+       (doc/generator.rst, Results).
    * - L2
      - The paper's uniform expansion moves whole objects. nachain_maj3m_1's
        rows are one chain each, so all the added width landed at the right

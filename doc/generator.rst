@@ -434,9 +434,9 @@ nachain_dicelat_1 by a neck 0.08 um wide. Each pin's shape is the li1
 polygon that holds its reservation, labelled at its first access point. The
 layout script prints one report line, for example::
 
-    nachain_maj3m_1: 10 sites, 12.512 um2; routed trial seed 1 of 20 at beta 2
-    after 1 routing attempts, 9 iterations; wire li1 15.700 um, poly 7.140 um,
-    met1 4.850 um; 6.0 s on one core; grid step 0.210 um
+    nachain_maj3m_1: 9 sites, 11.261 um2; routed trial seed 1 of 20 at beta 1
+    after 1 routing attempts, 8 iterations; wire li1 13.340 um, poly 8.760 um,
+    met1 6.610 um; 5.4 s on one core; grid step 0.210 um
 
 ``signoff`` is the judge of the result. The generator writes no check of its
 own beyond the placement check above.
@@ -454,10 +454,10 @@ Results
      - Area
      - Generation time on one core
    * - nachain_maj3m_1
-     - beta 2
-     - 10 sites
-     - 12.512 um2
-     - 5.8 s
+     - beta 1
+     - 9 sites
+     - 11.261 um2
+     - 5.1 s
    * - nachain_dicelat_1
      - beta 2, groups of 9
      - 50 sites
@@ -480,8 +480,10 @@ Results
      -
 
 Each time is the median wall time of three runs of the cell's
-``cells/NAME/layout.py`` pinned to one core, at commit e160095 on 2026-12-20,
-with the default 20 trials. nachain_maj3m_1 routes its first trial.
+``cells/NAME/layout.py`` pinned to one core on 2026-12-20, with the default 20
+trials, at commit e160095 for the latches and at commit MAJ_COMMIT for
+nachain_maj3m_1 with its 0.42 um majority devices. nachain_maj3m_1 routes its
+first trial.
 nachain_dicelat_1 routes seed 14, the third trial in order of area, and
 nachain_tmrlat_1 routes seed 2, the fourth. All three pass ``signoff``'s drc,
 abutment, lvs, pex, lef, original, logic and routed checks in ``make check``
@@ -494,10 +496,10 @@ where beta 2 gives 50 sites. The sweep was a scratch script, not kept, that
 called ``place_groups`` and ``route`` for each seed at commit 3ec9fda. The channel's gate contacts and the li1 that
 crosses it between them are where the routing stays in conflict.
 
-For nachain_maj3m_1, ``layout.py --beta 1 --widenings 0`` places every trial
-in 9 sites and, at commit c371bce, routed none of them: nets stayed in
-conflict after 40 iterations in the fourth round of pin reservations, while
-the first routing alone routed each of seeds 1 to 3. The 9-site cell
-therefore failed once pins reserved their access points, and design review
-L1 and L4 record why. We have not repeated that run since the router's met1
-changed.
+At commit c371bce, with 0.64 and 0.65 um majority devices and the router's
+wider met1, nachain_maj3m_1 placed at beta 1 in 9 sites routed none of its
+trials: nets stayed in conflict after 40 iterations in the fourth round of pin
+reservations. Design review L1 and L4 record why. With its devices at 0.42 um
+it now routes at beta 1 in 9 sites, and ``layout.py --beta 0 --widenings 0``
+places it in 8 sites and routes none of the trials there (net P_C has no
+path once the pins reserve their points).

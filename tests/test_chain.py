@@ -382,7 +382,8 @@ def test_bad_parameters():
 def test_maj3m_1_clusters():
     cell = read_cell(MAJ3M, "nachain_maj3m_1")
     found = clusters(cell.devices)
-    assert [(cluster.polarity, len(cluster)) for cluster in found] == [("n", 6), ("p", 6)]
+    # The inverter's 1.0 um pfet is over twice the 0.42 um majority pfets
+    assert [(cluster.polarity, len(cluster)) for cluster in found] == [("n", 6), ("p", 5), ("p", 1)]
     assert [d.name for d in found[0].devices] == [d.name for d in cell.devices if d.polarity == "n"]
 
 

@@ -302,7 +302,7 @@ def test_contact_spreads(rules, nets, expected):
 @pytest.fixture(scope="module")
 def maj3m(rules):
     subckt = read_cell(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
-    return subckt, generate(rules, subckt, trials=2)
+    return subckt, generate(rules, subckt, trials=2, beta=Fraction(1))
 
 
 def test_unroutable_cell_names_its_nets(rules, maj3m):

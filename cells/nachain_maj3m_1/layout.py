@@ -10,12 +10,15 @@ sys.path.insert(0, str(ROOT))
 
 from nachain.generate import WIDENINGS, GenerateError, generate  # noqa: E402
 from nachain.netlist import read_cell  # noqa: E402
-from nachain.place import BETA, PlaceError  # noqa: E402
+from nachain.place import PlaceError  # noqa: E402
 from nachain.rules import load_rules  # noqa: E402
 
 NAME = "nachain_maj3m_1"
 CDL = ROOT / "cells" / NAME / f"{NAME}.cdl"
 TRIALS = 20
+
+# Beta 1 routes the cell in 9 sites; the generator widens from there if it must
+BETA = Fraction(1)
 
 
 def build(rules, subckt, trials=TRIALS, beta=BETA, widenings=WIDENINGS):

@@ -35,6 +35,7 @@ and does not fail CI.
 | chain_reorder_no_rotation | the reorder move never rotates a closed subchain | nachain/chain.py:610 | `tests/test_chain.py::test_reorder_turns_a_closed_subchain` |
 | chain_share_of_misses | the agreement figure gives the share of misses | nachain/chain.py:700 | `tests/test_chain.py::test_report_by_hand` |
 | chain_width_ratio_exclusive | a width ratio of exactly the limit separates | nachain/chain.py:408 | `tests/test_chain.py::test_width_ratio` |
+| char_compare_least_ratio | the comparison keeps the least ratio over the points instead of the greatest | nachain/char/compare.py:92 | `tests/test_char_compare.py::test_worst_point_in_both_orders[ours0-point0]` |
 | char_energy_keeps_load | the rising output energy keeps the charge of the load | nachain/char/comb.py:177 | `tests/test_char_arcs.py::test_energy_by_hand` |
 | char_fastest_side_state | keep_slowest keeps the side state with the smaller delay | nachain/char/comb.py:56 | `tests/test_char_arcs.py::test_keep_slowest_side_state` |
 | char_garbled_as_zero | a number that ngspice printed garbled is read as 0.0 | nachain/char/ngspice.py:48 | `tests/test_char.py::test_garbled_number` |
@@ -45,6 +46,7 @@ and does not fail CI.
 | char_push_out_twenty | the setup verdict allows a push-out of 20% instead of 10% | nachain/char/latch.py:16 | `tests/test_char.py::test_setup_rule` |
 | char_secant_no_limit | the secant search allows a hundred runs past its count limit | nachain/char/search.py:51 | `tests/test_char.py::test_searches_stop_at_their_count` |
 | char_setup_stored_ignored | the setup verdict passes every run that stores the new value, whatever its D to Q delay | nachain/char/latch.py:63 | `tests/test_char.py::test_setup_rule` |
+| char_sizing_row_not_needed | a ratio above 1.00 passes the sizing rule without its pending row | nachain/char/compare.py:165 | `tests/test_char_compare.py::test_a_ratio_above_one_needs_its_row` |
 | char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:38 | `tests/test_char_arcs.py::test_verilog_reproduced` |
 | char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:163 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
 | char_values_marker_doubled | the printed values are read after the first of two values markers | nachain/char/ngspice.py:182 | `tests/test_char.py::test_printed_values_by_hand` |
@@ -172,7 +174,7 @@ and does not fail CI.
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-160 of 160 planted faults are caught.
+162 of 162 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
