@@ -103,25 +103,24 @@ rebuilt check's 1% leaves them word for word the same.
    * - nachain_maj3m_1
      - tt_025C_1v80
      - 594
-     - 66.0 s
+     - 68.9 s
    * - nachain_maj3m_1
      - ss_100C_1v60
      - 594
-     - 95.0 s
+     - 109.9 s
    * - sky130_fd_sc_hd__maj3_1
      - tt_025C_1v80
      - 114
-     - 11.4 s
+     - 11.0 s
    * - sky130_fd_sc_hd__maj3_1
      - ss_100C_1v60
      - 114
-     - 15.5 s
+     - 15.1 s
 
-The times are the characteriser's own lines from ``make lib`` on 2026-12-20,
-with four workers on the 8-core machine, for nachain_maj3m_1 with its 0.42 um
-majority devices at commit MAJ_COMMIT and for maj3_1 at commit 22e239f. The
-voter's transients took 0.11 s at tt and 0.16 s at ss, close to the 0.12 s
-that the budget below assumed.
+The times are the characteriser's own lines in ``make check`` at commit
+1dbd5a8 on 2026-12-20, with four workers on the 8-core machine. The voter's
+transients took 0.12 s at tt and 0.19 s at ss, against the 0.12 s that the
+budget below assumed.
 
 ``signoff``'s liberty and arcs checks pass every item of nachain_maj3m_1 at
 both corners in ``make check``. As a second calculation, maj3_1's A to X fall

@@ -396,8 +396,8 @@ were not run again here, except where the row names a run of ours.
      - A gate pad may sit 0.06 um off its column or in a neighbouring column,
        and expansion adds columns between gates. The cell with 0.64 and
        0.65 um majority devices routed at 10 sites, not at 9. With every
-       majority device at 0.42 um and the least-width met1 of the router, it routes at
-       9 sites.
+       majority device at 0.42 um and the router's met1 at its least width,
+       it routes at 9 sites.
      - The cell signs off at 9 sites in ``make check``, generated at beta 1
        (doc/generator.rst, Results).
    * - L2

@@ -118,9 +118,9 @@ does not fail the build. The unit test asks for 95%.
      - Cases
      - Agree
      - Misses
-   * - ``make chains`` at commit a155588 on 2026-12-20, 7.4 s on one core
-     - 146
-     - 146 (100.0%)
+   * - ``make chains`` at commit 1dbd5a8 on 2026-12-20
+     - 147
+     - 147 (100.0%)
      - none
 
 We expect no miss. The least number of trails that cover a graph follows
@@ -481,13 +481,13 @@ Results
 
 Each time is the median wall time of three runs of the cell's
 ``cells/NAME/layout.py`` pinned to one core on 2026-12-20, with the default 20
-trials, at commit e160095 for the latches and at commit MAJ_COMMIT for
+trials, at commit e160095 for the latches and at commit 1dbd5a8 for
 nachain_maj3m_1 with its 0.42 um majority devices. nachain_maj3m_1 routes its
 first trial.
 nachain_dicelat_1 routes seed 14, the third trial in order of area, and
 nachain_tmrlat_1 routes seed 2, the fourth. All three pass ``signoff``'s drc,
 abutment, lvs, pex, lef, original, logic and routed checks in ``make check``
-at that commit.
+at commit 1dbd5a8.
 
 The latches are about four times the area of sky130_fd_sc_hd__dlxtp_1. Most
 of the width is the expansion that routing needs. In a sweep of seeds 1 to 20
