@@ -11,8 +11,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
 # Characterised cells, their kit counterparts and the Liberty corners
-CHAR_CELLS := nachain_maj3m_1
-KIT_CHAR_CELLS := sky130_fd_sc_hd__maj3_1
+CHAR_CELLS := nachain_maj3m_1 nachain_dicelat_1 nachain_tmrlat_1
+KIT_CHAR_CELLS := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlxtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(CORNERS:%=build/lib/nachain__%.lib) $(CORNERS:%=build/lib/kit_reference__%.lib)
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice) $(KIT_CHAR_CELLS:%=build/extracted/%.spice)

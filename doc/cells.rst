@@ -464,9 +464,7 @@ Characterisation rules
 ----------------------
 
 The characteriser (doc/characterisation.rst) follows these rules at the
-corners tt_025C_1v80 and ss_100C_1v60. So far it characterises the voter
-nachain_maj3m_1 and the setup of a latch at one grid point. The latches' tables
-are not built yet.
+corners tt_025C_1v80 and ss_100C_1v60 for all three cells.
 
 Delay is measured at 50% of the swing and slew from 20% to 80%, as in the kit's
 Liberty. The delay and slew tables use the kit's own index points of input slew
@@ -476,7 +474,9 @@ Setup and hold are searched to 0.1 ps by a bracketed secant, and the passing
 side is reported. A setup point passes only when the stored value is right and
 the D-to-Q delay is within 10% of its value at a long setup (design review
 S3). Without the delay condition the search stops at the metastable edge, where
-Q settles late and a path timed with the table fails.
+Q settles late and a path timed with the table fails. A hold point passes when
+the stored value is right and Q's glitch stays below 10% of the swing (design
+review P4).
 
 The SEU bench strikes every internal net of a cell, including the storage
 nodes and the outputs of the GATE and D inverters, with the stored value at 0

@@ -7,7 +7,8 @@ to R14 come from the review of the architecture, S1 to S3 from a second review
 of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a read
 of the project's own checks at commit 54dd0a6, G1 to G5 from building the
 clusters and chains of the generator, L1 to L7 from building the placer
-and router, and L8 to L11 from generating the two latches. Where the test comes with a later step of the architecture's Order
+and router, L8 to L11 from generating the two latches, and Q1 to Q5 from a
+third review of the characterisation plan. Where the test comes with a later step of the architecture's Order
 of work, the row says that the finding is not covered yet and names the step.
 
 A figure in the Failing case column comes from the review of the plan and was
@@ -223,7 +224,8 @@ were not run again here, except where the row names a run of ours.
      - medium
      - The delay rule is for setup only. A hold point passes with the right
        value and Q's glitch below 10% of the swing.
-     - Not covered yet. It comes with the characteriser.
+     - tests/test_char_latch.py (an 11% glitch fails, 9% passes), and
+       ``signoff``'s arcs check of both latches' hold tables in ``make check``.
    * - P5
      - The 2-core characterisation budget passed its own 45-minute fallback
        trigger, and model loading took longer than first measured.
@@ -316,7 +318,9 @@ were not run again here, except where the row names a run of ours.
      - medium
      - A setup point passes only when the stored value is right and the D-to-Q
        delay is within 10% of its value at a long setup.
-     - Not covered yet. It comes with the characteriser.
+     - tests/test_char.py::test_setup_rule (11% slower fails, 9% passes), and
+       ``signoff``'s arcs check of both latches' setup tables in
+       ``make check``.
    * - C1
      - The rule table loaded gate_contact_top = 1.295 um, 0.19 um from the P
        row, because it held licon.14 only. Magic's full rules then found 37
@@ -491,3 +495,43 @@ were not run again here, except where the row names a run of ours.
      - tests/test_route.py::test_route_net_keeps_its_cuts_apart,
        tests/test_generate.py::test_gap_fill_closes_gaps_below_the_spacing
        and ``signoff``'s drc in ``make check``.
+   * - Q1
+     - Plain bisection to 0.1 ps needs 11 to 14 runs a constraint point, and
+       the latch budget rested on an 18-device netlist (the review's
+       figures).
+     - high
+     - A bracketed secant with a count limit, bracketed from the neighbouring
+       grid point's result. The first step timed one setup point and one ss
+       transient of nachain_tmrlat_1 and restated the budget.
+     - tests/test_char.py (the secant stops within 0.1 ps, a search at its
+       count limit fails) and doc/characterisation.rst, First step.
+   * - Q2
+     - A reset after each alterparam might reload the models.
+     - low
+     - None needed. In pipe mode the models load within the first transient,
+       and later resets cost no more than a transient.
+     - doc/characterisation.rst, First step.
+   * - Q3
+     - Views printed from Liberty numbers (Verilog delays, the kit
+       comparison) have no tolerance in the rebuilt check.
+     - high
+     - The Verilog models and reports/kit_comparison.md are made from the
+       committed Liberty only, and the kit cells' figures are a committed
+       Liberty of their own.
+     - tests/test_char_arcs.py::test_verilog_reproduced and the rebuilt
+       check in ``make check``.
+   * - Q4
+     - One comparison point hides the voter's worst ratios.
+     - medium
+     - The kit cells run on the sub-grid of indices 2, 4 and 6, and each ratio
+       is taken at its worst over those nine points, with the point named.
+     - tests/test_char_compare.py::test_worst_point_in_both_orders and
+       reports/kit_comparison.md.
+   * - Q5
+     - Latches in the showcase stay unclocked once they have Liberty, so
+       OpenSTA checks nothing at their D.
+     - medium
+     - showcase.sdc puts a generated clock on each flip-flop Q that drives a
+       latch's GATE, and untimed.tcl lists any latch GATE pin without one.
+     - ``make showcase`` fails unless its log says every latch GATE pin has
+       a clock.

@@ -18,6 +18,10 @@ SHOWCASE_LIBS := build/lib/nachain__tt_025C_1v80.lib
 showcase: $(SHOWCASE_ODB) $(SHOWCASE_GDS) $(VENV)/installed
 	$(PYTHON) flow/showcase/readback.py --rtl flow/showcase/showcase.v --top showcase \
 		--cells '$(CELLS)' $(SHOWCASE_ODB)
+	@grep -h "^showcase: " $(SHOWCASE_WORK)/logs/sky130hd/showcase/base/1_*.log | sort -u
+	@grep -q "^showcase: every latch GATE pin has a clock" \
+		$(SHOWCASE_WORK)/logs/sky130hd/showcase/base/1_*.log || \
+		{ echo "showcase: a latch GATE pin has no clock, or the check did not run" >&2; exit 1; }
 
 $(SHOWCASE_ODB) $(SHOWCASE_GDS) &: $(SHOWCASE_SOURCES) $(GDS) $(LEF) $(SHOWCASE_LIBS)
 	@test -n "$(FLOW_HOME)" || { echo "showcase: FLOW_HOME is not set" >&2; exit 1; }

@@ -1,8 +1,9 @@
-# Report the masters that have signal pins but no Liberty cell
+# Report the masters that have signal pins but no Liberty cell, and latch GATE pins without a clock
 #
-# Run as POST_SYNTH_TCL. OpenSTA has no arcs for such a master, so every path
-# that enters or leaves one of its instances is untimed, and the log says so
-# once for each master.
+# Run as POST_SYNTH_TCL. OpenSTA has no arcs for a master without Liberty, so
+# every path that enters or leaves one of its instances is untimed, and the log
+# says so once for each master. A latch whose GATE carries no clock is not
+# timed either, and showcase.mk fails unless the log says every GATE has one.
 
 set untimed_count [dict create]
 foreach inst [[ord::get_db_block] getInsts] {
@@ -27,4 +28,21 @@ dict for {name count} $untimed_count {
 }
 if { [dict size $untimed_count] == 0 } {
   puts "showcase: every master with signal pins has Liberty"
+}
+
+set unclocked {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if { [[$inst getMaster] getName] ni {nachain_dicelat_1 nachain_tmrlat_1} } {
+    continue
+  }
+  set gate [get_pins [$inst getName]/GATE]
+  if { [llength [get_property $gate clocks]] == 0 } {
+    lappend unclocked [$inst getName]/GATE
+  }
+}
+foreach pin $unclocked {
+  puts "showcase: latch pin $pin has no clock"
+}
+if { [llength $unclocked] == 0 } {
+  puts "showcase: every latch GATE pin has a clock"
 }

@@ -1,4 +1,4 @@
-"""Characterise the libraries' combinational cells and write their Liberty files.
+"""Characterise the libraries' voters and latches and write their Liberty files.
 
 Each cell runs in its own worker, with its own folder and one ngspice session,
 on the netlist that `signoff extract` wrote for it. Our cells take the whole
@@ -14,10 +14,12 @@ import sys
 import time
 from pathlib import Path
 
+from . import seq
 from .comb import CharError, characterise
+from .search import SearchError
 from .corners import CORNERS, CornerError, corner
 from .kit import area as kit_area
-from .kit import index_grid
+from .kit import constraint_grid, index_grid
 from .liberty import library
 from .ngspice import SimulationError
 
@@ -32,18 +34,21 @@ def majority(values):
 
 
 # Cells, with their ports, function and the kit cell whose grid they take
+VOTER = dict(ports=PORTS, inputs=("A", "B", "C"), output="X", function=majority,
+             liberty="(A&B) | (A&C) | (B&C)", kit="sky130_fd_sc_hd__maj3_1")
+LATCH = dict(latch=True, liberty=None, kit="sky130_fd_sc_hd__dlxtp_1")
+
 CELLS = {
-    "nachain_maj3m_1": dict(ports=PORTS, inputs=("A", "B", "C"), output="X",
-                            function=majority, liberty="(A&B) | (A&C) | (B&C)",
-                            kit="sky130_fd_sc_hd__maj3_1"),
-    "sky130_fd_sc_hd__maj3_1": dict(ports=PORTS, inputs=("A", "B", "C"), output="X",
-                                    function=majority, liberty="(A&B) | (A&C) | (B&C)",
-                                    kit="sky130_fd_sc_hd__maj3_1"),
+    "nachain_maj3m_1": VOTER,
+    "nachain_dicelat_1": LATCH,
+    "nachain_tmrlat_1": LATCH,
+    "sky130_fd_sc_hd__maj3_1": VOTER,
+    "sky130_fd_sc_hd__dlxtp_1": LATCH,
 }
 
 LIBRARIES = {
-    "nachain": ("nachain_maj3m_1",),
-    "kit_reference": ("sky130_fd_sc_hd__maj3_1",),
+    "nachain": ("nachain_maj3m_1", "nachain_dicelat_1", "nachain_tmrlat_1"),
+    "kit_reference": ("sky130_fd_sc_hd__maj3_1", "sky130_fd_sc_hd__dlxtp_1"),
 }
 
 
@@ -68,9 +73,13 @@ def job(arguments):
     if not netlist.is_file():
         raise CharError(f"{netlist}: no netlist; run signoff extract signoff/nachain.toml {cell}")
     start = time.perf_counter()
-    result = characterise(selected, netlist, cell, entry["ports"], entry["inputs"],
-                          entry["output"], entry["function"], slews, loads,
-                          Path(work) / f"{cell}.{corner_name}")
+    folder = Path(work) / f"{cell}.{corner_name}"
+    if entry.get("latch"):
+        result = seq.characterise(selected, netlist, cell, slews, loads,
+                                  constraint_grid(corner_name, entry["kit"]), folder)
+    else:
+        result = characterise(selected, netlist, cell, entry["ports"], entry["inputs"],
+                              entry["output"], entry["function"], slews, loads, folder)
     return result, time.perf_counter() - start
 
 
@@ -116,7 +125,7 @@ def main(argv=None):
                                         f"{GENERATOR} --library {library_name} "
                                         f"--corner {selected.name}"))
                 print(f"nachain.char: wrote {path}", flush=True)
-    except (CharError, CornerError, SimulationError, OSError) as error:
+    except (CharError, CornerError, SimulationError, SearchError, RuntimeError, OSError) as error:
         print(f"nachain.char: {error}", file=sys.stderr)
         return 1
     return 0

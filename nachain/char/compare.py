@@ -18,7 +18,13 @@ from .read_liberty import LibertyError, read, table
 
 GENERATOR = "python -m nachain.char.compare"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-PAIRS = (("nachain_maj3m_1", "sky130_fd_sc_hd__maj3_1"),)
+PAIRS = (("nachain_maj3m_1", "sky130_fd_sc_hd__maj3_1"),
+         ("nachain_dicelat_1", "sky130_fd_sc_hd__dlxtp_1"),
+         ("nachain_tmrlat_1", "sky130_fd_sc_hd__dlxtp_1"))
+
+# Cells held to the kit's delay, energy and capacitance. The latches are not,
+# because hardening costs devices by design.
+SIZED = ("nachain_maj3m_1",)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 
@@ -155,7 +161,7 @@ def sizing_findings(found, pending):
     ratio at or below 1.00 must have no such row. pending maps keys to reasons.
     """
     problems = []
-    for cell, _ in PAIRS:
+    for cell in SIZED:
         for name, ratio in summary(found, cell).items():
             key = f"{SIZING}:{cell}:{name}"
             figure = f"{ratio.ratio:.2f}"
@@ -212,7 +218,9 @@ def markdown(found, source):
                 lines.append(f"| {ratio.corner} | {ratio.quantity} | {ratio.ratio:.3f} | "
                              f"{ratio.ours:.5g} | {ratio.theirs:.5g} | {ratio.point()} |")
         lines.append("")
-    lines += ["The latches are not characterised yet, so they are not in this report.", ""]
+    lines += ["Only nachain_maj3m_1 is held to ratios of at most 1.00. The latches are set "
+              "beside sky130_fd_sc_hd__dlxtp_1 for scale, because hardening costs devices by "
+              "design.", ""]
     return "\n".join(lines)
 
 

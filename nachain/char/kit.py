@@ -58,3 +58,12 @@ def area(corner_name, cell, pdk_root=None):
     if match is None:
         raise CornerError(f"{path}: {cell} states no area")
     return float(match.group(1))
+
+
+def constraint_grid(corner_name, cell, pdk_root=None):
+    """The related pin's slews, in seconds, of the cell's first setup table."""
+    path, text = _cell_text(corner_name, cell, pdk_root)
+    match = re.search(r'rise_constraint \("vio_3_3_1"\) \{\s*index_1\("([^"]*)"\);', text)
+    if match is None:
+        raise CornerError(f"{path}: {cell} has no 3 by 3 constraint table")
+    return tuple(value * 1e-9 for value in _numbers(match.group(1), f"{path}: {cell}"))

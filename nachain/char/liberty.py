@@ -67,8 +67,12 @@ def header(name, corner, templates, generator):
     for edge in ("rise", "fall"):
         lines.append(f"    slew_lower_threshold_pct_{edge} : 20;")
         lines.append(f"    slew_upper_threshold_pct_{edge} : 80;")
+    written = set()
     for slews, loads in templates:
         name_ = template_name(slews, loads)
+        if name_ in written:
+            continue
+        written.add(name_)
         lines += [f'    lu_table_template ("{name_}") {{',
                   '        variable_1 : "input_net_transition";',
                   '        variable_2 : "total_output_net_capacitance";',
@@ -153,12 +157,144 @@ def combinational_cell(result, area, function):
     return lines
 
 
+def _pg_pins():
+    lines = []
+    for supply, kind, bias in SUPPLIES:
+        lines += [f'        pg_pin ("{supply}") {{',
+                  f'            pg_type : "{kind}";',
+                  f'            voltage_name : "{supply}";']
+        if bias:
+            lines.append(f'            related_bias_pin : "{bias}";')
+        else:
+            lines.append('            physical_connection : "device_layer";')
+        lines.append("        }")
+    return lines
+
+
+def _constraint(kind, slews, values, indent):
+    """A 3 by 3 constraint table: index_1 the related pin's slew, index_2 the constrained pin's."""
+    pad = " " * indent
+    rows = [f'"{_row(value * NS for value in row)}"' for row in values]
+    joined = f", \\\n{pad}        ".join(rows)
+    return [f'{pad}{kind} ("vio_3_3_1") {{',
+            f'{pad}    index_1("{_row(slew * NS for slew in slews)}");',
+            f'{pad}    index_2("{_row(slew * NS for slew in slews)}");',
+            f"{pad}    values({joined});",
+            f"{pad}}}"]
+
+
+def latch_cell(result, area):
+    """Liberty lines of a positive latch from seq.characterise's result."""
+    slews, loads, grid = result.slews, result.loads, result.constraint_slews
+    template = template_name(slews, loads)
+    leakage = result.leakage
+    lines = [f'    cell ("{result.cell}") {{',
+             f"        area : {_number(area)};",
+             f'        cell_footprint : "{result.cell}";',
+             f"        cell_leakage_power : {_number(sum(leakage.values()) / len(leakage) * NW)};"]
+    for when, value in leakage.items():
+        lines += ["        leakage_power () {",
+                  f"            value : {_number(value * NW)};",
+                  f'            when : "{when}";',
+                  "        }"]
+    lines += ['        latch ("IQ", "IQ_N") {',
+              '            data_in : "D";',
+              '            enable : "GATE";',
+              "        }"]
+    lines += _pg_pins()
+
+    def capacitances(pin):
+        rise = result.capacitance[(pin, "rise")] * PF
+        fall = result.capacitance[(pin, "fall")] * PF
+        return [f"            capacitance : {_number((rise + fall) / 2)};",
+                f"            rise_capacitance : {_number(rise)};",
+                f"            fall_capacitance : {_number(fall)};"]
+
+    count = len(grid)
+    lines += ['        pin ("D") {', '            direction : "input";']
+    lines += capacitances("D")
+    lines += ['            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    for timing_type, table in (("setup_falling", result.setup), ("hold_falling", result.hold)):
+        lines += ["            timing () {",
+                  '                related_pin : "GATE";',
+                  f'                timing_type : "{timing_type}";']
+        for kind, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            values = [[table[(edge, i, j)] for j in range(count)] for i in range(count)]
+            lines += _constraint(kind, grid, values, 16)
+        lines.append("            }")
+    lines.append("        }")
+
+    lines += ['        pin ("GATE") {', '            clock : "true";',
+              '            direction : "input";']
+    lines += capacitances("GATE")
+    lines += ['            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
+              "            timing () {",
+              '                related_pin : "GATE";',
+              '                timing_type : "min_pulse_width";',
+              '                rise_constraint ("constraint_3_0_1") {',
+              f'                    index_1("{_row(slew * NS for slew in grid)}");',
+              f'                    values("{_row(result.pulse[i] * NS for i in range(count))}");',
+              "                }",
+              "            }",
+              "        }"]
+
+    lines += ['        pin ("Q") {',
+              '            direction : "output";',
+              '            function : "IQ";',
+              f"            max_capacitance : {_number(loads[-1] * PF)};",
+              '            related_ground_pin : "VGND";',
+              '            related_power_pin : "VPWR";']
+    for related, timing_type, sense, tables in (
+            ("D", "combinational", "positive_unate", result.d_to_q),
+            ("GATE", "rising_edge", "non_unate", result.gate_to_q)):
+        lines += ["            timing () {",
+                  f'                related_pin : "{related}";',
+                  f'                timing_sense : "{sense}";',
+                  f'                timing_type : "{timing_type}";']
+        for kind, edge, position in (("cell_rise", "rise", 0), ("cell_fall", "fall", 0),
+                                     ("rise_transition", "rise", 1),
+                                     ("fall_transition", "fall", 1)):
+            values = [[tables[(edge, i, j)][position] * NS for j in range(len(loads))]
+                      for i in range(len(slews))]
+            lines += _table(kind, template, slews, loads, values, 16)
+        lines.append("            }")
+    for related, tables in (("D", result.d_to_q), ("GATE", result.gate_to_q)):
+        lines += ["            internal_power () {",
+                  f'                related_pin : "{related}";']
+        for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            values = [[tables[(edge, i, j)][2] * PJ for j in range(len(loads))]
+                      for i in range(len(slews))]
+            lines += _table(kind, f"power_{template}", slews, loads, values, 16)
+        lines.append("            }")
+    lines += ["        }", "    }"]
+    return lines
+
+
+CONSTRAINT_TEMPLATES = [
+    '    lu_table_template ("vio_3_3_1") {',
+    '        variable_1 : "related_pin_transition";',
+    '        variable_2 : "constrained_pin_transition";',
+    '        index_1("1, 2, 3");',
+    '        index_2("1, 2, 3");',
+    "    }",
+    '    lu_table_template ("constraint_3_0_1") {',
+    '        variable_1 : "related_pin_transition";',
+    '        index_1("1, 2, 3");',
+    "    }",
+]
+
+
 def library(name, corner, cells, generator):
-    """Whole Liberty text: cells is a list of (result, area, function)."""
+    """Whole Liberty text: cells is a list of (result, area, function); a latch's function is None."""
     templates = sorted({(result.slews, result.loads) for result, _, _ in cells},
-                       key=lambda pair: (len(pair[0]), len(pair[1])))
+                       key=lambda pair: (len(pair[0]), len(pair[1]), pair))
     lines = header(name, corner, templates, generator)
+    if any(function is None for _, _, function in cells):
+        lines += CONSTRAINT_TEMPLATES
     for result, area, function in cells:
-        lines += combinational_cell(result, area, function)
+        if function is None:
+            lines += latch_cell(result, area)
+        else:
+            lines += combinational_cell(result, area, function)
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -18,7 +18,10 @@ the showcase, that `signoff` judges as the library's routed block.
 
 The generator chains the transistors, places the chains by simulated
 annealing (in groups for the latches) and routes them on poly, li1 and met1
-(`doc/generator.rst`). `doc/cells.rst` describes each cell. Everything not
+(`doc/generator.rst`). Our characteriser writes their Liberty at tt_025C_1v80
+and ss_100C_1v60, and their Verilog models with specify delays, and sets them
+beside the kit's cells in `reports/kit_comparison.md`
+(`doc/characterisation.rst`). `doc/cells.rst` describes each cell. Everything not
 built yet is listed in `signoff/pending`.
 
 ## Set-up
@@ -81,7 +84,7 @@ and has a row in `signoff/pending`.
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
 | `nachain/write_bench.py` | the latches' write testbench, run by `signoff` at each corner |
-| `nachain/char/` | the characteriser, so far its ngspice session, constraint search and first timing step (`doc/characterisation.rst`) |
+| `nachain/char/` | the characteriser, which writes the Liberty, the Verilog models and the kit comparison (`doc/characterisation.rst`) |
 | `cells/NAME/` | each cell's CDL and layout script, which names the generator's options and prints its report |
 | `lef/`, `lib/`, `verilog/` | committed views; the LEF and Liberty are generated and compared with the rebuilt ones, and a Verilog model with specify delays is generated from the committed Liberty |
 | `flow/pinaccess/` | OpenROAD pin-access report and its check |

@@ -61,4 +61,90 @@ Each ratio is ours over the kit's, from the committed Liberty files. Table ratio
 | ss_100C_1v60 | C capacitance | 0.573 | 0.0019629 | 0.0034244 |  |
 | ss_100C_1v60 | leakage | 0.819 | 0.019143 | 0.023377 |  |
 
-The latches are not characterised yet, so they are not in this report.
+## nachain_dicelat_1 beside sky130_fd_sc_hd__dlxtp_1
+
+| worst | ratio | corner | quantity | point |
+|---|---|---|---|---|
+| delay | 2.08 | ss_100C_1v60 | D cell_fall | 0.0281727 ns, 0.00148402 pF |
+| energy | 4.93 | ss_100C_1v60 | D rise_power | 1.77477 ns, 0.00148402 pF |
+| capacitance | 6.40 | ss_100C_1v60 | GATE capacitance |  |
+
+| corner | quantity | ratio | ours | kit | point |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | area | 4.167 | 62.56 | 15.014 |  |
+| tt_025C_1v80 | D cell_fall | 2.041 | 0.45338 | 0.22208 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | D cell_rise | 1.103 | 0.50702 | 0.45951 | 0.650743 ns, 0.00895062 pF |
+| tt_025C_1v80 | D fall_transition | 1.896 | 0.04214 | 0.022228 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D rise_transition | 1.688 | 0.05777 | 0.034218 | 0.122474 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE cell_fall | 1.239 | 0.51633 | 0.41687 | 0.650743 ns, 0.00895062 pF |
+| tt_025C_1v80 | GATE cell_rise | 1.091 | 0.51357 | 0.47066 | 0.650743 ns, 0.00895062 pF |
+| tt_025C_1v80 | GATE fall_transition | 1.812 | 0.042107 | 0.023243 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE rise_transition | 1.652 | 0.056834 | 0.034396 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D fall_power | 4.750 | 0.13728 | 0.028901 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D rise_power | 4.392 | 0.10253 | 0.023345 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE fall_power | 3.378 | 0.098105 | 0.029044 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE rise_power | 3.658 | 0.10998 | 0.030064 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D capacitance | 2.716 | 0.0055535 | 0.0020446 |  |
+| tt_025C_1v80 | GATE capacitance | 6.368 | 0.012625 | 0.0019825 |  |
+| tt_025C_1v80 | leakage | 2.944 | 0.10744 | 0.036492 |  |
+| ss_100C_1v60 | area | 4.167 | 62.56 | 15.014 |  |
+| ss_100C_1v60 | D cell_fall | 2.078 | 0.78929 | 0.37992 | 0.0281727 ns, 0.00148402 pF |
+| ss_100C_1v60 | D cell_rise | 1.301 | 1.0743 | 0.82581 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D fall_transition | 1.962 | 0.067226 | 0.034271 | 0.223607 ns, 0.00148402 pF |
+| ss_100C_1v60 | D rise_transition | 1.880 | 0.09641 | 0.051293 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE cell_fall | 1.337 | 1.2429 | 0.92995 | 1.77477 ns, 0.013073 pF |
+| ss_100C_1v60 | GATE cell_rise | 1.235 | 1.1101 | 0.89888 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE fall_transition | 1.950 | 0.067076 | 0.034399 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE rise_transition | 1.862 | 0.095086 | 0.051067 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D fall_power | 4.895 | 0.11146 | 0.022769 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D rise_power | 4.929 | 0.091875 | 0.018639 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE fall_power | 3.991 | 0.091538 | 0.022934 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE rise_power | 4.176 | 0.10086 | 0.02415 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D capacitance | 2.708 | 0.0054171 | 0.0020006 |  |
+| ss_100C_1v60 | GATE capacitance | 6.399 | 0.012409 | 0.0019393 |  |
+| ss_100C_1v60 | leakage | 2.623 | 0.11334 | 0.04321 |  |
+
+## nachain_tmrlat_1 beside sky130_fd_sc_hd__dlxtp_1
+
+| worst | ratio | corner | quantity | point |
+|---|---|---|---|---|
+| delay | 2.14 | ss_100C_1v60 | D cell_fall | 0.0281727 ns, 0.00148402 pF |
+| energy | 3.49 | ss_100C_1v60 | D fall_power | 0.223607 ns, 0.00148402 pF |
+| capacitance | 6.24 | ss_100C_1v60 | GATE capacitance |  |
+
+| corner | quantity | ratio | ours | kit | point |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | area | 4.417 | 66.314 | 15.014 |  |
+| tt_025C_1v80 | D cell_fall | 2.054 | 0.45605 | 0.22208 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | D cell_rise | 1.230 | 0.49276 | 0.40055 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D fall_transition | 1.366 | 0.030361 | 0.022228 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D rise_transition | 1.084 | 0.037228 | 0.034337 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE cell_fall | 1.458 | 0.39205 | 0.26892 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE cell_rise | 1.152 | 0.34008 | 0.2952 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE fall_transition | 1.325 | 0.02998 | 0.022633 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE rise_transition | 1.094 | 0.037613 | 0.034396 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | D fall_power | 3.451 | 0.099153 | 0.028732 | 0.122474 ns, 0.00130797 pF |
+| tt_025C_1v80 | D rise_power | 2.850 | 0.06647 | 0.023319 | 0.122474 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE fall_power | 2.639 | 0.076651 | 0.029044 | 0.650743 ns, 0.00130797 pF |
+| tt_025C_1v80 | GATE rise_power | 2.150 | 0.066847 | 0.031097 | 0.0230506 ns, 0.00130797 pF |
+| tt_025C_1v80 | D capacitance | 2.835 | 0.0057966 | 0.0020446 |  |
+| tt_025C_1v80 | GATE capacitance | 6.205 | 0.012302 | 0.0019825 |  |
+| tt_025C_1v80 | leakage | 2.856 | 0.10422 | 0.036492 |  |
+| ss_100C_1v60 | area | 4.417 | 66.314 | 15.014 |  |
+| ss_100C_1v60 | D cell_fall | 2.144 | 0.81452 | 0.37992 | 0.0281727 ns, 0.00148402 pF |
+| ss_100C_1v60 | D cell_rise | 1.311 | 1.083 | 0.82581 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D fall_transition | 1.429 | 0.048967 | 0.034275 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D rise_transition | 1.114 | 0.057126 | 0.05128 | 0.0281727 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE cell_fall | 1.515 | 0.70522 | 0.46559 | 0.0281727 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE cell_rise | 1.204 | 0.59497 | 0.49399 | 0.0281727 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE fall_transition | 1.422 | 0.048929 | 0.034399 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE rise_transition | 1.141 | 0.058282 | 0.051067 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | D fall_power | 3.486 | 0.079075 | 0.022681 | 0.223607 ns, 0.00148402 pF |
+| ss_100C_1v60 | D rise_power | 2.866 | 0.053152 | 0.018548 | 0.223607 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE fall_power | 2.653 | 0.06084 | 0.022934 | 1.77477 ns, 0.00148402 pF |
+| ss_100C_1v60 | GATE rise_power | 2.141 | 0.05362 | 0.025048 | 0.0281727 ns, 0.00148402 pF |
+| ss_100C_1v60 | D capacitance | 2.829 | 0.0056605 | 0.0020006 |  |
+| ss_100C_1v60 | GATE capacitance | 6.244 | 0.012109 | 0.0019393 |  |
+| ss_100C_1v60 | leakage | 2.341 | 0.10116 | 0.04321 |  |
+
+Only nachain_maj3m_1 is held to ratios of at most 1.00. The latches are set beside sky130_fd_sc_hd__dlxtp_1 for scale, because hardening costs devices by design.

@@ -40,14 +40,19 @@ and does not fail CI.
 | char_fastest_side_state | keep_slowest keeps the side state with the smaller delay | nachain/char/comb.py:56 | `tests/test_char_arcs.py::test_keep_slowest_side_state` |
 | char_garbled_as_zero | a number that ngspice printed garbled is read as 0.0 | nachain/char/ngspice.py:48 | `tests/test_char.py::test_garbled_number` |
 | char_header_relative_paths | the header keeps the include paths relative, as the library file writes them | nachain/char/corners.py:71 | `tests/test_char.py::test_header_from_a_fake_kit` |
+| char_hold_glitch_twenty | hold_verdict passes a glitch of up to 20% of VDD instead of 10% | nachain/char/seq.py:179 | `tests/test_char_latch.py::test_hold_rule` |
+| char_hold_value_ignored | hold_verdict never returns None, so a run whose Q ends away from the kept value is judged by its glitch alone | nachain/char/seq.py:177 | `tests/test_char_latch.py::test_hold_rule` |
+| char_latch_index_swapped | latch_cell writes the setup and hold tables transposed, with rows by the D slew instead of the GATE slew | nachain/char/liberty.py:222 | `tests/test_char_latch.py::test_latch_liberty_read_back` |
 | char_leakage_supply_only | leakage counts only the power that VPWR delivers | nachain/char/comb.py:116 | `tests/test_char_arcs.py::test_leakage_by_hand` |
 | char_liberty_pf_as_ff | capacitances are written in fF, scaled by 1e15 instead of 1e12 | nachain/char/liberty.py:9 | `tests/test_char_arcs.py::test_liberty_tables_read_back` |
 | char_optional_swallows_all | failures() skips every failure line when any measure is optional | nachain/char/ngspice.py:66 | `tests/test_char.py::test_other_measure_fails_beside_an_optional_one` |
+| char_pulse_no_floor | when the shortest pulse its ramps allow already writes, pulse_table does not count that floor, so a slew where both edges write at the floor gets a width of 0 | nachain/char/seq.py:281 | `tests/test_char_latch.py::test_pulse_floor_of_the_kit_latch` |
 | char_push_out_twenty | the setup verdict allows a push-out of 20% instead of 10% | nachain/char/latch.py:16 | `tests/test_char.py::test_setup_rule` |
 | char_secant_no_limit | the secant search allows a hundred runs past its count limit | nachain/char/search.py:51 | `tests/test_char.py::test_searches_stop_at_their_count` |
 | char_setup_stored_ignored | the setup verdict passes every run that stores the new value, whatever its D to Q delay | nachain/char/latch.py:63 | `tests/test_char.py::test_setup_rule` |
+| char_setuphold_fall_only | constraint_middle returns the fall constraint instead of the larger of rise and fall | nachain/char/verilog.py:58 | `tests/test_char_latch.py::test_models_made_again_from_the_liberty` |
 | char_sizing_row_not_needed | a ratio above 1.00 passes the sizing rule without its pending row | nachain/char/compare.py:165 | `tests/test_char_compare.py::test_a_ratio_above_one_needs_its_row` |
-| char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:38 | `tests/test_char_arcs.py::test_verilog_reproduced` |
+| char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:40 | `tests/test_char_arcs.py::test_verilog_reproduced` |
 | char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:163 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
 | char_values_marker_doubled | the printed values are read after the first of two values markers | nachain/char/ngspice.py:182 | `tests/test_char.py::test_printed_values_by_hand` |
 | decks_klayout_area_as_length | KLayout areas in um2 are scaled like lengths | nachain/decks.py:150 | `tests/test_decks.py::test_klayout_values` |
@@ -174,7 +179,7 @@ and does not fail CI.
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-162 of 162 planted faults are caught.
+167 of 167 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a

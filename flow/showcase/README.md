@@ -26,11 +26,14 @@ write strobe would drive them, and their Q outputs are registered.
 | dice_q | output | 4 | the registered Q of the DICE latches |
 | tmr_q | output | 4 | the registered Q of the TMR latches |
 
-No nachain cell has Liberty yet, so Yosys reads each one as a blackbox from its
-functional model in `verilog/`, and OpenSTA has no arcs through it. The paths
-from a port to a register and from a register to a port are timed. The paths
-through a nachain instance are untimed, and the synthesis log
-(`1_synth.log`) says so for each cell, from `untimed.tcl`.
+Yosys reads each nachain cell as a blackbox from its model in `verilog/`, so
+synthesis never maps other logic onto it, and the flow reads our Liberty of
+the tt corner (ADDITIONAL_LIBS), so OpenSTA times the paths through it. Each
+latch's GATE comes from a flip-flop, and `showcase.sdc` puts a generated clock
+on that flip-flop's Q, so OpenSTA checks setup and hold at the latch's D. The
+synthesis log (`1_synth.log`) lists, from `untimed.tcl`, every master without
+Liberty and every latch GATE pin without a clock, and `make showcase` fails
+unless it says that every latch GATE pin has a clock.
 
 ## Flow
 
