@@ -244,7 +244,50 @@ runs.
 Characterisation times
 ----------------------
 
-LATCH_TIMES
+``make check`` characterises every cell at both corners in one pool of
+workers, one cell and corner each. These are the characteriser's own lines at
+commit d7309de on 2026-12-20, on the 8-core machine with the ten jobs running
+side by side, so the slowest job, 190.5 s, sets the step's time there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Cell
+     - tt transients
+     - tt time
+     - ss transients
+     - ss time
+   * - nachain_maj3m_1
+     - 594
+     - 79.2 s
+     - 594
+     - 109.9 s
+   * - nachain_dicelat_1
+     - 718
+     - 95.7 s
+     - 801
+     - 156.6 s
+   * - nachain_tmrlat_1
+     - 720
+     - 118.5 s
+     - 789
+     - 190.5 s
+   * - sky130_fd_sc_hd__maj3_1
+     - 114
+     - 14.3 s
+     - 114
+     - 19.4 s
+   * - sky130_fd_sc_hd__dlxtp_1
+     - 573
+     - 41.4 s
+     - 622
+     - 63.6 s
+
+A latch transient took 0.13 to 0.24 s and a voter transient 0.13 to 0.19 s.
+Of a latch's 718 to 801 transients, all but about 200 went to the setup, hold
+and pulse-width searches, about 14 for each of the 36 constraint points,
+counting each setup point's long-setup run.
 
 Budget, restated
 ----------------

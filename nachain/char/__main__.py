@@ -92,7 +92,8 @@ def main(argv=None):
     parser.add_argument("--lef-dir", default="lef")
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--out-dir", required=True)
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="default: the processors this process may run on")
     args = parser.parse_args(argv)
 
     libraries = args.library or sorted(LIBRARIES)

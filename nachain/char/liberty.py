@@ -92,25 +92,7 @@ def combinational_cell(result, area, function):
     """Liberty lines of one combinational cell from comb.characterise's result."""
     slews, loads = result.slews, result.loads
     template = template_name(slews, loads)
-    leakage = result.leakage
-    lines = [f'    cell ("{result.cell}") {{',
-             f"        area : {_number(area)};",
-             f'        cell_footprint : "{result.cell}";',
-             f"        cell_leakage_power : {_number(sum(leakage.values()) / len(leakage) * NW)};"]
-    for when, value in leakage.items():
-        lines += ["        leakage_power () {",
-                  f"            value : {_number(value * NW)};",
-                  f'            when : "{when}";',
-                  "        }"]
-    for supply, kind, bias in SUPPLIES:
-        lines += [f'        pg_pin ("{supply}") {{',
-                  f'            pg_type : "{kind}";',
-                  f'            voltage_name : "{supply}";']
-        if bias:
-            lines.append(f'            related_bias_pin : "{bias}";')
-        else:
-            lines.append('            physical_connection : "device_layer";')
-        lines.append("        }")
+    lines = _cell_head(result, area) + _pg_pins()
 
     pins = [arc.pin for arc in result.arcs]
     for pin in pins:
@@ -157,6 +139,21 @@ def combinational_cell(result, area, function):
     return lines
 
 
+def _cell_head(result, area):
+    """The cell's opening lines: area, its own footprint and leakage in each state."""
+    leakage = result.leakage
+    lines = [f'    cell ("{result.cell}") {{',
+             f"        area : {_number(area)};",
+             f'        cell_footprint : "{result.cell}";',
+             f"        cell_leakage_power : {_number(sum(leakage.values()) / len(leakage) * NW)};"]
+    for when, value in leakage.items():
+        lines += ["        leakage_power () {",
+                  f"            value : {_number(value * NW)};",
+                  f'            when : "{when}";',
+                  "        }"]
+    return lines
+
+
 def _pg_pins():
     lines = []
     for supply, kind, bias in SUPPLIES:
@@ -187,16 +184,7 @@ def latch_cell(result, area):
     """Liberty lines of a positive latch from seq.characterise's result."""
     slews, loads, grid = result.slews, result.loads, result.constraint_slews
     template = template_name(slews, loads)
-    leakage = result.leakage
-    lines = [f'    cell ("{result.cell}") {{',
-             f"        area : {_number(area)};",
-             f'        cell_footprint : "{result.cell}";',
-             f"        cell_leakage_power : {_number(sum(leakage.values()) / len(leakage) * NW)};"]
-    for when, value in leakage.items():
-        lines += ["        leakage_power () {",
-                  f"            value : {_number(value * NW)};",
-                  f'            when : "{when}";',
-                  "        }"]
+    lines = _cell_head(result, area)
     lines += ['        latch ("IQ", "IQ_N") {',
               '            data_in : "D";',
               '            enable : "GATE";',
