@@ -61,7 +61,8 @@ Combinational cells
 
 ``make lib`` runs ``signoff extract`` on each characterised cell and then the
 characteriser, one worker per cell and corner, each with its own folder under
-build/char and one ngspice session. A voter's arc is taken from each input in
+build/char and one ngspice session for each kind of run. It prints one line
+for each table as it finishes, with its transient count and time. A voter's arc is taken from each input in
 every side state that lets the output follow it, on the kit counterpart's 7 by
 7 grid of slews and loads. Each table entry keeps the slowest side state's
 delay, with that state's transition and energy, because ``signoff``'s arcs
@@ -211,7 +212,8 @@ With GATE low a latch is bistable, and an operating point may settle between
 the rails or with the TMR latch's copies in contention. We saw Q at 1.44 V
 on sky130_fd_sc_hd__dlxtp_1 and 11.8 uW on nachain_tmrlat_1 that way, while a
 transient leaves floating nodes drifting for microseconds. The Liberty
-therefore states leakage only with GATE high.
+therefore states leakage only with GATE high, and the missing states are a
+row of signoff/pending.
 
 As a second calculation, the kit's dlxtp_1 characterised by this code at tt
 (lib/kit_reference__tt_025C_1v80.lib) sits within 20% of the kit's own tt

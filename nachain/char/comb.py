@@ -8,6 +8,7 @@ One ngspice session runs every point of a cell at one corner.
 """
 
 import itertools
+import time
 from dataclasses import dataclass, field
 
 from .corners import header
@@ -124,6 +125,7 @@ def characterise(corner, netlist, cell, ports, inputs, output, function, slews, 
         capacitance = {}
         out = output.lower()
         for pin in inputs:
+            started, before = time.perf_counter(), session.transients
             sides, sense = sensitising(function, inputs, pin)
             arc = Arc(pin, sense)
             for edge in ("rise", "fall"):
@@ -138,6 +140,9 @@ def characterise(corner, netlist, cell, ports, inputs, output, function, slews, 
                 capacitance[(pin, edge)] = _pin_charge(session, corner, pin, edge, sides[0],
                                                        slews[len(slews) // 2]) / vdd
             arcs.append(arc)
+            print(f"{cell} at {corner.name}: {pin} to {output} tables, "
+                  f"{session.transients - before} transients in "
+                  f"{time.perf_counter() - started:.1f} s", flush=True)
         return Characterised(cell, output, corner, tuple(slews), tuple(loads), arcs,
                              capacitance, leakage, session.transients)
 

@@ -8,6 +8,7 @@ searched by bracket and secant (search.py), each grid point bracketed from
 its neighbour's result.
 """
 
+import time
 from dataclasses import dataclass, field
 
 from .corners import header
@@ -348,26 +349,29 @@ def leakage(corner, netlist, cell, folder):
 
 
 def characterise(corner, netlist, cell, slews, loads, constraint_slews, folder):
+    """Every table of one latch at one corner, each reported on one line as it finishes."""
     result = LatchResult(cell, corner, tuple(slews), tuple(loads), tuple(constraint_slews))
-    count = 0
-    result.leakage = leakage(corner, netlist, cell, f"{folder}/leakage")
-    result.capacitance, used = capacitance(corner, netlist, cell, slews[len(slews) // 2],
-                                           f"{folder}/capacitance")
-    count += used
-    result.d_to_q, used = d_to_q(corner, netlist, cell, slews, loads, result.leakage,
-                                 f"{folder}/d_to_q")
-    count += used
-    result.gate_to_q, used = gate_to_q(corner, netlist, cell, slews, loads, result.leakage,
-                                       f"{folder}/gate_to_q")
-    count += used
     load = loads[len(loads) // 2]
-    result.setup, used = setup_table(corner, netlist, cell, constraint_slews, load,
-                                     f"{folder}/setup")
-    count += used
-    result.hold, used = hold_table(corner, netlist, cell, constraint_slews, load,
-                                   f"{folder}/hold")
-    count += used
-    result.pulse, used = pulse_table(corner, netlist, cell, constraint_slews, load,
-                                     f"{folder}/pulse")
-    result.transients = count + used
+    steps = (
+        ("capacitance", lambda: capacitance(corner, netlist, cell, slews[len(slews) // 2],
+                                            f"{folder}/capacitance")),
+        ("d_to_q", lambda: d_to_q(corner, netlist, cell, slews, loads, result.leakage,
+                                  f"{folder}/d_to_q")),
+        ("gate_to_q", lambda: gate_to_q(corner, netlist, cell, slews, loads, result.leakage,
+                                        f"{folder}/gate_to_q")),
+        ("setup", lambda: setup_table(corner, netlist, cell, constraint_slews, load,
+                                      f"{folder}/setup")),
+        ("hold", lambda: hold_table(corner, netlist, cell, constraint_slews, load,
+                                    f"{folder}/hold")),
+        ("pulse", lambda: pulse_table(corner, netlist, cell, constraint_slews, load,
+                                      f"{folder}/pulse")),
+    )
+    result.leakage = leakage(corner, netlist, cell, f"{folder}/leakage")
+    for name, step in steps:
+        start = time.perf_counter()
+        table, used = step()
+        setattr(result, name, table)
+        result.transients += used
+        print(f"{cell} at {corner.name}: {name} table, {used} transients in "
+              f"{time.perf_counter() - start:.1f} s", flush=True)
     return result
