@@ -2,10 +2,10 @@
 
 Each kind of run has its own deck and ngspice session: D to Q while GATE is
 high, GATE rising to Q, setup and hold of D on the falling edge of GATE, the
-least GATE high pulse, pin capacitance and leakage. Every deck writes the
-old value first, so the latch starts from a known state. Constraints are
-searched by bracket and secant (search.py), each grid point bracketed from
-its neighbour's result.
+least GATE high pulse, pin capacitance and leakage. Every transient starts
+with GATE high or writes the old value first, so the latch starts from a
+known state. Constraints are searched by bracket and secant (search.py), each
+grid point bracketed from its neighbour's result.
 """
 
 import time
@@ -208,8 +208,12 @@ class HoldSearch:
         tg = WRITE + ramp(gate_slew) + max(0.0, -hold) + ramp(d_slew)
         td = tg + hold
         stop = max(tg + ramp(gate_slew), td + ramp(d_slew)) + SETTLE
+
+        # With a negative hold D moves before GATE has fallen, and Q's glitch
+        # can start as soon as D does
+        begin = min(tg, td - ramp(d_slew))
         worst = "max" if self.kept == 0 else "min"
-        measures = {"extreme": f"meas tran extreme {worst} v(q) from={tg!r} to={stop!r}",
+        measures = {"extreme": f"meas tran extreme {worst} v(q) from={begin!r} to={stop!r}",
                     "qend": f"meas tran qend find v(q) at={stop!r}"}
         values = self.session.transient({"tg": tg, "td": td, "sd": d_slew, "sg": gate_slew},
                                         STEP, stop + TAIL, measures, f"hold {hold:.4e} s")
