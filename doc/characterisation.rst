@@ -247,44 +247,75 @@ Characterisation times
 ----------------------
 
 ``make check`` characterises every cell at both corners in one pool of
-workers, one cell and corner each. These are the characteriser's own lines at
-commit d7309de on 2026-12-20, on the 8-core machine with the ten jobs running
-side by side, so the slowest job, 190.5 s, sets the step's time there.
+workers, one cell and corner each, and the pool has as many workers as the
+processors the command may run on. The times below are the characteriser's
+own lines for each cell and corner. The 8-core column is ``make check`` at
+commit d7309de on 2026-12-20, with the ten jobs side by side, so the slowest
+job, 190.5 s, set the step's time. The 2-core column is ``.ci/run`` on a clean
+clone of commit d5c81fa under ``taskset -c 0,1`` on the same day, where two
+jobs ran at a time and the jobs' times add up to 926 s, about 7.7 minutes of
+wall time for the step. The Liberty files that the 2-core run built are the
+same byte for byte as the committed ones.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14
+   :widths: 34 10 16 20 20
 
    * - Cell
-     - tt transients
-     - tt time
-     - ss transients
-     - ss time
+     - Corner
+     - Transients
+     - Time, 8 cores (s)
+     - Time, 2 cores (s)
    * - nachain_maj3m_1
+     - tt
      - 594
-     - 79.2 s
+     - 79.2
+     - 87.9
+   * - nachain_maj3m_1
+     - ss
      - 594
-     - 109.9 s
+     - 109.9
+     - 117.1
    * - nachain_dicelat_1
+     - tt
      - 718
-     - 95.7 s
+     - 95.7
+     - 96.9
+   * - nachain_dicelat_1
+     - ss
      - 801
-     - 156.6 s
+     - 156.6
+     - 164.1
    * - nachain_tmrlat_1
+     - tt
      - 720
-     - 118.5 s
+     - 118.5
+     - 125.3
+   * - nachain_tmrlat_1
+     - ss
      - 789
-     - 190.5 s
+     - 190.5
+     - 198.3
    * - sky130_fd_sc_hd__maj3_1
+     - tt
      - 114
-     - 14.3 s
+     - 14.3
+     - 13.9
+   * - sky130_fd_sc_hd__maj3_1
+     - ss
      - 114
-     - 19.4 s
+     - 19.4
+     - 18.0
    * - sky130_fd_sc_hd__dlxtp_1
+     - tt
      - 573
-     - 41.4 s
+     - 41.4
+     - 40.8
+   * - sky130_fd_sc_hd__dlxtp_1
+     - ss
      - 622
-     - 63.6 s
+     - 63.6
+     - 63.8
 
 A latch transient took 0.13 to 0.24 s and a voter transient 0.13 to 0.19 s.
 Of a latch's 718 to 801 transients, all but about 200 went to the setup, hold
@@ -325,3 +356,11 @@ cores. The architecture's row said 5 and 18 minutes. Its fallback to 5 of the
 7 index points applies if CI on 2 cores would pass 55 minutes in all, which
 we will know when the tables run. Searches that start from the neighbouring
 grid point's result should need fewer than the 11 to 15 transients above.
+
+The tables have run since (Characterisation times above). They took about
+900 core-seconds for our three cells and the two kit cells at both corners,
+where this budget counted about 2,500 for eight cells. Each latch needed 718
+to 801 transients a corner rather than 670, but each took 0.13 to 0.24 s
+rather than 0.3 s, and only three of the eight cells are built.
+``.ci/run`` on 2 cores took 1,042 s in all, so the fallback to 5 index points
+is not needed now.
