@@ -52,7 +52,8 @@ the database. We copy the two reports into `reports/` when they change.
 
 The check passes when every signal pin of our cells has on-grid points in at
 least two rows in both orientations, and no pin has fewer on-grid points than
-the maj3_1 pin of the same name. A pin that does have fewer needs a row in
+the pin of the same name on a reference kit cell (maj3_1 for the voters,
+dlxtp_1 for the latches). A pin that does have fewer needs a row in
 `signoff/pending`, keyed `pinaccess:CELL:PIN`, whose reason gives both numbers,
 for example
 

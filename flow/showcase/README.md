@@ -73,5 +73,7 @@ netlist would differ.
 
 When a cell is built and added to CELLS in the top Makefile, we add a section
 for it to `showcase.v` with a few instances, their input and output registers
-and their ports. Nothing else changes until the cell has Liberty. The
-read-back fails until the RTL instantiates every cell of CELLS.
+and their ports. A latch's GATE comes from a register named latch_gate, so
+that `showcase.sdc` finds the flip-flop that drives it. The read-back fails
+until the RTL instantiates every cell of CELLS, and the flow's check fails
+until every latch GATE pin has a clock.
