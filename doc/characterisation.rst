@@ -205,15 +205,18 @@ constraints its 3 by 3 grid, where index_1 is GATE's slew and index_2 is D's.
    * - Capacitance
      - Charge over swing, D with GATE high and GATE with D low
    * - Leakage
-     - The power that every source delivers at the operating point with GATE
-       high, for D low and high
+     - The power that every source delivers at the operating point of each
+       D, GATE and Q state
 
-With GATE low a latch is bistable, and an operating point may settle between
-the rails or with the TMR latch's copies in contention. We saw Q at 1.44 V
-on sky130_fd_sc_hd__dlxtp_1 and 11.8 uW on nachain_tmrlat_1 that way, while a
-transient leaves floating nodes drifting for microseconds. The Liberty
-therefore states leakage only with GATE high, and the missing states are a
-row of signoff/pending.
+With GATE low a latch is bistable, and an operating point alone may settle
+between the rails or with the TMR latch's copies in contention. We saw Q at
+1.44 V on sky130_fd_sc_hd__dlxtp_1 and 11.8 uW on nachain_tmrlat_1 that way,
+while a transient leaves floating nodes drifting for microseconds. Each
+GATE-low state of our latches therefore gets its own deck whose nodesets put
+the storage nodes (X1 to X4, or M1 to M3 and R1 to R3) at that state's levels,
+and the operating point then settles there, with Q at its rail. We do not know
+the inner net names of the kit's dlxtp_1, so lib/kit_reference states its
+leakage with GATE high only, which is a row of signoff/pending.
 
 As a second calculation, the kit's dlxtp_1 characterised by this code at tt
 (lib/kit_reference__tt_025C_1v80.lib) sits within 20% of the kit's own tt

@@ -350,3 +350,27 @@ def test_failed_search_names_the_cell_and_corner(netlist, load, tmp_path, monkey
     with pytest.raises(SearchError) as error:
         seq.hold_table(TT, netlist, CELL, (MIDDLE_SLEW,), load, tmp_path / "hold")
     assert CELL in str(error.value) and TT.name in str(error.value), str(error.value)
+
+
+@pytest.mark.parametrize("name", ["nachain_dicelat_1", "nachain_tmrlat_1"])
+def test_leakage_in_every_state_of_our_latches(name, tmp_path):
+    # The schematic netlist from the CDL; the nodesets put the storage nodes
+    # at each GATE-low state's levels, and Q must settle at its rail
+    from nachain.char.__main__ import CELLS
+    from nachain.write_bench import cdl_to_spice
+
+    path = tmp_path / f"{name}.spice"
+    path.write_text(cdl_to_spice(Path(__file__).resolve().parent.parent / "cells" / name /
+                                 f"{name}.cdl", name))
+    found = seq.leakage(TT, path, name, tmp_path / "leakage", CELLS[name]["storage"])
+    assert sorted(found) == sorted(["D&GATE&Q", "!D&GATE&!Q", "D&!GATE&Q", "!D&!GATE&!Q",
+                                    "D&!GATE&!Q", "!D&!GATE&Q"])
+
+    # No state draws a contention current: all lie within a factor of 3
+    assert max(found.values()) < 3 * min(found.values())
+    assert all(value > 0 for value in found.values())
+
+
+def test_kit_latch_leakage_with_gate_high_only(netlist, tmp_path):
+    found = seq.leakage(TT, netlist, CELL, tmp_path / "leakage")
+    assert sorted(found) == ["!D&GATE&!Q", "D&GATE&Q"]

@@ -38,10 +38,14 @@ VOTER = dict(ports=PORTS, inputs=("A", "B", "C"), output="X", function=majority,
              liberty="(A&B) | (A&C) | (B&C)", kit="sky130_fd_sc_hd__maj3_1")
 LATCH = dict(latch=True, liberty=None, kit="sky130_fd_sc_hd__dlxtp_1")
 
+# Storage nodes of our latches, True where the node holds Q
+DICE_STORAGE = {"X1": True, "X2": False, "X3": True, "X4": False}
+TMR_STORAGE = {"M1": False, "M2": False, "M3": False, "R1": True, "R2": True, "R3": True}
+
 CELLS = {
     "nachain_maj3m_1": VOTER,
-    "nachain_dicelat_1": LATCH,
-    "nachain_tmrlat_1": LATCH,
+    "nachain_dicelat_1": dict(LATCH, storage=DICE_STORAGE),
+    "nachain_tmrlat_1": dict(LATCH, storage=TMR_STORAGE),
     "sky130_fd_sc_hd__maj3_1": VOTER,
     "sky130_fd_sc_hd__dlxtp_1": LATCH,
 }
@@ -76,7 +80,8 @@ def job(arguments):
     folder = Path(work) / f"{cell}.{corner_name}"
     if entry.get("latch"):
         result = seq.characterise(selected, netlist, cell, slews, loads,
-                                  constraint_grid(corner_name, entry["kit"]), folder)
+                                  constraint_grid(corner_name, entry["kit"]), folder,
+                                  entry.get("storage"))
     else:
         result = characterise(selected, netlist, cell, entry["ports"], entry["inputs"],
                               entry["output"], entry["function"], slews, loads, folder)

@@ -323,36 +323,49 @@ def capacitance(corner, netlist, cell, slew, folder):
         return found, session.transients
 
 
-def leakage(corner, netlist, cell, folder):
-    """Power from every source at the operating point with GATE high, for D low and high.
+def leakage(corner, netlist, cell, folder, storage=None):
+    """Power from every source at the operating point of each D, GATE and Q state.
 
-    With GATE low the latch is bistable, and an operating point may settle
-    between the rails or with its redundant copies in contention (we saw
-    11.8 uW on nachain_tmrlat_1), while a transient leaves floating nodes
-    drifting for microseconds. Those states are left out.
+    With GATE high the state follows D. With GATE low the latch is bistable,
+    and an operating point alone settled between the rails on dlxtp_1 and
+    with the TMR latch's copies in contention, so each GATE-low state gets
+    its own deck whose nodesets put the storage nodes at that state's levels.
+    storage maps each storage node to True where it holds Q and False where
+    it holds Q's complement; without it the GATE-low states are left out,
+    as for a kit cell whose inner net names we do not know. Every state's Q
+    must settle within 10% of its rail.
     """
     vdd = corner.vdd
     sources = ["vgate gate 0 {g * %r}" % vdd, "vd d 0 {d * %r}" % vdd]
-    parameters = {"g": 1, "d": 0, "load": 1e-18}
-    found = {}
     drawn = (f"-({vdd!r} * i(vvpwr) + {vdd!r} * i(vvpb) + v(d) * i(vd) + "
              f"v(gate) * i(vgate))")
-    with Session(_deck(corner, netlist, cell, parameters, sources, "leakage"), folder,
-                 f"{cell} at {corner.name}, leakage") as session:
-        for d in (1, 0):
-            what = f"leakage with D at {d} and GATE high"
-            lines = session.run([f"alterparam d={d}", "reset", "op", f"let power = {drawn}",
-                                 "let level = v(q)", f"echo {VALUES}", "print power",
-                                 "print level"], what)
-            values = read_printed(lines, ["power", "level"], f"{session.label}: {what}")
-            if abs(values["level"] - d * vdd) > GLITCH * vdd:
-                raise RuntimeError(f"{session.label}: {what}: Q settles at "
-                                   f"{values['level']:.3f} V")
-            found["D&GATE&Q" if d else "!D&GATE&!Q"] = values["power"]
-        return found
+    states = [(1, 1, 1), (0, 1, 0)]
+    if storage:
+        states += [(1, 0, 1), (0, 0, 0), (1, 0, 0), (0, 0, 1)]
+    found = {}
+    for d, gate, q in states:
+        when = "&".join(("D" if d else "!D", "GATE" if gate else "!GATE", "Q" if q else "!Q"))
+        lines = [_deck(corner, netlist, cell, {"g": gate, "d": d, "load": 1e-18}, sources,
+                       "leakage").replace("\n.end\n", "\n")]
+        if not gate:
+            levels = " ".join(f"v(xdut.{node.lower()})={vdd * (held == bool(q))!r}"
+                              for node, held in storage.items())
+            lines.append(f".nodeset {levels}")
+        deck = "".join(lines) + ".end\n"
+        what = f"leakage in state {when}"
+        with Session(deck, f"{folder}/{when.replace('&', '_').replace('!', 'not')}",
+                     f"{cell} at {corner.name}, leakage") as session:
+            printed = session.run(["op", f"let power = {drawn}", "let level = v(q)",
+                                   f"echo {VALUES}", "print power", "print level"], what)
+            values = read_printed(printed, ["power", "level"], f"{session.label}: {what}")
+        if abs(values["level"] - q * vdd) > GLITCH * vdd:
+            raise RuntimeError(f"{cell} at {corner.name}: {what}: Q settles at "
+                               f"{values['level']:.3f} V")
+        found[when] = values["power"]
+    return found
 
 
-def characterise(corner, netlist, cell, slews, loads, constraint_slews, folder):
+def characterise(corner, netlist, cell, slews, loads, constraint_slews, folder, storage=None):
     """Every table of one latch at one corner, each reported on one line as it finishes."""
     result = LatchResult(cell, corner, tuple(slews), tuple(loads), tuple(constraint_slews))
     load = loads[len(loads) // 2]
@@ -370,7 +383,7 @@ def characterise(corner, netlist, cell, slews, loads, constraint_slews, folder):
         ("pulse", lambda: pulse_table(corner, netlist, cell, constraint_slews, load,
                                       f"{folder}/pulse")),
     )
-    result.leakage = leakage(corner, netlist, cell, f"{folder}/leakage")
+    result.leakage = leakage(corner, netlist, cell, f"{folder}/leakage", storage)
     for name, step in steps:
         start = time.perf_counter()
         table, used = step()

@@ -86,7 +86,7 @@ Each ratio is ours over the kit's, from the committed Liberty files. Table ratio
 | tt_025C_1v80 | GATE rise_power | 3.658 | 0.10998 | 0.030064 | 0.650743 ns, 0.00130797 pF |
 | tt_025C_1v80 | D capacitance | 2.716 | 0.0055535 | 0.0020446 |  |
 | tt_025C_1v80 | GATE capacitance | 6.368 | 0.012625 | 0.0019825 |  |
-| tt_025C_1v80 | leakage | 2.944 | 0.10744 | 0.036492 |  |
+| tt_025C_1v80 | leakage | 2.950 | 0.10766 | 0.036492 |  |
 | ss_100C_1v60 | area | 4.167 | 62.56 | 15.014 |  |
 | ss_100C_1v60 | D cell_fall | 2.078 | 0.78929 | 0.37992 | 0.0281727 ns, 0.00148402 pF |
 | ss_100C_1v60 | D cell_rise | 1.301 | 1.0743 | 0.82581 | 1.77477 ns, 0.00148402 pF |
@@ -102,7 +102,7 @@ Each ratio is ours over the kit's, from the committed Liberty files. Table ratio
 | ss_100C_1v60 | GATE rise_power | 4.176 | 0.10086 | 0.02415 | 1.77477 ns, 0.00148402 pF |
 | ss_100C_1v60 | D capacitance | 2.708 | 0.0054171 | 0.0020006 |  |
 | ss_100C_1v60 | GATE capacitance | 6.399 | 0.012409 | 0.0019393 |  |
-| ss_100C_1v60 | leakage | 2.623 | 0.11334 | 0.04321 |  |
+| ss_100C_1v60 | leakage | 2.632 | 0.11371 | 0.04321 |  |
 
 ## nachain_tmrlat_1 beside sky130_fd_sc_hd__dlxtp_1
 
@@ -129,7 +129,7 @@ Each ratio is ours over the kit's, from the committed Liberty files. Table ratio
 | tt_025C_1v80 | GATE rise_power | 2.150 | 0.066847 | 0.031097 | 0.0230506 ns, 0.00130797 pF |
 | tt_025C_1v80 | D capacitance | 2.835 | 0.0057966 | 0.0020446 |  |
 | tt_025C_1v80 | GATE capacitance | 6.205 | 0.012302 | 0.0019825 |  |
-| tt_025C_1v80 | leakage | 2.856 | 0.10422 | 0.036492 |  |
+| tt_025C_1v80 | leakage | 3.015 | 0.11001 | 0.036492 |  |
 | ss_100C_1v60 | area | 4.417 | 66.314 | 15.014 |  |
 | ss_100C_1v60 | D cell_fall | 2.144 | 0.81452 | 0.37992 | 0.0281727 ns, 0.00148402 pF |
 | ss_100C_1v60 | D cell_rise | 1.311 | 1.083 | 0.82581 | 1.77477 ns, 0.00148402 pF |
@@ -145,6 +145,6 @@ Each ratio is ours over the kit's, from the committed Liberty files. Table ratio
 | ss_100C_1v60 | GATE rise_power | 2.141 | 0.05362 | 0.025048 | 0.0281727 ns, 0.00148402 pF |
 | ss_100C_1v60 | D capacitance | 2.829 | 0.0056605 | 0.0020006 |  |
 | ss_100C_1v60 | GATE capacitance | 6.244 | 0.012109 | 0.0019393 |  |
-| ss_100C_1v60 | leakage | 2.341 | 0.10116 | 0.04321 |  |
+| ss_100C_1v60 | leakage | 2.618 | 0.11312 | 0.04321 |  |
 
 Only nachain_maj3m_1 is held to ratios of at most 1.00. The latches are set beside sky130_fd_sc_hd__dlxtp_1 for scale, because hardening costs devices by design.

@@ -43,6 +43,7 @@ and does not fail CI.
 | char_hold_glitch_twenty | hold_verdict passes a glitch of up to 20% of VDD instead of 10% | nachain/char/seq.py:179 | `tests/test_char_latch.py::test_hold_rule` |
 | char_hold_value_ignored | hold_verdict never returns None, so a run whose Q ends away from the kept value is judged by its glitch alone | nachain/char/seq.py:177 | `tests/test_char_latch.py::test_hold_rule` |
 | char_latch_index_swapped | latch_cell writes the setup and hold tables transposed, with rows by the D slew instead of the GATE slew | nachain/char/liberty.py:222 | `tests/test_char_latch.py::test_latch_liberty_read_back` |
+| char_leakage_nodeset_inverted | the leakage nodesets put every storage node at the opposite level of its state | nachain/char/seq.py:351 | `tests/test_char_latch.py::test_leakage_in_every_state_of_our_latches[nachain_tmrlat_1]` |
 | char_leakage_supply_only | leakage counts only the power that VPWR delivers | nachain/char/comb.py:116 | `tests/test_char_arcs.py::test_leakage_by_hand` |
 | char_liberty_pf_as_ff | capacitances are written in fF, scaled by 1e15 instead of 1e12 | nachain/char/liberty.py:9 | `tests/test_char_arcs.py::test_liberty_tables_read_back` |
 | char_optional_swallows_all | failures() skips every failure line when any measure is optional | nachain/char/ngspice.py:66 | `tests/test_char.py::test_other_measure_fails_beside_an_optional_one` |
@@ -179,7 +180,7 @@ and does not fail CI.
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-167 of 167 planted faults are caught.
+168 of 168 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
