@@ -253,24 +253,26 @@ def gate_clashes(rows):
     Both would need the gate-contact channel at that place, where their
     poly cannot keep poly.2 apart.
     """
-    gates = {row: [(gate, device.gate) for device, gate, *_ in placed]
-             for row, placed in rows.items()}
-    return sum(1 for n_gate, n_net in gates.get("n", ()) for p_gate, p_net in gates.get("p", ())
-               if abs(n_gate - p_gate) <= 1 and n_net != p_net)
+    return sum(1 for _ in clashes(rows))
+
+
+def clashes(rows):
+    """Each clashing pair as (N device, its gate column, P device, its gate column)."""
+    for n_device, n_gate, *_ in rows.get("n", ()):
+        for p_device, p_gate, *_ in rows.get("p", ()):
+            if abs(n_gate - p_gate) <= 1 and n_device.gate != p_device.gate:
+                yield n_device, n_gate, p_device, p_gate
 
 
 def _first_clash(rows):
     """The leftmost clash as (row to move, its gate column, columns to add), or None."""
     found = None
-    for n_device, n_gate, *_ in rows.get("n", ()):
-        for p_device, p_gate, *_ in rows.get("p", ()):
-            if abs(n_gate - p_gate) > 1 or n_device.gate == p_device.gate:
-                continue
-            left = min(n_gate, p_gate)
-            if found is not None and left >= found[0]:
-                continue
-            row, gate = ("n", n_gate) if n_gate > p_gate else ("p", p_gate)
-            found = (left, row, gate, left + 2 - gate)
+    for _, n_gate, _, p_gate in clashes(rows):
+        left = min(n_gate, p_gate)
+        if found is not None and left >= found[0]:
+            continue
+        row, gate = ("n", n_gate) if n_gate > p_gate else ("p", p_gate)
+        found = (left, row, gate, left + 2 - gate)
     return None if found is None else found[1:]
 
 
@@ -302,13 +304,13 @@ def expansion(terminals, rules, beta):
     return beta * rules.contacted_gate_pitch * Fraction(heights, rules.row_height)
 
 
-def finish(rules, packed, beta, w1=W1, w2=W2):
+def finish(rules, columns, rows_y, packed, beta, w1=W1, w2=W2):
     """Separate clashing gates and expand packed rows; return the layout and its cost.
 
-    The layout is (rows, sites, cost, wirelength, last column).
+    The layout is (rows, sites, cost, wirelength, last column). columns and
+    rows_y are columns_of(rules) and terminal_rows(rules), which the annealer
+    derives once rather than at every move.
     """
-    columns = columns_of(rules)
-    rows_y = terminal_rows(rules)
     packed = separate_gates(packed)
     last = max((item[3] for placed in packed.values() for item in placed), default=0)
 
@@ -385,8 +387,8 @@ def place_groups(rules, devices, limit, beta=BETA, seed=1, w1=W1, w2=W2, **optio
         start = max(item[3] for row in packed.values() for item in row) + columns.break_gap
     for row in ROWS:
         packed[row].sort(key=lambda item: item[1])
-    return _placement(finish(rules, packed, _fraction("beta", beta, allow_zero=True), w1, w2),
-                      seed, beta)
+    return _placement(finish(rules, columns, terminal_rows(rules), packed,
+                             _fraction("beta", beta, allow_zero=True), w1, w2), seed, beta)
 
 
 # Annealing state
@@ -446,7 +448,8 @@ class Placer:
     def layout(self, state):
         """Placed devices after expansion, the width in sites and the cost."""
         packed = {row: pack_row(state.objects(row), self.columns) for row in ROWS}
-        return finish(self.rules, packed, self.beta, self.w1, self.w2)
+        return finish(self.rules, self.columns, self.rows_y, packed, self.beta, self.w1,
+                      self.w2)
 
     def cost(self, state):
         return self.layout(state)[2]
@@ -592,14 +595,13 @@ def check_placement(placement, devices, columns):
                                      f"a width step needs {columns.step_gap}")
 
     # N and P gates of different nets two columns apart or more
-    for n_placed in placement.devices:
-        for p_placed in placement.devices:
-            if n_placed.row == "n" and p_placed.row == "p" and \
-                    abs(n_placed.gate - p_placed.gate) <= 1 and \
-                    n_placed.device.gate != p_placed.device.gate:
-                raise PlaceError(f"the gates of {n_placed.device.name} and "
-                                 f"{p_placed.device.name} clash in columns {n_placed.gate} "
-                                 f"and {p_placed.gate}")
+    rows = {row: [(placed.device, placed.gate) for placed in placement.devices
+                  if placed.row == row] for row in ROWS}
+    clash = next(clashes(rows), None)
+    if clash is not None:
+        n_device, n_gate, p_device, p_gate = clash
+        raise PlaceError(f"the gates of {n_device.name} and {p_device.name} clash in columns "
+                         f"{n_gate} and {p_gate}")
     placement.contact_columns()
 
 

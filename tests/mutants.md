@@ -124,19 +124,18 @@ and does not fail CI.
 | place_arrange_unordered | arrange keeps the order of each bisection instead of putting first the half that shares more nets with the groups on its left | nachain/place.py:361 | `tests/test_place.py::test_arrange_puts_first_the_half_sharing_more_nets` |
 | place_break_gap_rounds_down | the break gap in columns is rounded down, so a break is narrower than difftap.3 | nachain/place.py:87 | `tests/test_place.py::test_columns_of_the_rule_table` |
 | place_break_gap_short | objects without a shared net are packed one column closer than the break needs | nachain/place.py:154 | `tests/test_place.py::test_pack_row_break` |
-| place_check_no_gate_clash | check_placement accepts N and P gates of different nets one column apart or in one column | nachain/place.py:595 | `tests/test_place.py::test_check_placement_refuses_gate_clashes` |
-| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:259 | `tests/test_place.py::test_gate_clashes_by_hand` |
+| place_check_no_gate_clash | check_placement accepts N and P gates of different nets one column apart or in one column | nachain/place.py:600 | `tests/test_place.py::test_check_placement_refuses_gate_clashes` |
+| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:263 | `tests/test_place.py::test_gate_clashes_by_hand` |
 | place_contact_beside_narrower | at a width change the shared contact is placed beside the narrower gate | nachain/place.py:160 | `tests/test_place.py::test_pack_row_width_change` |
 | place_expansion_width | the expansion sums each net's width instead of its height | nachain/place.py:255 | `tests/test_place.py::test_expansion_by_hand` |
 | place_group_at_size | place groups a cell of exactly the group size as well | nachain/place.py:637 | `tests/test_place.py::test_place_groups_only_cells_larger_than_the_group` |
-| place_groups_no_break | place_groups starts the next group on the last column of the one before, without a diffusion break | nachain/place.py:385 | `tests/test_place.py::test_place_groups_is_legal_and_repeats` |
+| place_groups_no_break | place_groups starts the next group on the last column of the one before, without a diffusion break | nachain/place.py:387 | `tests/test_place.py::test_place_groups_is_legal_and_repeats` |
 | place_mirror_keeps_order | a mirrored subchain swaps each transistor's nets but keeps the transistor order | nachain/place.py:137 | `tests/test_place.py::test_moves_keep_a_legal_placement[maj3m_1]` |
 | place_overlap_accepted | the placement check accepts diffusion that overlaps by one column | nachain/place.py:467 | `tests/test_place.py::test_check_placement_refuses` |
 | place_rmst_largest_step | a rectilinear tree edge counts only the larger of its x and y steps | nachain/place.py:206 | `tests/test_place.py::test_rmst_length_by_hand` |
 | place_separate_moves_left_contact | separate_gates moves the moved gate's left contact with it | nachain/place.py:294 | `tests/test_place.py::test_separate_gates_by_hand` |
-| place_separate_moves_left_gate | separate_gates moves the left-hand gate of a clash past the right-hand one, instead of the right-hand gate | nachain/place.py:272 | `tests/test_place.py::test_separate_gates_by_hand` |
-| place_separate_rightmost_first | separate_gates mends the rightmost clash first | nachain/place.py:270 | `tests/test_place.py::test_separate_gates_mends_the_leftmost_clash_first` |
-| place_separate_same_net | separate_gates also separates N and P gates of the same net | nachain/place.py:267 | `tests/test_place.py::test_separate_gates_by_hand` |
+| place_separate_moves_left_gate | separate_gates moves the left-hand gate of a clash past the right-hand one, instead of the right-hand gate | nachain/place.py:274 | `tests/test_place.py::test_separate_gates_by_hand` |
+| place_separate_rightmost_first | separate_gates mends the rightmost clash first | nachain/place.py:272 | `tests/test_place.py::test_separate_gates_mends_the_leftmost_clash_first` |
 | place_stretch_rounds_down | the stretched column is rounded down instead of half up | nachain/place.py:190 | `tests/test_place.py::test_stretch_rounds_half_up` |
 | place_trials_largest_first | place returns its trials largest first | nachain/place.py:643 | `tests/test_place.py::test_place_sorts_trials` |
 | read_access_other_master | read_access refuses an access point only when both its master and its pin are foreign, so a point of another master on a pin of the same name passes on to the shape check | flow/pinaccess/read_access.py:128 | `tests/test_pinaccess_read.py::test_point_of_another_pin_fails[other_master]` |
@@ -180,7 +179,7 @@ and does not fail CI.
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-168 of 168 planted faults are caught.
+167 of 167 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
