@@ -17,6 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .char.ngspice import SPICEINIT
 from .netlist import read_cell
 from .tracks import format_um
 
@@ -44,14 +45,6 @@ HOLD_PS = 2000
 DRIVER = "sky130_fd_sc_hd__nor4_1"
 DRIVER_PORTS = ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y")
 KIT_NETLIST = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-
-SPICEINIT = "\n".join((
-    "set num_threads=1",
-    "set ngbehavior=hsa",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set numdgt=10",
-)) + "\n"
 
 # A hang guard only. A run past it is an error, never a result.
 HANG_GUARD_SECONDS = 600

@@ -163,28 +163,38 @@ def _levels(pin, edge, side):
     return parameters
 
 
+def timing_measures(vdd, trigger, trigger_edge, output, output_edge, charge_from, stop):
+    """Measures of one output edge: delay at 50%, transition 20% to 80%, VPWR's charge."""
+    low, half, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    first, second = (low, high) if output_edge == "rise" else (high, low)
+    return {
+        "delay": f"meas tran delay trig v({trigger}) val={half!r} {trigger_edge}=1 "
+                 f"targ v({output}) val={half!r} {output_edge}=1",
+        "transition": f"meas tran transition trig v({output}) val={first!r} {output_edge}=1 "
+                      f"targ v({output}) val={second!r} {output_edge}=1",
+        "charge": f"meas tran charge integ i(vvpwr) from={charge_from!r} to={stop!r}",
+    }
+
+
+def supply_energy(charge, vdd, load, output_edge, leak, duration):
+    """Energy from VPWR, less leakage over the run and, on a rising output, the load's charge."""
+    energy = -charge * vdd - leak * duration
+    if output_edge == "rise":
+        energy -= load * vdd * vdd
+    return energy
+
+
 def _arc_point(session, corner, inputs, pin, edge, out, out_edge, side, slew, load, leakage):
     vdd = corner.vdd
-    low, half, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
     stop = stop_time(slew, load)
-    first, second = (low, high) if out_edge == "rise" else (high, low)
-    measures = {
-        "delay": f"meas tran delay trig v({pin.lower()}) val={half!r} {edge}=1 "
-                 f"targ v({out}) val={half!r} {out_edge}=1",
-        "transition": f"meas tran transition trig v({out}) val={first!r} {out_edge}=1 "
-                      f"targ v({out}) val={second!r} {out_edge}=1",
-        "charge": f"meas tran charge integ i(vvpwr) from={LEAD!r} to={stop!r}",
-    }
+    measures = timing_measures(vdd, pin.lower(), edge, out, out_edge, LEAD, stop)
     parameters = {"slew": slew, "load": load, **_levels(pin, edge, side)}
     values = session.transient(parameters, STEP, stop + TAIL, measures,
                                f"{pin} {edge} at slew {slew:.4g} s, load {load:.4g} F, "
                                f"side {condition(side) or 'none'}")
-    # Energy from the supply, less leakage in the final state and the load's charge
     end_state = {**side, pin: edge == "rise"}
     leak = leakage[condition({name: end_state[name] for name in inputs})]
-    energy = -values["charge"] * vdd - leak * (stop - LEAD)
-    if out_edge == "rise":
-        energy -= load * vdd * vdd
+    energy = supply_energy(values["charge"], vdd, load, out_edge, leak, stop - LEAD)
     return {"delay": values["delay"], "transition": values["transition"], "energy": energy}
 
 

@@ -11,20 +11,15 @@ grid point bracketed from its neighbour's result.
 import time
 from dataclasses import dataclass, field
 
+from .comb import SETTLE_PER_PF, supply_energy, timing_measures
 from .corners import header
-from .latch import PORTS, SetupSearch, ramp
+from .latch import BRACKET_STEP, LIMIT, PORTS, STEP, TAIL, TOLERANCE, SetupSearch, ramp
 from .ngspice import VALUES, Session, read_printed
 from .search import SearchError, bracket, secant
 
-STEP = 10e-12
-TAIL = 100e-12
 WRITE = 1e-9
 SETTLE = 2e-9
-SETTLE_PER_PF = 40e-9
 GLITCH = 0.10
-TOLERANCE = 0.1e-12
-LIMIT = 30
-BRACKET_STEP = 50e-12
 FAST = 20e-12
 # Flat top of the shortest GATE pulse, so that its ramps never share a point
 STEP_PULSE = 1e-12
@@ -67,24 +62,17 @@ def _levels(rising):
 
 def _timing(session, vdd, stop, parameters, trigger, trigger_edge, rising_out, what,
             charge_from):
-    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
-    edge = "rise" if rising_out else "fall"
-    first, second = (low, high) if rising_out else (high, low)
-    measures = {
-        "delay": f"meas tran delay trig v({trigger}) val={half!r} {trigger_edge}=1 "
-                 f"targ v(q) val={half!r} {edge}=1",
-        "transition": f"meas tran transition trig v(q) val={first!r} {edge}=1 "
-                      f"targ v(q) val={second!r} {edge}=1",
-        "charge": f"meas tran charge integ i(vvpwr) from={charge_from!r} to={stop!r}",
-    }
+    measures = timing_measures(vdd, trigger, trigger_edge, "q", _edge(rising_out), charge_from,
+                               stop)
     return session.transient(parameters, STEP, stop + TAIL, measures, what)
 
 
+def _edge(rising):
+    return "rise" if rising else "fall"
+
+
 def _energy(values, vdd, load, rising_out, leak, duration):
-    energy = -values["charge"] * vdd - leak * duration
-    if rising_out:
-        energy -= load * vdd * vdd
-    return energy
+    return supply_energy(values["charge"], vdd, load, _edge(rising_out), leak, duration)
 
 
 def d_to_q(corner, netlist, cell, slews, loads, leakage, folder):

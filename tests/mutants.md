@@ -36,7 +36,7 @@ and does not fail CI.
 | chain_share_of_misses | the agreement figure gives the share of misses | nachain/chain.py:700 | `tests/test_chain.py::test_report_by_hand` |
 | chain_width_ratio_exclusive | a width ratio of exactly the limit separates | nachain/chain.py:408 | `tests/test_chain.py::test_width_ratio` |
 | char_compare_least_ratio | the comparison keeps the least ratio over the points instead of the greatest | nachain/char/compare.py:92 | `tests/test_char_compare.py::test_worst_point_in_both_orders[ours0-point0]` |
-| char_energy_keeps_load | the rising output energy keeps the charge of the load | nachain/char/comb.py:177 | `tests/test_char_arcs.py::test_energy_by_hand` |
+| char_energy_keeps_load | the rising output energy keeps the charge of the load | nachain/char/comb.py:180 | `tests/test_char_arcs.py::test_energy_by_hand` |
 | char_fastest_side_state | keep_slowest keeps the side state with the smaller delay | nachain/char/comb.py:56 | `tests/test_char_arcs.py::test_keep_slowest_side_state` |
 | char_garbled_as_zero | a number that ngspice printed garbled is read as 0.0 | nachain/char/ngspice.py:48 | `tests/test_char.py::test_garbled_number` |
 | char_header_relative_paths | the header keeps the include paths relative, as the library file writes them | nachain/char/corners.py:71 | `tests/test_char.py::test_header_from_a_fake_kit` |
@@ -54,7 +54,7 @@ and does not fail CI.
 | char_setuphold_fall_only | constraint_middle returns the fall constraint instead of the larger of rise and fall | nachain/char/verilog.py:58 | `tests/test_char_latch.py::test_models_made_again_from_the_liberty` |
 | char_sizing_row_not_needed | a ratio above 1.00 passes the sizing rule without its pending row | nachain/char/compare.py:165 | `tests/test_char_compare.py::test_a_ratio_above_one_needs_its_row` |
 | char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:40 | `tests/test_char_arcs.py::test_verilog_reproduced` |
-| char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:163 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
+| char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:168 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
 | char_values_marker_doubled | the printed values are read after the first of two values markers | nachain/char/ngspice.py:182 | `tests/test_char.py::test_printed_values_by_hand` |
 | decks_klayout_area_as_length | KLayout areas in um2 are scaled like lengths | nachain/decks.py:150 | `tests/test_decks.py::test_klayout_values` |
 | decks_klayout_comments_read | commented KLayout outputs are read as rules | nachain/decks.py:127 | `tests/test_decks.py::test_klayout_values` |
