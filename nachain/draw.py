@@ -206,8 +206,12 @@ class CellWriter:
 
     # Template
 
-    def finish(self):
-        """Draw rails, wells, implants, markers and body pins."""
+    def finish(self, poly_contacts=()):
+        """Draw rails, wells, implants, npc, markers and body pins.
+
+        poly_contacts are the licon boxes on poly, which the npc band covers
+        besides the template's gate-contact channel.
+        """
         if self.finished:
             raise DrawError(f"{self.name}: finish() called twice")
         r = self.rules
@@ -244,9 +248,13 @@ class CellWriter:
         self.box("psdm", 0, r.pdiff_bottom - r["psd.5a"], w, r.nwell_top)
         self.box("hvtp", 0, r.pdiff_bottom - r["hvtp.3"], w, h)
 
-        # Nitride cut around the gate-contact channel
-        self.box("npc", 0, r.gate_contact_bottom - r["licon.15"],
-                 w, r.gate_contact_top + r["licon.15"])
+        # Nitride cut, one band over every poly contact. Boxes around each
+        # contact leave gaps and necks below npc.2 and npc.1 between contacts
+        # at different heights and against a neighbour's band, so the band
+        # runs the full width, as the kit's does.
+        bottom = min([r.gate_contact_bottom] + [box[1] for box in poly_contacts])
+        top = max([r.gate_contact_top] + [box[3] for box in poly_contacts])
+        self.box("npc", 0, bottom - r["licon.15"], w, top + r["licon.15"])
 
         # Markers
         self.box("areaid_sc", 0, 0, w, h)

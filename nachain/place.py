@@ -5,7 +5,10 @@ keeps one left-to-right sequence of its objects, which is the paper's
 sequence pair restricted to two fixed rows. The moves are swap, translate,
 mirror and reorder a chain (Section 3.4), and the cost is w1 times the cell
 area plus w2 times each signal net's rectilinear minimum spanning tree, taken
-after uniform routing-space expansion in x (Section 3.5, Equations 2 and 3).
+after uniform routing-space expansion in x (Section 3.5, Equations 2 and 3),
+plus w3 times the nets that crowd each column cut. The cell that is routed
+takes the columns its demand needs instead, and quarter steps of the uniform
+expansion only when it does not route (settle and widen).
 
 Objects sit on the router's column grid, whose step is half the contacted
 gate pitch. A gate and its diffusion columns alternate, a width change between
@@ -16,10 +19,11 @@ has its own seed, so a cell's placement does not depend on the machine.
 
 import math
 import random
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
 from .chain import ChainError, bipartition, check_devices, clusters, euler_chaining, reorder
+from .contacts import heights_beside, p_level, split_heights
 
 ROWS = ("n", "p")
 SUPPLIES = ("VGND", "VPWR")
@@ -27,8 +31,15 @@ SUPPLIES = ("VGND", "VPWR")
 TRIALS = 20
 W1 = Fraction(1)
 W2 = Fraction(1)
+W3 = Fraction(1)
 BETA = Fraction(2)
-BETA_STEP = Fraction(1)
+
+# Horizontal tracks that nets may take across a column cut before the
+# anneal's cut term counts them
+CUT_TRACKS = 4
+
+# Columns in each window of the demand count
+WINDOW = 4
 MOVES_PER_OBJECT = 40
 LEAST_MOVES = 200
 WALK_MOVES = 100
@@ -108,7 +119,28 @@ class PlacedDevice:
 
 
 @dataclass(frozen=True)
+class Budget:
+    """Columns of the longer row: gates and contacts, breaks, separation and expansion."""
+
+    gates: int = 0
+    breaks: int = 0
+    separation: int = 0
+    expansion: int = 0
+
+    def __str__(self):
+        return (f"{self.gates} gate, {self.breaks} break, {self.separation} separation and "
+                f"{self.expansion} expansion columns")
+
+
+@dataclass(frozen=True)
 class Placement:
+    """A trial's devices as routed, with the packed devices they were expanded from.
+
+    widening counts the quarter steps of the paper's expansion added past
+    the demand, and method says whether the trial was annealed whole or in
+    groups.
+    """
+
     devices: tuple
     sites: int
     cost: Fraction
@@ -116,6 +148,10 @@ class Placement:
     seed: int
     beta: Fraction
     last_column: int
+    packed: tuple = ()
+    budget: Budget = Budget()
+    widening: int = 0
+    method: str = "whole"
 
     def contact_columns(self):
         """Each (row, column) of diffusion with the net it holds."""
@@ -247,27 +283,60 @@ def net_terminals(devices, columns, rows):
     return terminals
 
 
-def gate_clashes(rows):
-    """N and P gates of different nets in the same or neighbouring columns.
+class Splits:
+    """Whether an N and a P gate of different nets may share a column.
 
-    Both would need the gate-contact channel at that place, where their
-    poly cannot keep poly.2 apart.
+    They may when the widest devices beside them leave room for an N contact
+    low and a P contact high with poly.2 between the pads (Cell template).
     """
-    return sum(1 for _ in clashes(rows))
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.level = p_level(rules)
+        self.known = {}
+
+    def fit(self, n_width, p_width):
+        key = (n_width, p_width)
+        if key not in self.known:
+            self.known[key] = split_heights(
+                self.rules, heights_beside(self.rules, n_width, None),
+                heights_beside(self.rules, None, p_width), self.level) is not None
+        return self.known[key]
 
 
-def clashes(rows):
+def widest(placed, first, last=None):
+    """The widest device of a row whose diffusion covers a column from first to last."""
+    last = first if last is None else last
+    return max((item[0].w for item in placed if item[2] <= last and item[3] >= first),
+               default=None)
+
+
+def gate_clashes(rows, splits):
+    """N and P gates of different nets in the same or neighbouring columns without room.
+
+    Both would need the space between the rows at that place, where their
+    pads cannot keep poly.2 apart.
+    """
+    return sum(1 for _ in clashes(rows, splits))
+
+
+def clashes(rows, splits):
     """Each clashing pair as (N device, its gate column, P device, its gate column)."""
-    for n_device, n_gate, *_ in rows.get("n", ()):
-        for p_device, p_gate, *_ in rows.get("p", ()):
-            if abs(n_gate - p_gate) <= 1 and n_device.gate != p_device.gate:
+    n_row, p_row = rows.get("n", ()), rows.get("p", ())
+    for n_device, n_gate, *_ in n_row:
+        for p_device, p_gate, *_ in p_row:
+            if abs(n_gate - p_gate) > 1 or n_device.gate == p_device.gate:
+                continue
+            n_width = widest(n_row, n_gate - 1, n_gate + 1)
+            p_width = widest(p_row, p_gate - 1, p_gate + 1)
+            if not splits.fit(n_width, p_width):
                 yield n_device, n_gate, p_device, p_gate
 
 
-def _first_clash(rows):
+def _first_clash(rows, splits):
     """The leftmost clash as (row to move, its gate column, columns to add), or None."""
     found = None
-    for _, n_gate, _, p_gate in clashes(rows):
+    for _, n_gate, _, p_gate in clashes(rows, splits):
         left = min(n_gate, p_gate)
         if found is not None and left >= found[0]:
             continue
@@ -276,7 +345,7 @@ def _first_clash(rows):
     return None if found is None else found[1:]
 
 
-def separate_gates(rows):
+def separate_gates(rows, splits):
     """Insert columns until no N and P gates of different nets clash.
 
     The leftmost clash is mended first by moving the right-hand gate, and
@@ -287,7 +356,7 @@ def separate_gates(rows):
     """
     rows = {row: [list(item) for item in placed] for row, placed in rows.items()}
     while True:
-        clash = _first_clash(rows)
+        clash = _first_clash(rows, splits)
         if clash is None:
             return {row: [tuple(item) for item in placed] for row, placed in rows.items()}
         row, gate, added = clash
@@ -304,38 +373,181 @@ def expansion(terminals, rules, beta):
     return beta * rules.contacted_gate_pitch * Fraction(heights, rules.row_height)
 
 
-def finish(rules, columns, rows_y, packed, beta, w1=W1, w2=W2):
-    """Separate clashing gates and expand packed rows; return the layout and its cost.
+def last_of(rows):
+    return max((item[3] for placed in rows.values() for item in placed), default=0)
 
-    The layout is (rows, sites, cost, wirelength, last column). columns and
-    rows_y are columns_of(rules) and terminal_rows(rules), which the annealer
-    derives once rather than at every move.
+
+def cut_excess(rows, tracks=CUT_TRACKS):
+    """Nets across each cut between neighbouring columns, past the tracks, summed over cuts.
+
+    A net crosses the cuts between its leftmost and rightmost terminal
+    columns (gates and diffusion contacts).
     """
-    packed = separate_gates(packed)
-    last = max((item[3] for placed in packed.values() for item in placed), default=0)
+    spans = {}
+    for placed in rows.values():
+        for device, gate, left, right, left_net, right_net in placed:
+            for net, column in ((device.gate, gate), (left_net, left), (right_net, right)):
+                if net not in SUPPLIES:
+                    low, high = spans.get(net, (column, column))
+                    spans[net] = (min(low, column), max(high, column))
+    if not spans:
+        return 0
+    steps = [0] * (max(high for _, high in spans.values()) + 1)
+    for low, high in spans.values():
+        steps[low] += 1
+        steps[high] -= 1
+    excess = 0
+    crossing = 0
+    for step in steps:
+        crossing += step
+        excess += max(0, crossing - tracks)
+    return excess
 
-    terminals = net_terminals(packed, columns, rows_y)
+
+def finish(rules, columns, rows_y, packed, beta, splits, w1=W1, w2=W2, w3=W3):
+    """Separate clashing gates and take the anneal's cost of packed rows.
+
+    The cost is taken after the paper's uniform expansion (Equations 2 and
+    3). Returns the separated rows, unexpanded, and the cost and wirelength.
+    columns, rows_y and splits are derived once per anneal rather than at
+    every move.
+    """
+    separated = separate_gates(packed, splits)
+    terminals = net_terminals(separated, columns, rows_y)
     extra = expansion(terminals, rules, beta)
-    expanded = _expand(packed, extra / columns.pitch, last)
-    last = max((item[3] for placed in expanded.values() for item in placed), default=0)
+    expanded = _expand(separated, extra / columns.pitch, last_of(separated))
 
     terminals = net_terminals(expanded, columns, rows_y)
     wirelength = sum(rmst_length(points) for points in terminals.values())
-    sites = columns.sites(rules, last)
+    sites = columns.sites(rules, last_of(expanded))
     area = Fraction(sites * rules.site_width * rules.row_height, 10 ** 6)
-    cost = w1 * area + w2 * Fraction(wirelength, 1000)
-    return expanded, sites, cost, wirelength, last
+    cost = w1 * area + w2 * Fraction(wirelength, 1000) + w3 * cut_excess(separated)
+    return separated, cost, wirelength
 
 
-def _placement(layout, seed, beta):
-    expanded, sites, cost, wirelength, last = layout
-    devices = []
+# Expansion by demand
+
+def places(rows, splits, column):
+    """Room between the rows at one column: 1 beside a full-width device of each kind, else 2."""
+    return 2 if splits.fit(widest(rows["n"], column), widest(rows["p"], column)) else 1
+
+
+def crossings(rows):
+    """The column where each net with terminals in both rows crosses between them.
+
+    A net whose N and P gates share a column crosses at its gate contact and
+    is not counted. Otherwise it crosses midway between its nearest N and P
+    terminals.
+    """
+    terminals = {row: {} for row in ROWS}
+    gates = {row: {} for row in ROWS}
     for row in ROWS:
-        for device, gate, left, right, left_net, right_net in expanded[row]:
-            devices.append(PlacedDevice(device, row, gate, left, right, left_net, right_net))
-    placement = Placement(tuple(devices), sites, cost, wirelength, seed, beta, last)
+        for device, gate, left, right, left_net, right_net in rows[row]:
+            gates[row].setdefault(device.gate, set()).add(gate)
+            for net, column in ((device.gate, gate), (left_net, left), (right_net, right)):
+                terminals[row].setdefault(net, set()).add(column)
+    found = {}
+    for net in sorted(set(terminals["n"]) & set(terminals["p"]) - set(SUPPLIES)):
+        if gates["n"].get(net, set()) & gates["p"].get(net, set()):
+            continue
+        pairs = sorted((abs(n - p), n + p) for n in terminals["n"][net]
+                       for p in terminals["p"][net])
+        found[net] = pairs[0][1] // 2
+    return found
+
+
+def window_demand(rows, splits, window=WINDOW):
+    """Demand and room of each window of columns, as (first column, demand, room, least places).
+
+    Demand is the gate contacts (one for each gate net in a column) and the
+    row-to-row crossings in the window. Room is half the places of its
+    columns, because a contact or a strap takes two columns of li1.
+    """
+    last = last_of(rows)
+    contacts = {}
+    for placed in rows.values():
+        for device, gate, *_ in placed:
+            contacts.setdefault(gate, set()).add(device.gate)
+    crossed = {}
+    for column in crossings(rows).values():
+        crossed[column] = crossed.get(column, 0) + 1
+    found = []
+    for first in range(0, last + 1, window):
+        span = range(first, min(first + window, last + 1))
+        demand = sum(len(contacts.get(column, ())) + crossed.get(column, 0) for column in span)
+        counts = [places(rows, splits, column) for column in span]
+        found.append((first, demand, Fraction(sum(counts), 2), min(counts)))
+    return found
+
+
+def demand_columns(rows, splits, window=WINDOW):
+    """Columns to insert, as {column before which they go: count}.
+
+    A window whose demand exceeds its room takes the fewest columns that
+    cover the excess at its least places per column, in its middle.
+    """
+    added = {}
+    for first, demand, room, least in window_demand(rows, splits, window):
+        if demand > room:
+            added[first + window // 2] = math.ceil((demand - room) / Fraction(least, 2))
+    return added
+
+
+def insert_columns(rows, added):
+    """Move every column right by the columns inserted at or before it."""
+    positions = sorted(added)
+
+    def moved(column):
+        return column + sum(added[position] for position in positions if position <= column)
+    return {row: [(device, moved(gate), moved(left), moved(right), left_net, right_net)
+                  for device, gate, left, right, left_net, right_net in placed]
+            for row, placed in rows.items()}
+
+
+def budget(rows, columns, separated, expanded):
+    """The column budget of the longer row before and after separation and expansion."""
+    row = max(ROWS, key=lambda name: (max((item[3] for item in rows[name]), default=0), name))
+    placed = sorted(rows[row], key=lambda item: item[2])
+    breaks = sum(columns.break_gap for first, second in zip(placed, placed[1:])
+                 if second[2] > first[3])
+    packed = last_of(rows)
+    return Budget(packed - breaks + 1, breaks, last_of(separated) - packed,
+                  last_of(expanded) - last_of(separated))
+
+
+def settle(rules, rows, separated, seed, beta, cost, wirelength, method, widening=0):
+    """Expand separated rows by demand, plus widening quarter steps of the paper's figure."""
+    columns = columns_of(rules)
+    splits = Splits(rules)
+    expanded = insert_columns(separated, demand_columns(separated, splits))
+    if widening:
+        terminals = net_terminals(separated, columns, terminal_rows(rules))
+        extra = expansion(terminals, rules, beta) * Fraction(widening, 4)
+        expanded = _expand(expanded, extra / columns.pitch, last_of(expanded))
+    last = last_of(expanded)
+    devices = []
+    packed = []
+    for row in ROWS:
+        for layout, into in ((expanded, devices), (separated, packed)):
+            for device, gate, left, right, left_net, right_net in layout[row]:
+                into.append(PlacedDevice(device, row, gate, left, right, left_net, right_net))
+    placement = Placement(tuple(devices), columns.sites(rules, last), cost, wirelength, seed,
+                          beta, last, tuple(packed), budget(rows, columns, separated, expanded),
+                          widening, method)
     placement.contact_columns()
     return placement
+
+
+def widen(rules, placement, widening):
+    """The same trial expanded by widening quarter steps of the paper's figure."""
+    rows = {row: [] for row in ROWS}
+    for item in placement.packed:
+        rows[item.row].append((item.device, item.gate, item.left, item.right,
+                               item.left_net, item.right_net))
+    widened = settle(rules, rows, rows, placement.seed, placement.beta, placement.cost,
+                     placement.wirelength, placement.method, widening)
+    return replace(widened, budget=replace(
+        placement.budget, expansion=widened.last_column - last_of(rows)))
 
 
 # Groups
@@ -369,26 +581,43 @@ def arrange(devices, limit, rng):
     return groups
 
 
-def place_groups(rules, devices, limit, beta=BETA, seed=1, w1=W1, w2=W2, **options):
+def _mirrored(objects):
+    return [tuple((device, right, left) for device, left, right in reversed(steps))
+            for steps in reversed(objects)]
+
+
+def _shared_ends(before, after):
+    """Rows whose last object so far ends on the net where the next group's first begins."""
+    return sum(1 for row in ROWS if before[row] and after[row]
+               and before[row][-1][-1][2] == after[row][0][0][1])
+
+
+def place_groups(rules, devices, limit, beta=BETA, seed=1, w1=W1, w2=W2, w3=W3, **options):
     """One trial placed group by group and put side by side, then expanded as a whole.
 
-    Each group is annealed on its own without expansion. The next group
-    starts a diffusion break past the rightmost column so far, in both rows.
+    Each group is annealed on its own without expansion. A group is mirrored
+    when that lets more of its row ends share diffusion with the group on
+    its left, and the rows are then packed as one, so a break falls only
+    where the nets at the ends differ.
     """
     columns = columns_of(rules)
     rng = random.Random(seed)
-    packed = {row: [] for row in ROWS}
-    start = 0
+    objects = {row: [] for row in ROWS}
     for group in arrange(devices, limit, rng):
-        placed = Placer(rules, group, beta=0, w1=w1, w2=w2, seed=seed, **options).anneal()
-        for item in placed.devices:
-            packed[item.row].append((item.device, item.gate + start, item.left + start,
-                                     item.right + start, item.left_net, item.right_net))
-        start = max(item[3] for row in packed.values() for item in row) + columns.break_gap
-    for row in ROWS:
-        packed[row].sort(key=lambda item: item[1])
-    return _placement(finish(rules, columns, terminal_rows(rules), packed,
-                             _fraction("beta", beta, allow_zero=True), w1, w2), seed, beta)
+        placer = Placer(rules, group, beta=0, w1=w1, w2=w2, w3=w3, seed=seed, **options)
+        state = placer.best_state()
+        annealed = {row: state.objects(row) for row in ROWS}
+        flipped = {row: _mirrored(annealed[row]) for row in ROWS}
+        if _shared_ends(objects, flipped) > _shared_ends(objects, annealed):
+            annealed = flipped
+        for row in ROWS:
+            objects[row].extend(annealed[row])
+    packed = {row: pack_row(objects[row], columns) for row in ROWS}
+    splits = Splits(rules)
+    beta = _fraction("beta", beta, allow_zero=True)
+    separated, cost, wirelength = finish(rules, columns, terminal_rows(rules), packed, beta,
+                                         splits, w1, w2, w3)
+    return settle(rules, packed, separated, seed, beta, cost, wirelength, "groups")
 
 
 # Annealing state
@@ -416,16 +645,18 @@ class State:
 class Placer:
     """Anneal one trial of a cell's placement."""
 
-    def __init__(self, rules, devices, beta=BETA, w1=W1, w2=W2, seed=1,
+    def __init__(self, rules, devices, beta=BETA, w1=W1, w2=W2, w3=W3, seed=1,
                  moves_per_object=MOVES_PER_OBJECT, stall=STALL_TEMPERATURES,
                  max_temperatures=MAX_TEMPERATURES):
         self.rules = rules
         self.columns = columns_of(rules)
         self.rows_y = terminal_rows(rules)
+        self.splits = Splits(rules)
         self.devices = tuple(devices)
         self.beta = _fraction("beta", beta, allow_zero=True)
         self.w1 = _fraction("w1", w1, allow_zero=True)
         self.w2 = _fraction("w2", w2, allow_zero=True)
+        self.w3 = _fraction("w3", w3, allow_zero=True)
         self.seed = seed
         self.moves_per_object = _count("moves per object", moves_per_object)
         self.stall = _count("stall temperatures", stall)
@@ -445,14 +676,16 @@ class Placer:
 
     # Evaluation
 
+    def packed(self, state):
+        return {row: pack_row(state.objects(row), self.columns) for row in ROWS}
+
     def layout(self, state):
-        """Placed devices after expansion, the width in sites and the cost."""
-        packed = {row: pack_row(state.objects(row), self.columns) for row in ROWS}
-        return finish(self.rules, self.columns, self.rows_y, packed, self.beta, self.w1,
-                      self.w2)
+        """Separated rows, unexpanded, with the anneal's cost and wirelength."""
+        return finish(self.rules, self.columns, self.rows_y, self.packed(state), self.beta,
+                      self.splits, self.w1, self.w2, self.w3)
 
     def cost(self, state):
-        return self.layout(state)[2]
+        return self.layout(state)[1]
 
     # Moves
 
@@ -502,6 +735,9 @@ class Placer:
         return float(sum(uphill) / len(uphill)) / -math.log(INITIAL_ACCEPTANCE)
 
     def anneal(self):
+        return self.result(self.best_state())
+
+    def best_state(self):
         state = self.initial()
         temperature = self.initial_temperature(state.copy())
         cost = self.cost(state)
@@ -525,10 +761,12 @@ class Placer:
             if still >= self.stall:
                 break
             temperature *= _cooling(accepted / moves)
-        return self.result(best)
+        return best
 
     def result(self, state):
-        return _placement(self.layout(state), self.seed, self.beta)
+        separated, cost, wirelength = self.layout(state)
+        return settle(self.rules, self.packed(state), separated, self.seed, self.beta, cost,
+                      wirelength, "whole")
 
 
 def _cooling(acceptance):
@@ -557,7 +795,7 @@ def _fraction(name, value, allow_zero=False):
     return value
 
 
-def check_placement(placement, devices, columns):
+def check_placement(placement, devices, columns, splits):
     """Raise PlaceError unless every device is placed once, in its row, without overlap."""
     names = sorted(placed.device.name for placed in placement.devices)
     expected = sorted(device.name for device in devices)
@@ -594,10 +832,10 @@ def check_placement(placement, devices, columns):
                                      f"{second.gate - first.gate} columns apart in row {row}, "
                                      f"a width step needs {columns.step_gap}")
 
-    # N and P gates of different nets two columns apart or more
-    rows = {row: [(placed.device, placed.gate) for placed in placement.devices
-                  if placed.row == row] for row in ROWS}
-    clash = next(clashes(rows), None)
+    # N and P gates of different nets apart or with room for both contacts
+    rows = {row: [(placed.device, placed.gate, placed.left, placed.right)
+                  for placed in placement.devices if placed.row == row] for row in ROWS}
+    clash = next(clashes(rows, splits), None)
     if clash is not None:
         n_device, n_gate, p_device, p_gate = clash
         raise PlaceError(f"the gates of {n_device.name} and {p_device.name} clash in columns "
@@ -605,14 +843,25 @@ def check_placement(placement, devices, columns):
     placement.contact_columns()
 
 
-OPTIONS = ("w1", "w2", "moves_per_object", "stall", "max_temperatures")
+OPTIONS = ("w1", "w2", "w3", "moves_per_object", "stall", "max_temperatures")
 
 
-def place(rules, devices, trials=TRIALS, beta=BETA, group=None, **options):
-    """Anneal trials with seeds 1 to trials; return them smallest area first.
+def _trial(job):
+    rules, devices, beta, group, seed, options = job
+    if group is None:
+        return Placer(rules, devices, beta=beta, seed=seed, **options).anneal()
+    return place_groups(rules, devices, group, beta=beta, seed=seed, **options)
 
-    With group, a cell of more transistors than that is placed in groups of
-    at most that many (place_groups).
+
+def place(rules, devices, trials=TRIALS, beta=BETA, group=None, whole=None, pool=None,
+          **options):
+    """Anneal trials; return them smallest area first.
+
+    Trials with seeds 1 to whole (default trials) are annealed whole, and
+    with group, a cell of more transistors than that is also placed in
+    groups of at most that many (place_groups) with seeds 1 to trials. pool,
+    a multiprocessing pool, runs the trials side by side; the result does
+    not depend on it.
     """
     unknown = sorted(set(options) - set(OPTIONS))
     if unknown:
@@ -629,15 +878,17 @@ def place(rules, devices, trials=TRIALS, beta=BETA, group=None, **options):
     if not devices:
         raise PlaceError("no transistors to place")
     _count("trials", trials)
+    whole = trials if whole is None else _count("whole-cell trials", whole)
     if group is not None:
         _count("group size", group)
 
-    results = []
-    for seed in range(1, trials + 1):
-        if group is not None and len(devices) > group:
-            placement = place_groups(rules, devices, group, beta=beta, seed=seed, **options)
-        else:
-            placement = Placer(rules, devices, beta=beta, seed=seed, **options).anneal()
-        check_placement(placement, devices, columns_of(rules))
-        results.append(placement)
-    return sorted(results, key=lambda placement: (placement.sites, placement.cost, placement.seed))
+    jobs = [(rules, devices, beta, None, seed, options) for seed in range(1, whole + 1)]
+    if group is not None and len(devices) > group:
+        jobs += [(rules, devices, beta, group, seed, options) for seed in range(1, trials + 1)]
+    results = pool.map(_trial, jobs, chunksize=1) if pool is not None else list(map(_trial, jobs))
+    columns = columns_of(rules)
+    splits = Splits(rules)
+    for placement in results:
+        check_placement(placement, devices, columns, splits)
+    return sorted(results, key=lambda placement: (placement.sites, placement.cost,
+                                                  placement.method, placement.seed))

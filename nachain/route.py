@@ -2,7 +2,9 @@
 
 The grid's columns are the placer's, half a contacted gate pitch apart, and
 its rows are the platform's horizontal tracks, with the gate-contact channel
-in place of the track it covers. That grid is finer than the wire pitch, so
+in place of the track it covers. Gate contacts sit at the heights that the
+rules give beside each column's devices (nachain/contacts.py), with their li1
+stretched to a row. That grid is finer than the wire pitch, so
 every node, wire and via carries the shapes that would be drawn for it, and
 two elements conflict when their shapes break a spacing rule. Using an
 element blocks its conflict set for other nets.
@@ -19,6 +21,7 @@ import heapq
 import itertools
 from dataclasses import dataclass, field
 
+from .contacts import column_heights, heights_at, p_level
 from .place import SUPPLIES, columns_of
 
 RAIL_NETS = {"VGND": "bottom", "VPWR": "top"}
@@ -125,6 +128,7 @@ class Grid:
         self.nodes = {}
         self.adjacent = {}
         self.diffusion = []
+        self.diffusion_rows = []
         self.contacts = {}
         self.gates = {}
         self.rails = {net: [] for net in RAIL_NETS}
@@ -245,6 +249,7 @@ class Grid:
             left = self.columns.x(placed.left) - self.columns.overhang
             right = self.columns.x(placed.right) + self.columns.overhang
             self.diffusion.append((device.name, (left, bottom, right, top)))
+            self.diffusion_rows.append((placed.row, (left, bottom, right, top)))
             x = self.columns.x(placed.gate)
             gate = (x - half_gate, bottom - r["poly.8"], x + half_gate, top + r["poly.8"])
             if placed.gate > self.last_column:
@@ -290,13 +295,27 @@ class Grid:
                     self._add("node", "met1", ("met1", k, y), [("met1", box)], x, y,
                               cost=NODE_COST)
 
-        # Poly nodes in the channel
+        # Poly nodes: the channel in every column, and the contact heights
+        # that the rules give beside the devices of each column
+        shift = (r.poly_pad_short - r.gate_length) // 2
+        self.offsets = (0, -shift, shift)
+        p_gate = p_level(r)
+        self.contact_heights = {}
+        self.poly_levels = {}
         for k in columns:
             x = self.column_x[k]
-            box = _box(x, self.channel, half_gate, half_gate)
-            if self._inside("poly", box):
-                self._add("node", "poly", ("poly", k, self.channel), [("poly", box)], x,
-                          self.channel, cost=NODE_COST)
+            legal = {offset: heights_at(r, x + offset, self.diffusion_rows)
+                     for offset in self.offsets}
+            self.contact_heights[k] = legal
+            heights = {self.channel}
+            for offset, bounds in legal.items():
+                heights.update(column_heights(r, bounds, self.channel, p_gate))
+            self.poly_levels[k] = sorted(heights)
+            for y in self.poly_levels[k]:
+                box = _box(x, y, half_gate, half_gate)
+                if self._inside("poly", box):
+                    self._add("node", "poly", ("poly", k, y), [("poly", box)], x, y,
+                              cost=NODE_COST)
 
         # Rails
         for net, side in RAIL_NETS.items():
@@ -317,7 +336,7 @@ class Grid:
             along, across = wire_width[layer]
             for k in columns:
                 if layer == "poly":
-                    levels = [self.channel]
+                    levels = self.poly_levels[k]
                 elif layer == "li1":
                     levels = sorted(self.column_levels[k])
                 else:
@@ -345,42 +364,32 @@ class Grid:
                           ends=(a.index, rail.index), cost=WIRE_COST["li1"] * length,
                           length=length)
 
-        # Gate extensions into the channel
+        # Gate extensions to the nearest poly node between the rows
         for name, (gate, placed, bottom, top) in self.gates.items():
-            channel = self.nodes.get(("poly", placed.gate, self.channel))
-            if channel is None:
+            heights = [y for y in self.poly_levels.get(placed.gate, ())
+                       if ("poly", placed.gate, y) in self.nodes]
+            if not heights:
                 continue
             if placed.row == "n":
-                box = (gate.x - half_gate, top, gate.x + half_gate, self.channel + half_gate)
+                y = heights[0]
+                box = (gate.x - half_gate, top, gate.x + half_gate, y + half_gate)
             else:
-                box = (gate.x - half_gate, self.channel - half_gate, gate.x + half_gate, bottom)
+                y = heights[-1]
+                box = (gate.x - half_gate, y - half_gate, gate.x + half_gate, bottom)
+            node = self.nodes[("poly", placed.gate, y)]
             length = box[3] - box[1]
-            self._add("wire", "poly", ("wire", gate.name, channel.name), [("poly", box)],
-                      ends=(gate.index, channel.index), cost=WIRE_COST["poly"] * length,
+            self._add("wire", "poly", ("wire", gate.name, node.name), [("poly", box)],
+                      ends=(gate.index, node.index), cost=WIRE_COST["poly"] * length,
                       length=length)
 
-        # Vias: licon in the channel, mcon at every li1 and met1 node pair
+        # Vias: a poly contact at each legal height, its li1 stretched to a
+        # level above or below; mcon at every li1 and met1 node pair
         for k in columns:
             x = self.column_x[k]
-            poly = self.nodes.get(("poly", k, self.channel))
-            li1 = self.nodes.get(("li1", k, self.channel))
-            if poly is not None and li1 is not None:
-                # The pad may sit off the column by as much as still covers
-                # a gate there, and its li1 spreads along the channel or across it
-                shift = (r.poly_pad_short - r.gate_length) // 2
-                for offset in (0, -shift, shift):
-                    centre = x + offset
-                    pad = _box(centre, self.channel, half_licon + r["licon.8"],
-                               half_licon + r["licon.8a"])
-                    licon = _box(centre, self.channel, half_licon, half_licon)
-                    for spread, li1_box in (("h", _box(centre, self.channel, li_pad, half_li)),
-                                            ("v", _box(centre, self.channel, half_li, li_pad))):
-                        shapes = [("poly", pad), ("licon", licon), ("li1", li1_box),
-                                  ("li1", _box(x, self.channel, half_li, half_li))]
-                        if self._inside("poly", pad) and self._inside("li1", li1_box):
-                            self._add("via", "licon", ("licon", k, spread, offset), shapes, x,
-                                      self.channel, ends=(poly.index, li1.index),
-                                      cost=VIA_COST["licon"])
+            for y in self.poly_levels[k]:
+                poly = self.nodes.get(("poly", k, y))
+                if poly is not None:
+                    self._poly_contacts(k, x, y, poly)
             for y in self.levels:
                 li1 = self.nodes.get(("li1", k, y))
                 met1 = self.nodes.get(("met1", k, y))
@@ -395,6 +404,48 @@ class Grid:
 
         # Poly that would come too near diffusion is not offered
         self._drop_near_diffusion()
+
+    def _poly_contacts(self, k, x, y, poly):
+        """licon vias on the poly node at column k and height y.
+
+        The pad may sit off the column by as much as still covers a gate
+        there, its li1 spreads along or across the channel, and that li1 is
+        stretched on the column to the nearest li1 level above or below
+        within one track pitch.
+        """
+        r = self.rules
+        half_li = r["li.1"] // 2
+        half_licon = r["licon.1"] // 2
+        li_pad = half_licon + r["li.5"]
+        levels = sorted(self.column_levels[k])
+        if y in levels:
+            targets = [y]
+        else:
+            below = [level for level in levels if y - r.track_pitch_y <= level < y]
+            above = [level for level in levels if y < level <= y + r.track_pitch_y]
+            targets = below[-1:] + above[:1]
+        for offset in self.offsets:
+            bounds = self.contact_heights[k][offset]
+            if not bounds.low <= y <= bounds.high:
+                continue
+            centre = x + offset
+            pad = _box(centre, y, half_licon + r["licon.8"], half_licon + r["licon.8a"])
+            licon = _box(centre, y, half_licon, half_licon)
+            if not self._inside("poly", pad):
+                continue
+            for level in targets:
+                li1 = self.nodes.get(("li1", k, level))
+                if li1 is None:
+                    continue
+                stretch = [("li1", (x - half_li, min(y, level) - half_li,
+                                    x + half_li, max(y, level) + half_li))]
+                for spread, li1_box in (("h", _box(centre, y, li_pad, half_li)),
+                                        ("v", _box(centre, y, half_li, li_pad))):
+                    if not self._inside("li1", li1_box):
+                        continue
+                    shapes = [("poly", pad), ("licon", licon), ("li1", li1_box), *stretch]
+                    self._add("via", "licon", ("licon", k, spread, offset, y, level), shapes,
+                              x, y, ends=(poly.index, li1.index), cost=VIA_COST["licon"])
 
     def _wires(self, layer, a, neighbours, along, across):
         for name, horizontal in neighbours:
@@ -490,16 +541,32 @@ class Grid:
                 for layer, box in element.shapes:
                     self._file(element.index, layer, box)
 
+        # Each pair of shapes is measured once: every shape against the
+        # later shapes filed under its own cells of the bucket grid
         self.conflicts = [set() for _ in self.elements]
-        for (layer, _, _), members in self.buckets.items():
-            limit = self.spacing.get(layer)
-            if limit is None:
-                continue
-            limit *= limit
-            for (a, box_a), (b, box_b) in itertools.combinations(members, 2):
-                if a != b and _distance_squared(box_a, box_b) < limit:
-                    self.conflicts[a].add(b)
-                    self.conflicts[b].add(a)
+        bucket = self.bucket
+        for layer, limit in self.spacing.items():
+            shapes = [(element.index, box) for element in self.elements
+                      if element.kind != "dropped"
+                      for shape_layer, box in element.shapes if shape_layer == layer]
+            cells = {}
+            for order, (_, box) in enumerate(shapes):
+                for bx in range(box[0] // bucket, box[2] // bucket + 1):
+                    for by in range(box[1] // bucket, box[3] // bucket + 1):
+                        cells.setdefault((bx, by), []).append(order)
+            square = limit * limit
+            for order, (a, box) in enumerate(shapes):
+                near = set()
+                for bx in range((box[0] - limit) // bucket, (box[2] + limit) // bucket + 1):
+                    for by in range((box[1] - limit) // bucket, (box[3] + limit) // bucket + 1):
+                        near.update(cells.get((bx, by), ()))
+                for other in near:
+                    if other <= order:
+                        continue
+                    b, other_box = shapes[other]
+                    if a != b and _distance_squared(box, other_box) < square:
+                        self.conflicts[a].add(b)
+                        self.conflicts[b].add(a)
 
         # Nets that fixed and owned elements shut out of each element
         self.blocked = [set() for _ in self.elements]

@@ -51,7 +51,7 @@ REQUIRED_RULES = (
     "licon.8a", "licon.9 + psdm.5a", "licon.11", "licon.14", "licon.15",
     "li.1", "li.3", "li.5", "li.6", "ct.1_a", "ct.2",
     "m1.1", "m1.2", "met1.4", "m1.5", "met1.6",
-    "nsdm.2", "psdm.2", "nsd.5a", "psd.5a", "hvtp.1", "hvtp.3", "npc.1",
+    "nsdm.2", "psdm.2", "nsd.5a", "psd.5a", "hvtp.1", "hvtp.3", "npc.1", "npc.2",
 )
 
 REQUIRED_TEMPLATE = (

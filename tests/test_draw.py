@@ -281,6 +281,18 @@ def test_finish_draws_template():
         writer.finish()
 
 
+def test_npc_band_covers_every_poly_contact():
+    # Contacts at 0.93 and 1.70 um widen the band to 0.1 um past each, and
+    # one inside the template's channel leaves it as it is
+    low = (300, 845, 470, 1015)
+    high = (600, 1615, 770, 1785)
+    for contacts, band in (([low, high], (0, 745, 920, 1885)), ([high, low], (0, 745, 920, 1885)),
+                           ([(300, 1075, 470, 1245)], (0, 975, 920, 1345))):
+        writer = new_writer()
+        writer.finish(poly_contacts=contacts)
+        assert boxes(writer, "npc") == [db.Box(*band)]
+
+
 def test_finish_draws_implants():
     writer = new_writer()
     writer.finish()

@@ -1,3 +1,4 @@
+from fractions import Fraction
 from functools import partial
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 from nachain import generate as generate_module
 from nachain.generate import GenerateError, gap_fill, generate
 from nachain.netlist import read_cell
+from nachain.place import Placement
 from nachain.route import RouteError, route
 from nachain.rules import load_rules
 
@@ -23,7 +25,7 @@ def rules():
 
 @pytest.fixture(scope="module")
 def generated(rules):
-    return generate(rules, read_cell(CDL, NAME), trials=2)
+    return generate(rules, read_cell(CDL, NAME), trials=4)
 
 
 def drawn(cell, layer):
@@ -44,7 +46,25 @@ def test_drawn_shapes_cover_the_routing(generated):
         (x, y), _ = reservation.points
         assert any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in cell.pins[net]), net
 
-    assert generated.report().startswith(f"{NAME}: {cell.sites} sites")
+    report = generated.report()
+    assert report.startswith(f"{NAME}: {cell.sites} sites")
+    assert f"columns: {generated.placement.budget};" in report
+    assert f"met1 inside {generated.met1_area() / 10 ** 6:.3f} um2" in report
+
+
+def test_same_cell_from_any_number_of_jobs(rules, generated):
+    pooled = generate(rules, read_cell(CDL, NAME), trials=4, jobs=3)
+    assert (pooled.placement, pooled.attempts) == (generated.placement, generated.attempts)
+    for layer in LAYERS:
+        assert (drawn(pooled.cell, layer) ^ drawn(generated.cell, layer)).is_empty(), layer
+
+
+def test_met1_area_leaves_out_the_rails(generated):
+    # Only the routing's met1 counts, not the two rails across the cell
+    cell = generated.cell
+    met1 = drawn(cell, "met1")
+    rails = 2 * cell.width * cell.rules.rail_width
+    assert generated.met1_area() == met1.area() - rails
 
 
 def test_access_points_are_covered_by_li1(rules, generated):
@@ -98,3 +118,25 @@ def test_failed_routing_is_not_drawn(rules, tmp_path, monkeypatch):
         assert net in str(caught.value)
     assert drawings == []
     assert list(tmp_path.iterdir()) == []
+
+
+def test_most_accessible_of_the_smallest_is_drawn(rules, monkeypatch):
+    # Four trials: seed 1 fails, seeds 2 and 3 route in 5 sites, seed 4 takes 6
+    trials = [Placement((), sites, Fraction(cost), 0, seed, Fraction(2), 0)
+              for seed, sites, cost in ((1, 5, 1), (2, 5, 2), (3, 5, 3), (4, 6, 0))]
+    monkeypatch.setattr(generate_module, "place", lambda *args, **options: trials)
+    monkeypatch.setattr(generate_module, "_drawn", lambda rules, subckt, placement, *rest: placement)
+    subckt = read_cell(CDL, NAME)
+
+    for access, chosen in (({2: (2, 5), 3: (3, 6)}, 3), ({2: (3, 6), 3: (2, 5)}, 2),
+                           ({2: (2, 5), 3: (2, 5)}, 2), ({2: (2, 7), 3: (3, 4)}, 3)):
+        tried = []
+
+        def outcome(job, access=access, tried=tried):
+            seed = job[1].seed
+            tried.append(seed)
+            return ("no path", None) if seed == 1 else (None, access.get(seed, (9, 9)))
+
+        monkeypatch.setattr(generate_module, "_route_trial", outcome)
+        assert generate(rules, subckt, widenings=0).seed == chosen
+        assert tried == [1, 2, 3]

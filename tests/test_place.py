@@ -1,3 +1,4 @@
+import multiprocessing
 import os
 import random
 import subprocess
@@ -10,9 +11,12 @@ import pytest
 from nachain import place as place_module
 from nachain.chain import Chaining, Step
 from nachain.netlist import Device, read_cell
-from nachain.place import (Placement, PlacedDevice, Placer, PlaceError, State, _expand, arrange,
-                           check_placement, columns_of, expansion, gate_clashes, pack_row, place,
-                           place_groups, rmst_length, separate_gates, signal_nets, stretcher)
+from nachain.place import (Budget, Placement, PlacedDevice, Placer, PlaceError, Splits, State,
+                           _expand, _mirrored, _shared_ends, arrange, budget, check_placement,
+                           columns_of, crossings, cut_excess, demand_columns, expansion,
+                           gate_clashes, insert_columns, net_terminals, pack_row, place,
+                           place_groups, rmst_length, separate_gates, signal_nets, stretcher,
+                           terminal_rows, widen, window_demand)
 from nachain.rules import load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +24,7 @@ MAJ3M = ROOT / "cells" / "nachain_maj3m_1" / "nachain_maj3m_1.cdl"
 
 RULES = load_rules()
 COLUMNS = columns_of(RULES)
+SPLITS = Splits(RULES)
 
 
 def nfet(name, source, drain, w=420, gate="G", m=1):
@@ -109,19 +114,25 @@ def test_inverter_layout_by_hand():
     n, p = inverter()
     state = State([Chaining(((Step(n, "VGND", "Y"),),)), Chaining(((Step(p, "VPWR", "Y"),),))],
                   ["n", "p"], {"n": [(0, 0, False)], "p": [(1, 0, False)]})
-    expanded, sites, cost, wirelength, last = Placer(RULES, [n, p]).layout(state)
+    placer = Placer(RULES, [n, p])
+    separated, cost, wirelength = placer.layout(state)
+    assert separated == {"n": [(n, 1, 0, 2, "VGND", "Y")], "p": [(p, 1, 0, 2, "VPWR", "Y")]}
 
-    # 19215/34 nm is 1281/476 columns (about 2.69) at 210 nm. Over the last
-    # column 2, column 1 moves by round(1.35) = 1 and column 2 by round(2.69) = 3.
-    assert expanded == {"n": [(n, 2, 0, 5, "VGND", "Y")], "p": [(p, 2, 0, 5, "VPWR", "Y")]}
-    assert last == 5
-
-    # Y runs straight up at one x, A's gates share one point
+    # The cost takes the paper's expansion: 19215/34 nm is 1281/476 columns
+    # (about 2.69) at 210 nm, which puts the last column at 2 + 3 = 5, and
+    # diffusion ends at 260 + 5 * 210 + 125 = 1435 nm, 1570 nm with the
+    # keep-out, 4 sites. Y runs straight up, A's gates share one point, and
+    # no net crosses a column cut.
     assert wirelength == 1830
-
-    # Diffusion ends at 260 + 5 * 210 + 125 = 1435 nm, 1570 nm with the keep-out: 4 sites
-    assert sites == 4
     assert cost == Fraction(4 * 460 * 2720, 10 ** 6) + Fraction(1830, 1000)
+
+    # The drawn cell takes only its demand, which the room covers: diffusion
+    # ends at 260 + 2 * 210 + 125 = 805 nm, 940 nm with the keep-out, 3 sites
+    result = placer.result(state)
+    assert columns_and_nets(result) == [("MN", "n", 1, 0, 2, "VGND", "Y"),
+                                        ("MP", "p", 1, 0, 2, "VPWR", "Y")]
+    assert (result.sites, result.last_column, result.method) == (3, 2, "whole")
+    assert result.budget == Budget(3, 0, 0, 0)
 
 
 def test_stretch_rounds_half_up():
@@ -215,7 +226,7 @@ def test_moves_keep_a_legal_placement(devices):
     for _ in range(300):
         state = placer.move(state)
         result = placer.result(state)
-        check_placement(result, devices, COLUMNS)
+        check_placement(result, devices, COLUMNS, SPLITS)
         seen.add(tuple(columns_and_nets(result)))
     assert len(seen) > 1
 
@@ -223,7 +234,7 @@ def test_moves_keep_a_legal_placement(devices):
 def test_check_placement_refuses():
     a, b = nfet("M1", "A", "B"), nfet("M2", "B", "C")
     good = [placed(a, "n", 1, 0, 2, "A", "B"), placed(b, "n", 3, 2, 4, "B", "C")]
-    check_placement(placement(good), [a, b], COLUMNS)
+    check_placement(placement(good), [a, b], COLUMNS, SPLITS)
 
     bad = {
         "overlap": [good[0], placed(b, "n", 2, 1, 3, "B", "C")],
@@ -247,7 +258,7 @@ def test_check_placement_refuses():
     }
     for kind, devices in bad.items():
         with pytest.raises(PlaceError, match=messages[kind]):
-            check_placement(placement(devices), [a, b], COLUMNS)
+            check_placement(placement(devices), [a, b], COLUMNS, SPLITS)
 
     # A width step needs step_gap columns between the gates, in either order
     wide = nfet("M2", "B", "C", w=840)
@@ -259,14 +270,15 @@ def test_check_placement_refuses():
                  placed(right[0], "n", 3, 2, 4, right[1], right[2])]
         apart = [placed(left[0], "n", 1, 0, 3, left[1], left[2]),
                  placed(right[0], "n", 4, 3, 5, right[1], right[2])]
-        check_placement(placement(apart), [a, wide], COLUMNS)
+        check_placement(placement(apart), [a, wide], COLUMNS, SPLITS)
         with pytest.raises(PlaceError, match="differ in width and their gates are 2 columns "
                                              "apart in row n, a width step needs 3"):
-            check_placement(placement(close), [a, wide], COLUMNS)
+            check_placement(placement(close), [a, wide], COLUMNS, SPLITS)
 
 
 def test_check_placement_refuses_gate_clashes():
-    n, p = nfet("MN", "X", "Y", gate="A"), pfet("MP", "X", "Y", gate="B")
+    # A full-width device of each kind leaves room for one contact only
+    n, p = nfet("MN", "X", "Y", gate="A", w=650), pfet("MP", "X", "Y", gate="B", w=1000)
     n_placed = placed(n, "n", 1, 0, 2, "X", "Y")
 
     def at(device, column):
@@ -274,12 +286,16 @@ def test_check_placement_refuses_gate_clashes():
 
     for column in (1, 2):
         with pytest.raises(PlaceError, match=f"the gates of MN and MP clash in columns 1 and {column}"):
-            check_placement(at(p, column), [n, p], COLUMNS)
-    check_placement(at(p, 3), [n, p], COLUMNS)
+            check_placement(at(p, column), [n, p], COLUMNS, SPLITS)
+    check_placement(at(p, 3), [n, p], COLUMNS, SPLITS)
 
     # Gates of one net may share a column
-    same = pfet("MP", "X", "Y", gate="A")
-    check_placement(at(same, 1), [n, same], COLUMNS)
+    same = pfet("MP", "X", "Y", gate="A", w=1000)
+    check_placement(at(same, 1), [n, same], COLUMNS, SPLITS)
+
+    # Narrow devices split the column, each gate contacted on its own side
+    narrow = pfet("MP", "X", "Y", gate="B")
+    check_placement(at(narrow, 1), [n, narrow], COLUMNS, SPLITS)
 
 
 # Seeds
@@ -313,27 +329,48 @@ def test_same_seed_under_another_hash_seed():
 # Gate clashes
 
 def test_gate_clashes_by_hand():
-    a, b = nfet("MA", "X", "Y", gate="A"), pfet("MB", "X", "Y", gate="B")
-    same = pfet("MS", "X", "Y", gate="A")
+    a, b = nfet("MA", "X", "Y", gate="A", w=650), pfet("MB", "X", "Y", gate="B", w=1000)
+    same = pfet("MS", "X", "Y", gate="A", w=1000)
 
     # N gate of A at 5, P gate of B at 5, 6 and 7: clashes at 5 and 6 only
     for column, clashes in ((5, 1), (6, 1), (7, 0), (4, 1), (3, 0)):
         rows = {"n": [(a, 5, 4, 6, "X", "Y")], "p": [(b, column, column - 1, column + 1, "X", "Y")]}
-        assert gate_clashes(rows) == clashes
+        assert gate_clashes(rows, SPLITS) == clashes
 
         # The rows swapped
         swapped = {"n": [(b, column, column - 1, column + 1, "X", "Y")], "p": [(a, 5, 4, 6, "X", "Y")]}
-        assert gate_clashes(swapped) == clashes
+        assert gate_clashes(swapped, SPLITS) == clashes
 
-    # Gates of one net share the channel
-    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": [(same, 5, 4, 6, "X", "Y")]}) == 0
+    # Gates of one net share the contact
+    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": [(same, 5, 4, 6, "X", "Y")]},
+                        SPLITS) == 0
     assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")],
-                         "p": [(b, 4, 3, 5, "X", "Y"), (b, 6, 5, 7, "X", "Y")]}) == 2
-    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": []}) == 0
+                         "p": [(b, 4, 3, 5, "X", "Y"), (b, 6, 5, 7, "X", "Y")]}, SPLITS) == 2
+    assert gate_clashes({"n": [(a, 5, 4, 6, "X", "Y")], "p": []}, SPLITS) == 0
+
+
+def test_split_needs_room_on_both_sides():
+    # 0.42 um devices leave room for contacts at 0.93 and 1.53 um, and a
+    # 0.65 um nfet with a 0.42 um pfet at 1.16 and 1.70 um. A 1.00 um pfet
+    # allows no P contact above 1.165 um, so it clashes with either nfet.
+    cases = [((420, 420), 0), ((650, 420), 0), ((420, 1000), 1), ((650, 1000), 1),
+             ((650, 650), 1), ((420, 650), 0)]
+    for (n_width, p_width), expected in cases:
+        rows = {"n": [(nfet("MA", "X", "Y", gate="A", w=n_width), 5, 4, 6, "X", "Y")],
+                "p": [(pfet("MB", "X", "Y", gate="B", w=p_width), 5, 4, 6, "X", "Y")]}
+        assert gate_clashes(rows, SPLITS) == expected, (n_width, p_width)
+
+    # A wider neighbour on the same diffusion takes the room, in either order
+    narrow = nfet("MA", "X", "Y", gate="A")
+    wide = nfet("MW", "Y", "Z", gate="W", w=650)
+    p = pfet("MB", "X", "Y", gate="B", w=650)
+    for n_row in ([(narrow, 5, 4, 6, "X", "Y"), (wide, 8, 6, 9, "Y", "Z")],
+                  [(wide, 2, 1, 4, "Z", "Y"), (narrow, 5, 4, 6, "Y", "X")]):
+        assert gate_clashes({"n": n_row, "p": [(p, 5, 4, 6, "X", "Y")]}, SPLITS) == 1
 
 
 def test_separate_gates_by_hand():
-    a, b = nfet("MA", "X", "Y", gate="A"), pfet("MB", "X", "Y", gate="B")
+    a, b = nfet("MA", "X", "Y", gate="A", w=650), pfet("MB", "X", "Y", gate="B", w=1000)
 
     def gates(rows):
         return {row: [item[1:4] for item in placed] for row, placed in rows.items()}
@@ -350,19 +387,22 @@ def test_separate_gates_by_hand():
     for (n_gate, p_gate), expected in cases:
         rows = {"n": [(a, n_gate, n_gate - 1, n_gate + 1, "X", "Y")],
                 "p": [(b, p_gate, p_gate - 1, p_gate + 1, "X", "Y")]}
-        assert gates(separate_gates(rows)) == expected, (n_gate, p_gate)
+        assert gates(separate_gates(rows, SPLITS)) == expected, (n_gate, p_gate)
 
-    # N and P gates of one net stay
-    same = pfet("MS", "X", "Y", gate="A")
-    for column in (5, 6):
-        rows = {"n": [(a, 5, 4, 6, "X", "Y")], "p": [(same, column, column - 1, column + 1, "X", "Y")]}
-        assert separate_gates(rows) == rows
+    # N and P gates of one net stay, and so do gates that split a column
+    same = pfet("MS", "X", "Y", gate="A", w=1000)
+    narrow = pfet("MN", "X", "Y", gate="B")
+    for other in (same, narrow):
+        for column in (5, 6):
+            rows = {"n": [(a, 5, 4, 6, "X", "Y")],
+                    "p": [(other, column, column - 1, column + 1, "X", "Y")]}
+            assert separate_gates(rows, SPLITS) == rows
 
     # The row moves by as many columns from the moved gate on, and stays on its left
-    c, d = pfet("MC", "V", "W", gate="C"), pfet("MD", "Y", "Z", gate="D")
+    c, d = pfet("MC", "V", "W", gate="C", w=1000), pfet("MD", "Y", "Z", gate="D", w=1000)
     rows = {"n": [(a, 5, 4, 6, "X", "Y")],
             "p": [(c, 2, 1, 3, "V", "W"), (b, 6, 5, 7, "X", "Y"), (d, 8, 7, 9, "Y", "Z")]}
-    assert separate_gates(rows) == {
+    assert separate_gates(rows, SPLITS) == {
         "n": [(a, 5, 4, 6, "X", "Y")],
         "p": [(c, 2, 1, 3, "V", "W"), (b, 7, 5, 8, "X", "Y"), (d, 9, 8, 10, "Y", "Z")]}
 
@@ -370,13 +410,138 @@ def test_separate_gates_by_hand():
 def test_separate_gates_mends_the_leftmost_clash_first():
     # Moving MB from 4 to 5 brings MD onto MC at 9, so MD moves again. From
     # the right, MC would move first and end at 11 instead.
-    a, c = nfet("MA", "X", "Y", gate="A"), nfet("MC", "X", "Y", gate="C")
-    b, d = pfet("MB", "X", "Y", gate="B"), pfet("MD", "X", "Y", gate="D")
+    a, c = nfet("MA", "X", "Y", gate="A", w=650), nfet("MC", "X", "Y", gate="C", w=650)
+    b, d = pfet("MB", "X", "Y", gate="B", w=1000), pfet("MD", "X", "Y", gate="D", w=1000)
     rows = {"n": [(a, 3, 2, 4, "X", "Y"), (c, 9, 8, 10, "X", "Y")],
             "p": [(b, 4, 3, 5, "X", "Y"), (d, 8, 7, 9, "X", "Y")]}
-    assert separate_gates(rows) == {
+    assert separate_gates(rows, SPLITS) == {
         "n": [(a, 3, 2, 4, "X", "Y"), (c, 9, 8, 10, "X", "Y")],
         "p": [(b, 5, 3, 6, "X", "Y"), (d, 11, 8, 12, "X", "Y")]}
+
+
+# Expansion by demand
+
+def _row(*items):
+    return [(device, gate, gate - 1, gate + 1, left, right)
+            for device, gate, left, right in items]
+
+
+def test_a_cell_within_its_room_gets_no_columns():
+    # An inverter: one gate contact and Y crossing, against three columns of
+    # 0.42 um devices with two places each, room 3
+    n, p = inverter()
+    rows = {"n": [(n, 1, 0, 2, "VGND", "Y")], "p": [(p, 1, 0, 2, "VPWR", "Y")]}
+    assert window_demand(rows, SPLITS) == [(0, 2, 3, 2)]
+    assert demand_columns(rows, SPLITS) == {}
+    assert insert_columns(rows, {}) == rows
+
+    # A split column of A and B makes the demand 3, equal to the room
+    b = pfet("MP", "VPWR", "Y", gate="B")
+    split = {"n": rows["n"], "p": [(b, 1, 0, 2, "VPWR", "Y")]}
+    assert window_demand(split, SPLITS) == [(0, 3, 3, 2)]
+    assert demand_columns(split, SPLITS) == {}
+
+
+def test_window_demand_by_hand():
+    # Window 0 (columns 0 to 3) holds the gates of A, B and C in columns 1
+    # and 3 (A and B share column 1) and the crossing of Y, which is nearest
+    # between N column 2 and P column 2. Window 4 (columns 4 to 7) holds one
+    # gate, D in column 5. Full-width devices give one place a column.
+    a, b = nfet("MA", "VGND", "Y", gate="A", w=650), pfet("MB", "VPWR", "Y", gate="B", w=1000)
+    c = nfet("MC", "Y", "VGND", gate="C", w=650)
+    d = nfet("MD", "VGND", "Z", gate="D", w=650)
+    rows = {"n": [(a, 1, 0, 2, "VGND", "Y"), (c, 3, 2, 4, "Y", "VGND"),
+                  (d, 5, 4, 6, "VGND", "Z")],
+            "p": [(b, 1, 0, 2, "VPWR", "Y")]}
+    assert crossings(rows) == {"Y": 2}
+
+    # Columns 0 to 2 have both kinds at full width, 3 to 6 the nfet only
+    assert window_demand(rows, SPLITS) == [(0, 4, Fraction(5, 2), 1), (4, 1, Fraction(6, 2), 2)]
+
+    # 4 against 5/2 at half a contact a column needs 3 columns, in the window's middle
+    assert demand_columns(rows, SPLITS) == {2: 3}
+
+    # The windows swapped: the demand follows the gates
+    swapped = {"n": [(d, 1, 0, 2, "VGND", "Z"), (a, 5, 4, 6, "VGND", "Y"),
+                     (c, 7, 6, 8, "Y", "VGND")],
+               "p": [(b, 5, 4, 6, "VPWR", "Y")]}
+    assert [row[1] for row in window_demand(swapped, SPLITS)] == [1, 4, 0]
+    assert demand_columns(swapped, SPLITS) == {6: 3}
+
+    # The least places of a window, not those of its first column: column 0
+    # is empty, columns 1 to 3 hold the full-width pair
+    shifted = {"n": [(a, 2, 1, 3, "VGND", "Y")], "p": [(b, 2, 1, 3, "VPWR", "Y")]}
+    assert window_demand(shifted, SPLITS) == [(0, 3, Fraction(5, 2), 1)]
+    assert demand_columns(shifted, SPLITS) == {2: 1}
+
+
+def test_insert_columns_moves_everything_right_of_the_insertion():
+    a, b = nfet("M1", "A", "B"), nfet("M2", "B", "C")
+    rows = {"n": [(a, 1, 0, 2, "A", "B"), (b, 3, 2, 4, "B", "C")], "p": []}
+    assert insert_columns(rows, {2: 3, 4: 1}) == {
+        "n": [(a, 1, 0, 5, "A", "B"), (b, 6, 5, 8, "B", "C")], "p": []}
+    assert insert_columns(rows, {0: 2}) == {
+        "n": [(a, 3, 2, 4, "A", "B"), (b, 5, 4, 6, "B", "C")], "p": []}
+
+
+def test_expansion_keeps_whole_sites_shared_diffusion_and_breaks():
+    devices = maj3m()
+    trial = Placer(RULES, devices, seed=2, max_temperatures=3).anneal()
+    sites = []
+    for widening in range(5):
+        widened = widen(RULES, trial, widening) if widening else trial
+        assert isinstance(widened.sites, int) and widened.widening == widening
+        assert widened.sites * RULES.site_width >= COLUMNS.x(widened.last_column)
+        check_placement(widened, devices, COLUMNS, SPLITS)
+
+        # Neighbours that shared diffusion still do, breaks stay breaks
+        for row in ("n", "p"):
+            packed = sorted((item.left, item.right, item.device.name)
+                            for item in trial.packed if item.row == row)
+            moved = {item.device.name: (item.left, item.right)
+                     for item in widened.devices if item.row == row}
+            for (_, right, first), (left, _, second) in zip(packed, packed[1:]):
+                assert (moved[first][1] == moved[second][0]) == (right == left)
+        sites.append(widened.sites)
+
+    # Each quarter step adds columns, and four add the paper's whole figure
+    assert sites == sorted(sites) and sites[-1] > sites[0]
+    separated = {row: [(item.device, item.gate, item.left, item.right, item.left_net,
+                        item.right_net) for item in trial.packed if item.row == row]
+                 for row in ("n", "p")}
+    figure = expansion(net_terminals(separated, COLUMNS, terminal_rows(RULES)), RULES, trial.beta)
+    widest = widen(RULES, trial, 4)
+    assert widest.budget.expansion - trial.budget.expansion == pytest.approx(
+        figure / COLUMNS.pitch, abs=1)
+
+
+def test_budget_by_hand():
+    # Row p: two objects with a break, columns 0 to 2 and 5 to 7; the break
+    # takes 3 columns. Separation added 2 columns and expansion 4.
+    a, b = pfet("M1", "VPWR", "Y"), pfet("M2", "VPWR", "Z")
+    n = nfet("M3", "VGND", "Y")
+    rows = {"n": [(n, 1, 0, 2, "VGND", "Y")], "p": [(a, 1, 0, 2, "VPWR", "Y"), (b, 6, 5, 7, "VPWR", "Z")]}
+    separated = {"n": rows["n"], "p": [(a, 1, 0, 2, "VPWR", "Y"), (b, 8, 7, 9, "VPWR", "Z")]}
+    expanded = {"n": rows["n"], "p": [(a, 1, 0, 2, "VPWR", "Y"), (b, 12, 11, 13, "VPWR", "Z")]}
+    assert budget(rows, COLUMNS, separated, expanded) == Budget(5, 3, 2, 4)
+    assert str(Budget(5, 3, 2, 4)) == "5 gate, 3 break, 2 separation and 4 expansion columns"
+
+
+# Cut term
+
+def test_cut_excess_by_hand():
+    # A spans columns 1 (its N gate) to 5 (P diffusion), C 3 to 4 (two
+    # gates), B only column 2. The cuts after columns 1 to 4 carry 1, 1, 2
+    # and 1 nets.
+    a = nfet("MA", "VGND", "B", gate="A")
+    b = nfet("MB", "B", "VGND", gate="C")
+    c = pfet("MC", "VPWR", "A", gate="C")
+    rows = {"n": [(a, 1, 0, 2, "VGND", "B"), (b, 4, 2, 5, "B", "VGND")],
+            "p": [(c, 3, 2, 5, "VPWR", "A")]}
+    assert cut_excess(rows, tracks=0) == 5
+    assert cut_excess(rows, tracks=1) == 1
+    assert cut_excess(rows, tracks=2) == 0
+    assert cut_excess({"n": [], "p": []}) == 0
 
 
 # Parameters
@@ -390,6 +555,7 @@ def test_bad_parameters():
         ({"w1": True}, "w1 must be an integer or a Fraction, not True"),
         ({"moves_per_object": 0}, "moves per object must be a whole number of at least 1, not 0"),
         ({"group": 0}, "group size must be a whole number of at least 1, not 0"),
+        ({"whole": 0}, "whole-cell trials must be a whole number of at least 1, not 0"),
     ]
     for options, message in cases:
         with pytest.raises(PlaceError, match=message):
@@ -408,11 +574,26 @@ def test_bad_parameters():
 def test_place_sorts_trials():
     devices = maj3m()
     results = place(RULES, devices, trials=3)
-    keys = [(result.sites, result.cost, result.seed) for result in results]
+    keys = [(result.sites, result.cost, result.method, result.seed) for result in results]
     assert keys == sorted(keys)
     assert sorted(result.seed for result in results) == [1, 2, 3]
     for result in results:
-        check_placement(result, devices, COLUMNS)
+        check_placement(result, devices, COLUMNS, SPLITS)
+
+
+def test_place_gives_the_same_trials_in_a_pool():
+    devices = two_nands()
+    alone = place(RULES, devices, trials=2, group=4, max_temperatures=3)
+    with multiprocessing.get_context("fork").Pool(2) as pool:
+        pooled = place(RULES, devices, trials=2, group=4, pool=pool, max_temperatures=3)
+    assert [columns_and_nets(item) for item in alone] == [columns_and_nets(item) for item in pooled]
+    assert sorted((item.method, item.seed) for item in alone) == [
+        ("groups", 1), ("groups", 2), ("whole", 1), ("whole", 2)]
+
+    # Fewer trials annealed whole
+    fewer = place(RULES, devices, trials=2, group=4, whole=1, max_temperatures=3)
+    assert sorted((item.method, item.seed) for item in fewer) == [
+        ("groups", 1), ("groups", 2), ("whole", 1)]
 
 
 # Groups
@@ -460,21 +641,35 @@ def test_arrange_puts_first_the_half_sharing_more_nets(monkeypatch):
 def test_place_groups_is_legal_and_repeats():
     devices = two_nands()
     first = place_groups(RULES, devices, 4, seed=3)
-    check_placement(first, devices, COLUMNS)
+    check_placement(first, devices, COLUMNS, SPLITS)
     again = place_groups(RULES, devices, 4, seed=3)
     assert columns_and_nets(first) == columns_and_nets(again)
-    assert (first.cost, first.sites, first.seed) == (again.cost, again.sites, 3)
+    assert (first.cost, first.sites, first.seed, first.method) == \
+        (again.cost, again.sites, 3, "groups")
 
-    # The two NAND2 blocks lie side by side, a diffusion break apart
-    ends = {}
-    for item in first.devices:
-        ends.setdefault(item.device.name[:2], []).extend((item.left, item.right))
-    (_, left_end), (right_start, _) = sorted((min(columns), max(columns)) for columns in ends.values())
-    assert right_start - left_end >= COLUMNS.break_gap
+    # place uses it for a cell of more transistors than the group, beside the whole-cell trial
+    grouped = place(RULES, devices, trials=1, group=4)
+    assert sorted(item.method for item in grouped) == ["groups", "whole"]
+    (from_place,) = [item for item in grouped if item.method == "groups"]
+    assert columns_and_nets(from_place) == columns_and_nets(place_groups(RULES, devices, 4, seed=1))
 
-    # place uses it for a cell of more transistors than the group
-    (grouped,) = place(RULES, devices, trials=1, group=4)
-    assert columns_and_nets(grouped) == columns_and_nets(place_groups(RULES, devices, 4, seed=1))
+
+def test_groups_share_diffusion_where_their_ends_meet():
+    a, b = (nfet("MA", "VGND", "Y"),), (nfet("MB", "Y", "Z"),)
+    left = {"n": [((a[0], "VGND", "Y"),)], "p": []}
+
+    # The next group starts on Y, or ends on it and is mirrored
+    c = nfet("MC", "Z", "W")
+    starts = {"n": [((b[0], "Y", "Z"),), ((c, "Z", "W"),)], "p": []}
+    ends = {"n": [((c, "W", "Z"),), ((b[0], "Z", "Y"),)], "p": []}
+    assert _shared_ends(left, starts) == 1
+    assert _shared_ends(left, ends) == 0
+    assert _mirrored(ends["n"]) == starts["n"]
+    assert _shared_ends({"n": [], "p": []}, starts) == 0
+
+    # Packed as one row, the shared end needs no break
+    packed = pack_row(left["n"] + starts["n"], COLUMNS)
+    assert [item[2:4] for item in packed] == [(0, 2), (2, 4), (4, 6)]
 
 
 def test_place_groups_only_cells_larger_than_the_group(monkeypatch):
@@ -492,5 +687,5 @@ def test_place_groups_only_cells_larger_than_the_group(monkeypatch):
         (result,) = place(RULES, devices, trials=1, group=group)
         assert columns_and_nets(result) == columns_and_nets(flat)
     assert limits == []
-    place(RULES, devices, trials=1, group=7)
+    assert len(place(RULES, devices, trials=1, group=7)) == 2
     assert limits == [7]

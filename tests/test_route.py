@@ -77,8 +77,8 @@ def test_conflicts_follow_the_spacing_rules(rules):
     pairs = [
         ("li1", grid.nodes[("li1", 3, 380)], grid.nodes[("li1", 3, 720)]),
         ("met1", element(grid, ("mcon", 0, 1160, "h")), element(grid, ("mcon", 0, 1530, "h"))),
-        ("poly", element(grid, ("wire", ("gate", "MN"), ("poly", 1, 1160))),
-         element(grid, ("licon", 3, "v", 0))),
+        ("poly", element(grid, ("wire", ("gate", "MN"), ("poly", 1, 930))),
+         element(grid, ("licon", 3, "v", 0, 1160, 1160))),
     ]
     for layer, a, b in pairs:
         (box_a,), boxes_b = shapes_on(a, layer), shapes_on(b, layer)
@@ -166,8 +166,10 @@ def test_cut_neighbours_follow_the_cut_spacing(rules):
         assert router.cut_neighbours(item.index) == expected, item.name
 
     # licon cuts 160 nm apart are neighbours, 190 nm apart are not (licon.2 is 170 nm)
-    near = element(grid, ("licon", 3, "h", -60)), element(grid, ("licon", 4, "v", 60))
-    far = element(grid, ("licon", 3, "h", 60)), element(grid, ("licon", 5, "h", 0))
+    near = (element(grid, ("licon", 3, "h", -60, 1160, 1160)),
+            element(grid, ("licon", 4, "v", 60, 1160, 1160)))
+    far = (element(grid, ("licon", 3, "h", 60, 1160, 1160)),
+           element(grid, ("licon", 5, "h", 0, 1160, 1160)))
     assert _distance_squared(cut(near[0]), cut(near[1])) == 160 ** 2
     assert _distance_squared(cut(far[0]), cut(far[1])) == 190 ** 2
     assert near[1].index in router.cut_neighbours(near[0].index)
@@ -302,7 +304,7 @@ def test_contact_spreads(rules, nets, expected):
 @pytest.fixture(scope="module")
 def maj3m(rules):
     subckt = read_cell(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
-    return subckt, generate(rules, subckt, trials=2, beta=Fraction(1))
+    return subckt, generate(rules, subckt, trials=4, beta=Fraction(1))
 
 
 def test_unroutable_cell_names_its_nets(rules, maj3m):
@@ -360,3 +362,58 @@ def test_maj3m_1_routes(rules, maj3m):
         assert all(group & reached for group in groups), net
 
     assert set(generated.cell.pins) == pins
+
+
+# Gate contacts from the rules
+
+def wide_inverter(n_width, p_width, sites=3):
+    n = Device("MN", "sky130_fd_pr__nfet_01v8", "Y", "A", "VGND", "VNB", n_width, 150, 1, 0)
+    p = Device("MP", "sky130_fd_pr__pfet_01v8_hvt", "Y", "A", "VPWR", "VPB", p_width, 150, 1, 0)
+    devices = (PlacedDevice(n, "n", 1, 0, 2, "VGND", "Y"), PlacedDevice(p, "p", 1, 0, 2, "VPWR", "Y"))
+    return Placement(devices, sites, Fraction(0), 0, 1, Fraction(2), 2)
+
+
+@pytest.mark.parametrize("widths, heights", [
+    ((420, 420), [930, 1160, 1530]),
+    ((650, 420), [1160, 1530, 1700]),
+    ((650, 1000), [1160]),
+    ((420, 1000), [930, 1160]),
+], ids=["narrow", "wide nfet", "full width", "wide pfet"])
+def test_contact_heights_follow_the_devices(rules, widths, heights):
+    grid = Grid(rules, wide_inverter(*widths), 3, INVERTER_PORTS)
+    assert grid.poly_levels[1] == heights
+
+    # Every contact offered lies at a height legal for its own offset; beside
+    # full-width devices the offsets of column 4 differ (0.93 to 1.745,
+    # 0.93 to 1.29 and 1.09 to 1.215 um)
+    for item in grid.elements:
+        if item.kind == "via" and item.layer == "licon":
+            _, column, _, offset, y, level = item.name
+            bounds = grid.contact_heights[column][offset]
+            assert bounds.low <= y <= bounds.high, item.name
+            assert len(shapes_on(item, "licon")) == 1
+            li1 = shapes_on(item, "li1")
+            assert any(box[1] <= level <= box[3] for box in li1), item.name
+
+
+def test_split_column_contacts_each_gate_on_its_side(rules):
+    # The N gate of A and the P gate of B share column 1
+    n = Device("MN", "sky130_fd_pr__nfet_01v8", "Y", "A", "VGND", "VNB", 420, 150, 1, 0)
+    p = Device("MP", "sky130_fd_pr__pfet_01v8_hvt", "Y", "B", "VPWR", "VPB", 420, 150, 1, 0)
+    devices = (PlacedDevice(n, "n", 1, 0, 2, "VGND", "Y"), PlacedDevice(p, "p", 1, 0, 2, "VPWR", "Y"))
+    placement = Placement(devices, 5, Fraction(0), 0, 1, Fraction(2), 2)
+    ports = ("A", "B", "Y", "VGND", "VPWR", "VNB", "VPB")
+    routed = route(rules, placement, 5, ports)
+
+    heights = {}
+    for net in ("A", "B"):
+        heights[net] = sorted(routed.grid.elements[index].y for index in routed.nets[net]
+                              if routed.grid.elements[index].layer == "licon")
+    assert heights["A"] and heights["B"]
+    assert max(heights["A"]) < min(heights["B"])
+
+    # Their poly keeps poly.2 apart
+    poly = {net: [box for index in routed.nets[net] for layer, box in routed.grid.elements[index].shapes
+                  if layer == "poly"] for net in ("A", "B")}
+    gap = min(_distance_squared(a, b) for a in poly["A"] for b in poly["B"])
+    assert gap >= rules["poly.2"] ** 2

@@ -17,9 +17,9 @@ module nachain_dicelat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
             Q = D;
 
     specify
-        (D => Q) = (0.3351, 0.5495);
-        (posedge GATE => (Q +: D)) = (0.3038, 0.3199);
-        $setuphold (negedge GATE, D, 0.7821, -0.4714);
+        (D => Q) = (0.3051, 0.4739);
+        (posedge GATE => (Q +: D)) = (0.2764, 0.2989);
+        $setuphold (negedge GATE, D, 0.7389, -0.4702);
         $width (posedge GATE, 0.8343);
     endspecify
 endmodule

@@ -14,8 +14,8 @@ module nachain_maj3m_1 (X, A, B, C, VPWR, VGND, VPB, VNB);
     assign X = (A&B) | (A&C) | (B&C);
 
     specify
-        (A => X) = (0.2125, 0.4093);
-        (B => X) = (0.2108, 0.4106);
-        (C => X) = (0.2045, 0.3582);
+        (A => X) = (0.2070, 0.3869);
+        (B => X) = (0.2048, 0.3933);
+        (C => X) = (0.2015, 0.3507);
     endspecify
 endmodule

@@ -17,9 +17,9 @@ module nachain_tmrlat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
             Q = D;
 
     specify
-        (D => Q) = (0.4530, 0.5400);
-        (posedge GATE => (Q +: D)) = (0.4289, 0.4627);
-        $setuphold (negedge GATE, D, 0.3567, -0.2926);
+        (D => Q) = (0.4190, 0.5173);
+        (posedge GATE => (Q +: D)) = (0.4065, 0.4640);
+        $setuphold (negedge GATE, D, 0.3708, -0.2851);
         $width (posedge GATE, 0.8343);
     endspecify
 endmodule

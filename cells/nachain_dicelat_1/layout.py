@@ -8,11 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from nachain.generate import cell_main  # noqa: E402
 
 # Trials use seeds 1 to TRIALS. The cell is placed in groups of at most GROUP
-# transistors, because one annealing of all of them leaves too many nets
-# across the middle of the cell for its tracks (doc/generator.rst, Groups).
+# transistors, and WHOLE trials are also annealed as a whole. A whole-cell
+# anneal of this latch has not routed in any trial so far (doc/generator.rst,
+# Groups), so only a few are kept, to hold generation time down.
 TRIALS = 20
 BETA = 2
-GROUP = 9
+GROUP = 8
+WHOLE = 5
 
 if __name__ == "__main__":
-    cell_main(__file__, trials=TRIALS, beta=BETA, group=GROUP)
+    cell_main(__file__, trials=TRIALS, beta=BETA, group=GROUP, whole=WHOLE)

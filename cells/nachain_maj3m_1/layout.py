@@ -1,6 +1,5 @@
 """Layout of nachain_maj3m_1, generated from its CDL by the placer and router."""
 
-import argparse
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -8,9 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from nachain.generate import WIDENINGS, GenerateError, generate  # noqa: E402
+from nachain.generate import WIDENINGS, cell_main, generate  # noqa: E402
 from nachain.netlist import read_cell  # noqa: E402
-from nachain.place import PlaceError  # noqa: E402
 from nachain.rules import load_rules  # noqa: E402
 
 NAME = "nachain_maj3m_1"
@@ -30,21 +28,5 @@ def draw(rules, subckt):
     return build(rules, subckt).cell
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Generate {NAME}")
-    parser.add_argument("-o", "--output", default=str(ROOT / "build" / "gds" / f"{NAME}.gds"))
-    parser.add_argument("--trials", type=int, default=TRIALS)
-    parser.add_argument("--beta", type=Fraction, default=BETA)
-    parser.add_argument("--widenings", type=int, default=WIDENINGS)
-    args = parser.parse_args(argv)
-    try:
-        generated = build(load_rules(), read_cell(CDL, NAME), args.trials, args.beta,
-                          args.widenings)
-    except (GenerateError, PlaceError) as error:
-        sys.exit(f"error: {error}")
-    print(generated.report())
-    print(generated.cell.write(args.output))
-
-
 if __name__ == "__main__":
-    main()
+    cell_main(__file__, trials=TRIALS, beta=BETA)

@@ -80,7 +80,8 @@ and has a row in `signoff/pending`.
 | `nachain/chain.py` | diffusion graphs, clusters, Euler chainings, the reorder move and the brute-force reference |
 | `nachain/place.py` | simulated-annealing placement of the chains in the two diffusion rows |
 | `nachain/route.py` | grid router on poly, li1 and met1, with pin access reservations |
-| `nachain/generate.py` | trials, widening and drawing of a generated cell |
+| `nachain/contacts.py` | legal gate contact heights between the rows, from the rules |
+| `nachain/generate.py` | trials in a pool of workers, expansion steps and drawing of a generated cell |
 | `nachain/draw.py` | klayout.db writer |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
 | `nachain/write_bench.py` | the latches' write testbench, run by `signoff` at each corner |

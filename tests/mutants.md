@@ -56,6 +56,9 @@ and does not fail CI.
 | char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:40 | `tests/test_char_arcs.py::test_verilog_reproduced` |
 | char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:168 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
 | char_values_marker_doubled | the printed values are read after the first of two values markers | nachain/char/ngspice.py:182 | `tests/test_char.py::test_printed_values_by_hand` |
+| contacts_p_spacing_licon14_only | a P diffusion is held to licon.14 alone, without licon.9 and psdm.5a | nachain/contacts.py:65 | `tests/test_contacts.py` |
+| contacts_side_boxes_ignored | a diffusion box beside the licon counts as if it lay straight under or over it | nachain/contacts.py:59 | `tests/test_contacts.py` |
+| contacts_split_gap_poly2_only | a split column needs only poly.2 between the contact centres, not the pads | nachain/contacts.py:74 | `tests/test_contacts.py` |
 | decks_klayout_area_as_length | KLayout areas in um2 are scaled like lengths | nachain/decks.py:150 | `tests/test_decks.py::test_klayout_values` |
 | decks_klayout_comments_read | commented KLayout outputs are read as rules | nachain/decks.py:127 | `tests/test_decks.py::test_klayout_values` |
 | decks_magic_area_scaled_once | Magic area values are scaled once, like lengths | nachain/decks.py:255 | `tests/test_decks.py::test_magic_scale` |
@@ -72,17 +75,19 @@ and does not fail CI.
 | draw_fractional_coordinate_truncated | a fractional coordinate is truncated to whole units | nachain/draw.py:53 | `tests/test_draw.py::test_bad_coordinate_is_refused[half-x0]` |
 | draw_gate_pad_edge_refused | a gate pad whose edge meets the gate edge is refused | nachain/draw.py:140 | `tests/test_draw.py::test_gate_pad_covering_gate[60]` |
 | draw_gate_pad_no_abs | a gate pad left of its gate is never refused | nachain/draw.py:140 | `tests/test_draw.py::test_gate_pad_must_cover_gate[-65]` |
-| draw_hvtp_to_nwell_top | hvtp drawn up to the nwell top instead of the cell top | nachain/draw.py:225 | `tests/test_draw.py::test_finish_draws_implants` |
+| draw_hvtp_to_nwell_top | hvtp drawn up to the nwell top instead of the cell top | nachain/draw.py:249 | `tests/test_draw.py::test_finish_draws_implants` |
 | draw_mcon_spread_unchecked | mcon draws any spread other than h as v | nachain/draw.py:151 | `tests/test_draw.py::test_enclosure_direction_must_be_h_or_v[x-mcon-where1]` |
 | draw_no_grid_check | manufacturing grid check deleted from units() | nachain/draw.py:58 | `tests/test_draw.py::test_bad_coordinate_is_refused[off_grid-x0]` |
+| draw_npc_template_band | the npc band stays the template's and leaves contacts outside the channel uncovered | nachain/draw.py:255 | `tests/test_draw.py::test_npc_band_covers_every_poly_contact` |
 | draw_pin_drawn_before_check | a refused pin leaves its shapes behind | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[left-ordered]` |
 | draw_pin_label_unchecked | a pin label outside its pin shape is accepted | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[above-reversed]` |
 | draw_sites_zero_accepted | sites <= 0 changed to sites < 0 | nachain/draw.py:35 | `tests/test_draw.py::test_sites_must_be_a_positive_whole_number[0]` |
 | draw_write_error_unwrapped | write() wraps only RuntimeError, not OSError | nachain/draw.py:245 | `tests/test_draw.py::test_write_to_unwritable_path_is_refused[proc_directory]` |
+| generate_first_routed_drawn | the first candidate that routes is drawn, without comparing the access points of the others of its size | nachain/generate.py:219 | `tests/test_generate.py::test_most_accessible_of_the_smallest_is_drawn` |
 | generate_gap_fill_closes_spacing | gap_fill also closes a gap of exactly the spacing | nachain/generate.py:87 | `tests/test_generate.py::test_gap_fill_closes_gaps_below_the_spacing[140]` |
 | generate_no_access_li1 | the li1 square of an mcon at each access point is not drawn | nachain/generate.py:69 | `tests/test_generate.py::test_access_points_are_covered_by_li1` |
-| generate_no_licon | the drawn cell leaves out every licon of the routing | nachain/generate.py:21 | `tests/test_generate.py::test_drawn_shapes_cover_the_routing` |
-| generate_returns_none | generate() returns nothing instead of raising when no trial routes | nachain/generate.py:149 | `tests/test_generate.py::test_failed_routing_is_not_drawn` |
+| generate_no_licon | the drawn cell leaves out every licon of the routing | nachain/generate.py:31 | `tests/test_generate.py::test_drawn_shapes_cover_the_routing` |
+| generate_returns_none | generate() returns nothing instead of raising when no trial routes | nachain/generate.py:227 | `tests/test_generate.py::test_failed_routing_is_not_drawn` |
 | latch_dice_shared_gate_inverter | the DICE latch shares one GATE inverter between the pfets of X3 and X4 | cells/nachain_dicelat_1/nachain_dicelat_1.cdl:24 | `tests/test_latches.py::test_cdl_matches_its_description[nachain_dicelat_1]` |
 | lef_areaid_none_accepted | the areaid_sc count check refuses only more than one shape | nachain/lef.py:61 | `tests/test_lef.py::test_refused[areaid-missing]` |
 | lef_body_names_on_li1 | li1 labels may use the body names VPB and VNB | nachain/lef.py:225 | `tests/test_lef.py::test_refused[li1-VPB]` |
@@ -124,26 +129,36 @@ and does not fail CI.
 | place_arrange_unordered | arrange keeps the order of each bisection instead of putting first the half that shares more nets with the groups on its left | nachain/place.py:361 | `tests/test_place.py::test_arrange_puts_first_the_half_sharing_more_nets` |
 | place_break_gap_rounds_down | the break gap in columns is rounded down, so a break is narrower than difftap.3 | nachain/place.py:87 | `tests/test_place.py::test_columns_of_the_rule_table` |
 | place_break_gap_short | objects without a shared net are packed one column closer than the break needs | nachain/place.py:154 | `tests/test_place.py::test_pack_row_break` |
-| place_check_no_gate_clash | check_placement accepts N and P gates of different nets one column apart or in one column | nachain/place.py:600 | `tests/test_place.py::test_check_placement_refuses_gate_clashes` |
-| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:263 | `tests/test_place.py::test_gate_clashes_by_hand` |
+| place_check_no_gate_clash | check_placement accepts N and P gates of different nets one column apart or in one column where the devices leave room for one contact | nachain/place.py:835 | `tests/test_place.py::test_check_placement_refuses_gate_clashes` |
+| place_clash_same_net | gate clashes count neighbouring N and P gates of the same net | nachain/place.py:325 | `tests/test_place.py::test_gate_clashes_by_hand` |
 | place_contact_beside_narrower | at a width change the shared contact is placed beside the narrower gate | nachain/place.py:160 | `tests/test_place.py::test_pack_row_width_change` |
+| place_cut_at_tracks | the cut term counts a cut that carries exactly as many nets as tracks | nachain/place.py:400 | `tests/test_place.py::test_cut_excess_by_hand` |
+| place_demand_at_room | a window whose demand equals its room gets columns | nachain/place.py:489 | `tests/test_place.py::test_a_cell_within_its_room_gets_no_columns` |
+| place_demand_first_window_only | the least places of a window are taken from its first column only | nachain/place.py:477 | `tests/test_place.py::test_window_demand_by_hand` |
+| place_demand_no_crossings | the demand leaves out the row-to-row crossings | nachain/place.py:475 | `tests/test_place.py::test_window_demand_by_hand` |
 | place_expansion_width | the expansion sums each net's width instead of its height | nachain/place.py:255 | `tests/test_place.py::test_expansion_by_hand` |
-| place_group_at_size | place groups a cell of exactly the group size as well | nachain/place.py:637 | `tests/test_place.py::test_place_groups_only_cells_larger_than_the_group` |
-| place_groups_no_break | place_groups starts the next group on the last column of the one before, without a diffusion break | nachain/place.py:387 | `tests/test_place.py::test_place_groups_is_legal_and_repeats` |
+| place_group_at_size | place groups a cell of exactly the group size as well | nachain/place.py:883 | `tests/test_place.py::test_place_groups_only_cells_larger_than_the_group` |
+| place_groups_ends_compared_wrong | the next group's ends are compared on its last object instead of its first | nachain/place.py:590 | `tests/test_place.py::test_groups_share_diffusion_where_their_ends_meet` |
+| place_insert_after_position | columns inserted before a column leave that column where it was | nachain/place.py:499 | `tests/test_place.py::test_insert_columns_moves_everything_right_of_the_insertion` |
 | place_mirror_keeps_order | a mirrored subchain swaps each transistor's nets but keeps the transistor order | nachain/place.py:137 | `tests/test_place.py::test_moves_keep_a_legal_placement[maj3m_1]` |
 | place_overlap_accepted | the placement check accepts diffusion that overlaps by one column | nachain/place.py:467 | `tests/test_place.py::test_check_placement_refuses` |
 | place_rmst_largest_step | a rectilinear tree edge counts only the larger of its x and y steps | nachain/place.py:206 | `tests/test_place.py::test_rmst_length_by_hand` |
 | place_separate_moves_left_contact | separate_gates moves the moved gate's left contact with it | nachain/place.py:294 | `tests/test_place.py::test_separate_gates_by_hand` |
 | place_separate_moves_left_gate | separate_gates moves the left-hand gate of a clash past the right-hand one, instead of the right-hand gate | nachain/place.py:274 | `tests/test_place.py::test_separate_gates_by_hand` |
-| place_separate_rightmost_first | separate_gates mends the rightmost clash first | nachain/place.py:272 | `tests/test_place.py::test_separate_gates_mends_the_leftmost_clash_first` |
+| place_separate_rightmost_first | separate_gates mends the rightmost clash first | nachain/place.py:338 | `tests/test_place.py::test_separate_gates_mends_the_leftmost_clash_first` |
+| place_split_always_fits | every N and P gate of different nets may split a column, whatever their widths | nachain/place.py:298 | `tests/test_place.py::test_check_placement_refuses_gate_clashes` |
 | place_stretch_rounds_down | the stretched column is rounded down instead of half up | nachain/place.py:190 | `tests/test_place.py::test_stretch_rounds_half_up` |
-| place_trials_largest_first | place returns its trials largest first | nachain/place.py:643 | `tests/test_place.py::test_place_sorts_trials` |
+| place_trials_largest_first | place returns its trials largest first | nachain/place.py:891 | `tests/test_place.py::test_place_sorts_trials` |
+| place_widening_ignored | the quarter steps past the demand add nothing | nachain/place.py:523 | `tests/test_place.py::test_expansion_keeps_whole_sites_shared_diffusion_and_breaks` |
+| place_widest_gate_column_only | the clash test reads the widths of the devices on the gate column only, not the neighbours whose diffusion reaches it | nachain/place.py:327 | `tests/test_place.py::test_split_needs_room_on_both_sides` |
 | read_access_other_master | read_access refuses an access point only when both its master and its pin are foreign, so a point of another master on a pin of the same name passes on to the shape check | flow/pinaccess/read_access.py:128 | `tests/test_pinaccess_read.py::test_point_of_another_pin_fails[other_master]` |
 | readback_token_before_name | the read-back takes the token before a nachain cell name as the instance name | flow/showcase/readback.py:86 | `tests/test_showcase.py::test_instance_right_after_a_block` |
 | route_block_skips_owner | an owned element blocks its conflict set but stays open to other nets itself | nachain/route.py:527 | `tests/test_route.py::test_owned_element_refuses_other_nets` |
-| route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:496 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
+| route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:565 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
 | route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
+| route_contacts_past_bounds | poly contacts are offered at every height of the column, legal or not | nachain/route.py:427 | `tests/test_route.py::test_contact_heights_follow_the_devices` |
 | route_cut_neighbours_licon_only | cut_neighbours finds licon neighbours only, never mcon | nachain/route.py:881 | `tests/test_route.py::test_cut_neighbours_follow_the_cut_spacing` |
+| route_n_gate_to_highest | an N gate reaches up to the highest poly node of its column, past a P gate's contact | nachain/route.py:372 | `tests/test_route.py::test_split_column_contacts_each_gate_on_its_side` |
 | route_net_ignores_shut_cuts | route_net lets a net use two vias whose cuts are closer than the cut spacing | nachain/route.py:934 | `tests/test_route.py::test_route_net_keeps_its_cuts_apart` |
 | route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:932 | `tests/test_route.py::test_maj3m_1_routes` |
 | route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:729 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
@@ -179,7 +194,7 @@ and does not fail CI.
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-167 of 167 planted faults are caught.
+182 of 182 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
