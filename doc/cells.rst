@@ -82,28 +82,31 @@ The pins hold these on-grid access points in OpenROAD's count
    :widths: 15 25 60
 
    * - Pin
-     - Track column (um)
-     - Rows of its access points (um)
+     - Reserved track column (um)
+     - Rows of its on-grid points (um)
    * - A
-     - 1.15
-     - 1.53 and 1.87
+     - 0.69
+     - 1.53 and 1.87 (4 points)
    * - B
      - 3.45
-     - 1.19 and 1.53
+     - 1.19 and 1.53 (3 points)
    * - C
-     - 3.91
-     - 0.85, 1.19, 1.53 and 1.87
+     - 1.15
+     - 1.87 and 2.21
    * - X
      - 0.23
      - 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21
 
-A has 2 on-grid points where sky130_fd_sc_hd__maj3_1's A has 4, which is a
-row of signoff/pending.
+C has 2 on-grid points, as many as sky130_fd_sc_hd__maj3_1's C, where the
+cell had 4 before the generator's density repair. That loss is a row of
+signoff/pending.
 
-The cell is 9 sites wide (4.14 by 2.72 um, 11.261 um2), one site more than
-sky130_fd_sc_hd__maj3_1 (8 sites, 10.01 um2). Against maj3_1 its worst delay
-is 1.04 times, its worst energy 1.22 times and its worst input capacitance
-1.23 times (reports/kit_comparison.md), each a row of signoff/pending.
+The cell is 8 sites wide (3.68 by 2.72 um, 10.010 um2), as
+sky130_fd_sc_hd__maj3_1 is. Its gate contacts sit at 0.93, 1.16 and 1.53 um
+(doc/generator.rst, Routing). Against maj3_1 its worst delay is 0.99 times,
+its worst energy 1.10 times and its worst input capacitance 1.21 times
+(reports/kit_comparison.md). The energy and capacitance ratios are rows of
+signoff/pending.
 
 nachain_maj3m_2 (not built yet)
 -------------------------------
@@ -228,12 +231,16 @@ The node map gives every net of the CDL that is not a port.
    * - GN4
      - Complement of GATE, gate of X4's transmission-gate pfet
 
-The generator places the cell in groups of at most nine transistors at beta
-2 (doc/generator.rst, Groups). Of the 20 trials in order of area, seed 14 is
-the first that routes, at 50 sites (23.00 by 2.72 um, 62.560 um2). That is
-4.2 times sky130_fd_sc_hd__dlxtp_1's 12 sites and 15.01 um2, for 36
-transistors against its 16. No trial routes at beta 1. The pins hold these
-on-grid access points in OpenROAD's count (reports/pin_access_openroad.md).
+The generator places the cell in groups of at most eight transistors at beta
+2 (doc/generator.rst, Groups). The smallest candidate that routes is seed 7
+of the grouped trials, at its demand plus three quarter steps of the paper's
+expansion, in 42 sites (19.32 by 2.72 um, 52.550 um2). That is 3.5 times
+sky130_fd_sc_hd__dlxtp_1's 12 sites and 15.01 um2, for 36 transistors
+against its 16, and a row of signoff/pending against the 32 sites that the
+density repair set out to reach. Groups of 10 to 14 routed seed 9 in 41
+sites, but OpenROAD then found one on-grid access point on D. The pins hold
+these on-grid access points in OpenROAD's count
+(reports/pin_access_openroad.md).
 
 .. list-table::
    :header-rows: 1
@@ -243,17 +250,14 @@ on-grid access points in OpenROAD's count (reports/pin_access_openroad.md).
      - Rows of its on-grid points (um)
      - sky130_fd_sc_hd__dlxtp_1
    * - D
-     - 0.85 and 1.19
+     - 1.53 and 1.87
      - 1.19
    * - GATE
-     - 0.85 and 1.19
+     - 1.19, 1.53 and 1.87
      - 1.19 and 1.53
    * - Q
-     - 1.87 and 2.21
+     - 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21
      - 0.51, 1.87 and 2.21
-
-Q has one on-grid point fewer than the kit's, which is a row of
-signoff/pending.
 
 nachain_dicelat_2 (not built yet)
 ---------------------------------
@@ -379,9 +383,11 @@ writes, and it is held to the same bound as the DICE latches.
      - Voter output, the complement of the majority, drives the output inverter
 
 The generator places the cell in groups of at most twelve transistors at
-beta 2. Of the 20 trials in order of area, seed 2 is the first that routes,
-at 53 sites (24.38 by 2.72 um, 66.314 um2), 4.4 times
-sky130_fd_sc_hd__dlxtp_1's 15.01 um2.
+beta 2. The smallest candidate that routes is seed 13 of the grouped trials,
+at its demand plus two quarter steps of the paper's expansion, in 40 sites
+(18.40 by 2.72 um, 50.048 um2), 3.3 times sky130_fd_sc_hd__dlxtp_1's
+15.01 um2 and a row of signoff/pending against the 38 sites that the density
+repair set out to reach.
 
 .. list-table::
    :header-rows: 1
@@ -391,10 +397,10 @@ sky130_fd_sc_hd__dlxtp_1's 15.01 um2.
      - Rows of its on-grid points (um)
      - sky130_fd_sc_hd__dlxtp_1
    * - D
-     - 1.53 and 1.87
+     - 1.53, 1.87 and 2.21
      - 1.19
    * - GATE
-     - 1.19 and 1.53
+     - 0.51, 0.85 and 1.19
      - 1.19 and 1.53
    * - Q
      - 0.51, 0.85, 1.19, 1.53, 1.87 and 2.21
@@ -425,14 +431,15 @@ those levels, in percent of VDD, and its limit is 0.
      - Limit
    * - nachain_dicelat_1
      - 10.0%
-     - 9.9996%
+     - 9.9999%
      - at least 0
    * - nachain_tmrlat_1
-     - 9.9852%
-     - 9.9634%
+     - 9.9848%
+     - 9.9609%
      - at least 0
 
-The figures come from ``make check`` at commit e160095 on 2026-12-20. A
+The figures come from ``make check`` with the cells of commit 7b6ee99 on
+2026-12-20, the 42-site and 40-site latches. A
 margin near 10% means every node reached its rail. The unit tests show the
 bench failing a 5 ps pulse on both latches.
 
@@ -447,18 +454,18 @@ Generation times
      - Sites
      - Generation time on one core
    * - nachain_maj3m_1
-     - 10
-     - 5.8 s
+     - 8
+     - 72.7 s
    * - nachain_dicelat_1
-     - 50
-     - 29.3 s
+     - 42
+     - 465.8 s
    * - nachain_tmrlat_1
-     - 53
-     - 42.7 s
+     - 40
+     - 427.1 s
 
-Each time is the median wall time of three runs of the cell's
-``cells/NAME/layout.py`` pinned to one core, at commit e160095 on 2026-12-20,
-with the default 20 trials.
+Each time is one run of the cell's ``cells/NAME/layout.py --jobs 1`` pinned
+to one core, with the generator of commit 7b6ee99 on 2026-12-20. On 8 cores the
+pool brings them to 8 to 65 s (doc/generator.rst, Results).
 
 Characterisation rules
 ----------------------

@@ -7,8 +7,10 @@ to R14 come from the review of the architecture, S1 to S3 from a second review
 of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a read
 of the project's own checks at commit 54dd0a6, G1 to G5 from building the
 clusters and chains of the generator, L1 to L7 from building the placer
-and router, L8 to L11 from generating the two latches, and Q1 to Q5 from a
-third review of the characterisation plan. Where the test comes with a later step of the architecture's Order
+and router, L8 to L11 from generating the two latches, Q1 to Q5 from a
+third review of the characterisation plan, and D1 to D5 from a fourth review,
+of the generator's density. D4 concerns the SEU bench, step 7 of the Order of
+work, and is not covered yet. Where the test comes with a later step of the architecture's Order
 of work, the row says that the finding is not covered yet and names the step.
 
 A figure in the Failing case column comes from the review of the plan and was
@@ -471,9 +473,9 @@ were not run again here, except where the row names a run of ours.
      - high
      - Cells of many transistors are placed in groups by recursive min-cut
        bisection and annealed group by group, which brought the densest cut
-       to 6 to 8 nets. Both latches then route at beta 2, at about four times
-       the area of sky130_fd_sc_hd__dlxtp_1, and none of 20 DICE trials routes
-       at beta 1.
+       to 6 to 8 nets. Both latches then routed at beta 2, at about four
+       times the area of sky130_fd_sc_hd__dlxtp_1. Since D3 the drawn width
+       follows the demand, and the latches take 42 and 40 sites.
      - tests/test_place.py::test_arrange_cuts_between_blocks and the
        generation of both latches in every ``make check``. The area is
        recorded in doc/cells.rst.
@@ -535,3 +537,54 @@ were not run again here, except where the row names a run of ours.
        latch's GATE, and untimed.tcl lists any latch GATE pin without one.
      - ``make showcase`` fails unless its log says every latch GATE pin has
        a clock.
+   * - D1
+     - In a column with a 0.65 um nfet and a 1.00 um pfet, a contact on the
+       0.85 or 1.53 um track lands on diffusion, and one on the 1.19 um track
+       has its licon 0.21 um from the P diffusion, where licon.9 with psdm.5a
+       needs 0.235. A check of licon.14 alone passes it.
+     - high
+     - Contact centres come from the rules for each column and offset
+       (nachain/contacts.py), with the li1 pad stretched on the column to a
+       li1 level; such a column keeps one contact, at 1.16 um.
+     - tests/test_contacts.py (0.42, 0.65 and 1.00 um devices at and 5 nm
+       past each rule, the 1.19 um track refused),
+       tests/test_route.py::test_contact_heights_follow_the_devices, and
+       ``signoff``'s drc in ``make check``.
+   * - D2
+     - Two contacts at the 1.19 and 1.53 um tracks in one column leave
+       0.01 um of poly between their pads, against poly.2's 0.21.
+     - high
+     - A split column puts the N contact at 0.93 um or above and the P
+       contact at 1.53 um, 0.54 um apart at least, and the placer lets N and
+       P gates of different nets share a column only where the widest
+       devices beside them leave that room.
+     - tests/test_contacts.py (a split at and 5 nm inside poly.2),
+       tests/test_place.py::test_split_needs_room_on_both_sides and
+       tests/test_route.py::test_split_column_contacts_each_gate_on_its_side.
+   * - D3
+     - Beta 2's uniform expansion adds about 17 sites to either latch
+       whatever its packing.
+     - high
+     - The paper's figure stays in the anneal's cost only. The routed cell
+       takes the columns that the demand of each window of four columns
+       needs past its room, and quarter steps of the paper's figure only
+       while it does not route.
+     - tests/test_place.py::test_a_cell_within_its_room_gets_no_columns,
+       test_window_demand_by_hand and
+       test_expansion_keeps_whole_sites_shared_diffusion_and_breaks.
+       The latches still take 41 and 40 sites (signoff/pending, area rows).
+   * - D4
+     - The SEU bench's budget counted too few strikes.
+     - high
+     - Restated in the architecture's Budgets; the bench is step 7.
+     - Not covered yet: the SEU bench is step 7 of the Order of work.
+   * - D5
+     - A whole-cell anneal is not a sure gain and takes 9 to 26 s a trial.
+     - medium
+     - Whole-cell trials with the cut term and trials in groups whose ends
+       share a net are both routed, in a pool of workers, and the smaller
+       routed cell is kept. No whole-cell trial of a latch has routed, so
+       the latches keep five beside twenty in groups.
+     - tests/test_place.py::test_place_gives_the_same_trials_in_a_pool,
+       tests/test_generate.py::test_same_cell_from_any_number_of_jobs and
+       the generation lines of ``make views`` (doc/generator.rst, Results).

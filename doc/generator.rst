@@ -181,36 +181,62 @@ The placer anneals the four moves of Section 3.4.
        puts the new subchains, unmirrored, in the old ones' places.
 
 The cost is w1 times the cell area plus w2 times the sum over signal nets of
-the rectilinear minimum spanning tree of the net's terminals. A gate's
-terminal is its column at the centre of the gate-contact channel, so N and P
-gates of one net in one column cost nothing. A diffusion terminal is its
-column at the centre of the narrowest device of its row. VGND and VPWR are
-left out, because each contact reaches its rail straight down or up. The
-architecture also counts each pin's position. We do not, because the router
-chooses where pins go.
+the rectilinear minimum spanning tree of the net's terminals, plus w3 times
+the cut term. A gate's terminal is its column at the centre of the kit's
+gate-contact channel, so N and P gates of one net in one column cost
+nothing. A diffusion terminal is its column at the centre of the narrowest
+device of its row. VGND and VPWR are left out, because each contact reaches
+its rail straight down or up. The architecture also counts each pin's
+position. We do not, because the router chooses where pins go. The cut term
+counts, at each cut between neighbouring columns, the signal nets whose
+terminals lie on both sides, past four (the horizontal tracks that the rows
+leave for them), summed over the cuts. For example, nets spanning columns 1
+to 5 and 3 to 4 put two nets across the cut after column 3 and one across the
+others, so the term is 1 with one track and 0 with two.
 
-An N gate and a P gate of different nets in the same or neighbouring columns
-would both need the gate-contact channel there, where their poly cannot keep
-poly.2 apart, so such a placement cannot route. Packing therefore separates
-them before the cost is taken. The leftmost such pair is mended first by
-moving the right-hand gate, and everything at or right of its column in its
-row, to two columns past the other gate. On a tie the P gate moves. The
-moved gate's left contact stays, so its diffusion grows and no chain breaks,
-and the area term pays for every inserted column. An earlier cost term that
-only counted such clashes left clashes in the latches' trials, which then
-could not route (design review L8).
+An N gate and a P gate of different nets may share a column, or sit in
+neighbouring columns, when the devices beside them leave room for two
+contacts: the N contact as low as licon.14 allows above the widest N
+diffusion within a column, and the P contact at 1.53 um, or lower where
+licon.9 with psdm.5a keeps it from a wider P device, or higher where the two
+pads would come within poly.2. Their centres must be 0.54 um apart. Two
+0.42 um devices split a column with contacts at 0.93 and 1.53 um, and a
+0.65 um nfet with a 0.42 um pfet at 1.16 and 1.70 um. A 1.00 um pfet leaves
+no P contact above 1.165 um, so it splits a column with no nfet. Where the
+devices leave no room, packing separates the two gates before the cost is
+taken. The leftmost such pair is mended first by moving the right-hand gate,
+and everything at or right of its column in its row, to two columns past the
+other gate. On a tie the P gate moves. The moved gate's left contact stays,
+so its diffusion grows and no chain breaks, and the area term pays for every
+inserted column. An earlier cost term that only counted such clashes left
+clashes in the latches' trials, which then could not route (design review
+L8).
 
-Before the cost is taken, routing space is inserted by uniform expansion. The
-row height is fixed, so only Equation 2's x part applies: the width grows by
-beta times the contacted gate pitch times the summed heights of the nets'
-bounding boxes over the row height. Equation 3 then moves every gate and
-diffusion column right in proportion to its x, rounded to the nearest column.
-The paper moves whole objects, and objects that share diffusion keep one
-factor. Our rows are often one chain each, as in nachain_maj3m_1, and moving
-whole objects would then add all the width at the right end. Moving each
-column instead stretches the shared diffusion between gates and never breaks
-it, and N and P gates that were aligned stay aligned. Width is then rounded up
-to whole sites.
+The anneal's cost takes the paper's uniform expansion. The row height is
+fixed, so only Equation 2's x part applies: the width grows by beta times the
+contacted gate pitch times the summed heights of the nets' bounding boxes
+over the row height. Equation 3 then moves every gate and diffusion column
+right in proportion to its x, rounded to the nearest column. The paper moves
+whole objects, and objects that share diffusion keep one factor. Our rows are
+often one chain each, as in nachain_maj3m_1, and moving whole objects would
+then add all the width at the right end. Moving each column instead stretches
+the shared diffusion between gates and never breaks it, and N and P gates
+that were aligned stay aligned. Width is then rounded up to whole sites.
+
+The cell that is routed takes the columns its demand needs instead (design
+review D3). In each window of four columns the demand is the gate contacts
+there (one for each gate net in a column) and the nets that cross between
+the rows there. A net crosses midway between its nearest N and P terminals,
+unless its N and P gates share a column, where the one contact joins them.
+The room of a window is half the places of its columns, because a contact
+or a strap takes two columns of li1. A column has one place beside a
+full-width device of each kind and two elsewhere, one on each side of a
+split. A window whose demand exceeds its room gets the fewest columns that
+cover the excess at its least places per column, in its middle. A cell whose
+demand never exceeds the room gets no columns at all. When a trial does not
+route at that width, the generator adds quarter steps of the paper's figure
+on top, up to four, so that the widest candidate of a trial is its demand
+plus the whole uniform expansion.
 
 The schedule is adaptive. The initial temperature makes a random walk's mean
 uphill step accepted with probability 0.9. Each temperature tries a fixed
@@ -229,15 +255,25 @@ best placement seen is kept.
    * - trials
      - 20
      - Placements with seeds 1 to 20, each annealed on its own.
-   * - w1, w2
-     - 1, 1
-     - Weights per um2 of area and per um of tree length.
+   * - whole
+     - trials
+     - Trials also annealed as a whole in a cell placed in groups.
+   * - w1, w2, w3
+     - 1, 1, 1
+     - Weights per um2 of area, per um of tree length and per net of the
+       cut term.
+   * - cut tracks
+     - 4
+     - Nets across a column cut before the cut term counts them.
    * - beta
      - 2
      - Scale of the uniform expansion.
-   * - beta step
-     - 1
-     - Added to beta at each widening.
+   * - window
+     - 4
+     - Columns in each window of the demand.
+   * - widenings
+     - 4
+     - Most quarter steps of the paper's figure past the demand.
    * - moves per object
      - 40
      - Moves at each temperature for each object, and at least 200.
@@ -269,10 +305,24 @@ cross. Of the two halves of a split, the one that shares more nets with the
 groups already on its left goes first.
 
 Each group is annealed on its own, without expansion, with the trial's seed.
-The groups are put side by side, each starting a diffusion break past the
-rightmost column so far, and the whole cell is then separated and expanded
-as above. On nachain_dicelat_1 in groups of 9 the densest cut fell to 6 to 8
-nets.
+The groups go left to right, and a group is mirrored when that lets more of
+its row ends meet the net where the group on its left ends. The rows are then
+packed as one, so a break falls only where the nets at the ends differ, and
+the whole cell is separated and expanded as above. On nachain_dicelat_1 in
+groups of 9 the densest cut fell to 6 to 8 nets.
+
+A cell placed in groups is also annealed as a whole, with the cut term, in
+``whole`` trials, and the candidates of both kinds are routed side by side
+(Generation). So far no whole-cell trial of a latch has routed. In a scratch
+survey of this repair, which called ``Placer`` and ``route`` for each seed,
+nachain_dicelat_1 annealed whole routed in none of seeds 1 to 20 at two and
+four quarter steps (33 to 46 sites), nor with w2 at 4 or w3 at 5 in seeds 1
+to 8, and nachain_tmrlat_1 in none of seeds 1 to 8 (40 to 52 sites). The
+whole-cell trials pack into fewer columns. In the one whole-cell placement
+whose rows we read (nachain_dicelat_1, seed 3), inverters had their N and P
+devices in different columns, and nets stayed in conflict in
+the first routing. The latches therefore keep five whole-cell trials beside
+twenty in groups, which halves their generation time.
 
 .. list-table::
    :header-rows: 1
@@ -285,25 +335,28 @@ nets.
      - none
      - 12 transistors, one anneal
    * - nachain_dicelat_1
-     - 9
-     - Four groups of about one ring node each
+     - 8
+     - Six or seven groups, such as the D inverters, or one ring node with
+       its transmission gate
    * - nachain_tmrlat_1
      - 12
-     - Four groups, about one latch or the voter each ``check_placement`` confirms that
-every transistor is placed once, in its row, between its two diffusion
-columns, with no overlap, with breaks and width steps of the columns above,
-and with one net in each diffusion column.
+     - Four groups, about one latch or the voter each
+
+``check_placement`` confirms that every transistor is placed once, in its
+row, between its two diffusion columns, with no overlap, with breaks and
+width steps of the columns above, with one net in each diffusion column, and
+with no N and P gates of different nets in one column or neighbouring
+columns where the devices leave room for one contact only.
 
 Routing
 -------
 
 The router works on a grid of three layers, poly, li1 and met1, joined by
-licon in the gate-contact channel and by mcon. Its columns are the placer's.
-Its li1 levels are the diffusion contact rows and the levels above them at the
-track pitch, up to li1 spacing from the gate-contact channel, the channel
-itself, and the same from the P side. met1 uses the same levels where it keeps
-m1.2 from the rails, and poly runs along the channel and from each gate into
-it.
+licon and mcon. Its columns are the placer's. Its li1 levels are the
+diffusion contact rows and the levels above them at the track pitch, up to
+li1 spacing from the kit's gate-contact channel, the channel itself, and the
+same from the P side. met1 uses the same levels where it keeps m1.2 from the
+rails.
 
 .. list-table::
    :header-rows: 1
@@ -320,13 +373,57 @@ it.
      - li1 and met1 over the N row
    * - Channel
      - 1.16
-     - Gate contacts, li1, met1 and poly
+     - li1, met1 and the kit's gate contact height
    * - P lower, P middle
      - 1.53, 1.87
-     - li1 and met1 over the P row
+     - li1 and met1 over the P row; 1.53 is the P gate contact height
    * - P contacts
      - 2.21
      - Diffusion contacts of the P row, with the pad along the row
+
+Gate contacts sit at heights that the rules give for each column, not on the
+track grid (design review D1 and D2). ``nachain/contacts.py`` takes, for a
+licon centred at a column and each of its offsets, the lowest centre that
+keeps licon.14 from every N diffusion and the highest that keeps licon.9 with
+psdm.5a from every P diffusion, by Euclidean distance, so a device in the
+next column counts by its corner. The lowest is never below 0.93 um, the
+centre beside the narrowest nfet. The router offers, in each column, poly
+nodes at the channel where it is legal, at the lowest centre, at the P level
+1.53 um (or the highest centre below it), and at the lowest centre plus
+0.54 um where that lies above 1.53 um. A centre within one li1 width of
+another offered is left out. Each licon via carries the poly pad, the cut,
+the li1 pad along or across the row, and a strip of li1 on the column that
+stretches the pad to the nearest li1 level above or below within one track
+pitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Devices in the column
+     - Heights (um)
+     - Rule that bounds them
+   * - 0.42 um nfet, 0.42 um pfet
+     - 0.93, 1.16, 1.53
+     - licon.14 above 0.655, the floor; P level
+   * - 0.65 um nfet, 0.42 um pfet
+     - 1.16, 1.53, 1.70
+     - licon.14 above 0.885; 1.16 + 0.54 for a split
+   * - 0.42 um nfet, 1.00 um pfet
+     - 0.93, 1.16
+     - licon.9 with psdm.5a below 1.485 allows 1.165 at most
+   * - 0.65 um nfet, 1.00 um pfet
+     - 1.16
+     - one contact only, as in the kit's cells
+
+An N gate runs up to the lowest poly node of its column and a P gate down to
+the highest, and poly joins the nodes of one column and the same heights of
+neighbouring columns. The npc is one band across the cell, 0.1 um past the
+lowest and the highest poly contact and never narrower than the kit's
+channel band, because boxes around single contacts at different heights left
+gaps and necks below npc.2 and npc.1 between each other and against a
+neighbour's band. The band's edges lie at least 0.15 um from the diffusion
+contact rows, past licon.4.
 
 A contact pad spreads along its row, which leaves the next level free. Where
 the previous contact of another net within reach already spreads along the
@@ -345,11 +442,10 @@ shapes that would be drawn for it. Two elements conflict when shapes on one
 layer come closer than that layer's spacing rule (li.3, m1.2, poly.2, licon.2
 or ct.2). Contacts, gates and rails are owned by their nets, and an owned
 element shuts its conflict set to every other net. Poly that would come
-within poly.4 of diffusion is not offered, except a gate's own extension into
-the channel. A gate contact may sit up to 0.06 um off its column, as far as
-its pad still covers a gate there, with its li1 pad along the channel or
-across it. A pad may also sit in a neighbouring column, joined to the gate by
-poly in the channel.
+within poly.4 of diffusion is not offered, except a gate's own extension to
+its contact. A gate contact may sit up to 0.06 um off its column, as far as
+its pad still covers a gate there. A pad may also sit in a neighbouring
+column, joined to the gate by poly.
 
 Nets are routed by A* with negotiated congestion (PathFinder). Each net grows
 a tree from its first terminal, the rail for VGND and VPWR, and joins the
@@ -417,26 +513,39 @@ mcon, a 0.17 um square. An access column's li1 track lies up to 0.085 um off
 the column, and OpenROAD refused points whose via li1 left a notch against
 the pin's own li1. nachain_dicelat_1's D had no on-grid point until the
 squares were drawn (design review L10). Growth along other columns is not built, so a pin may
-have fewer access points than its kit counterpart, as nachain_maj3m_1's A does
-(signoff/pending).
+have fewer access points than before a change of the generator, as
+nachain_maj3m_1's C does (signoff/pending).
 
 Generation
 ----------
 
-``generate`` places the trials and routes them in order of area. The first
-that routes is drawn. When none routes, beta grows by one step and the trials
-are placed again, at most twice, and generation then fails with the reasons
-of the last trials. The drawing fills gaps narrower than the spacing inside
+``generate`` places the trials in a pool of workers, one core each, as many
+as the processors the command may use (``--jobs`` sets another number). Each
+trial then gives five candidates, its demand alone and one to four quarter
+steps of the paper's figure past it, and the candidates are routed in the
+pool in order of width, then quarter steps, cost, kind and seed. Of the
+candidates that route in the fewest sites, the one whose pins hold the most
+access points (the fewest of any pin, then the sum) is drawn, the first in
+that order on a tie. The result depends only on the seeds, never on the
+number of workers, and the winner is routed once more in the main process to
+be drawn. When no candidate routes, generation fails with the reasons of the
+smallest.
+
+The drawing fills gaps narrower than the spacing inside
 one net on poly, li1 and met1, so no net leaves a notch between its own
 shapes, and poly fill keeps poly.4 from diffusion. A gap of exactly the
 spacing is legal and stays open, because filling it joined two met1 pads of
 nachain_dicelat_1 by a neck 0.08 um wide. Each pin's shape is the li1
 polygon that holds its reservation, labelled at its first access point. The
-layout script prints one report line, for example::
+layout script prints one report line with the column budget of the longer
+row (gate and contact columns, breaks, separation columns and expansion) and
+the met1 drawn inside the cell besides the rails, for example::
 
-    nachain_maj3m_1: 9 sites, 11.261 um2; routed trial seed 1 of 20 at beta 1
-    after 1 routing attempts, 8 iterations; wire li1 13.340 um, poly 8.760 um,
-    met1 6.610 um; 5.4 s on one core; grid step 0.210 um
+    nachain_maj3m_1: 8 sites, 10.010 um2; routed whole trial seed 4 of 20
+    trials, beta 1, 3 quarter steps past the demand, after 79 routing
+    attempts, 26 iterations; columns: 14 gate, 0 break, 0 separation and 2
+    expansion columns; wire li1 13.260 um, poly 8.810 um, met1 4.930 um;
+    met1 inside 1.012 um2; 8.4 s on 8 cores; grid step 0.210 um
 
 ``signoff`` is the judge of the result. The generator writes no check of its
 own beyond the placement check above.
@@ -446,60 +555,75 @@ Results
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 15 15 25
+   :widths: 24 20 11 13 11 11 10
 
    * - Cell
      - Options
      - Width
      - Area
-     - Generation time on one core
+     - met1 inside
+     - One core
+     - 8 cores
    * - nachain_maj3m_1
      - beta 1
-     - 9 sites
-     - 11.261 um2
-     - 5.1 s
+     - 8 sites
+     - 10.010 um2
+     - 1.012 um2
+     - 72.7 s
+     - 8.1 s
    * - nachain_dicelat_1
-     - beta 2, groups of 9
-     - 50 sites
-     - 62.560 um2
-     - 29.3 s
+     - beta 2, groups of 8, 5 whole
+     - 42 sites
+     - 52.550 um2
+     - 9.681 um2
+     - 465.8 s
+     - 64.7 s
    * - nachain_tmrlat_1
-     - beta 2, groups of 12
-     - 53 sites
-     - 66.314 um2
-     - 42.7 s
+     - beta 2, groups of 12, 5 whole
+     - 40 sites
+     - 50.048 um2
+     - 9.196 um2
+     - 427.1 s
+     - 52.8 s
    * - sky130_fd_sc_hd__maj3_1, for scale
      -
      - 8 sites
      - 10.01 um2
+     -
+     -
      -
    * - sky130_fd_sc_hd__dlxtp_1, for scale
      -
      - 12 sites
      - 15.01 um2
      -
+     -
+     -
 
-Each time is the median wall time of three runs of the cell's
-``cells/NAME/layout.py`` pinned to one core on 2026-12-20, with the default 20
-trials, at commit e160095 for the latches and at commit 1dbd5a8 for
-nachain_maj3m_1 with its 0.42 um majority devices. nachain_maj3m_1 routes its
-first trial.
-nachain_dicelat_1 routes seed 14, the third trial in order of area, and
-nachain_tmrlat_1 routes seed 2, the fourth. All three pass ``signoff``'s drc,
-abutment, lvs, pex, lef, original, logic and routed checks in ``make check``
-at commit 1dbd5a8.
+The one-core times are single runs of ``cells/NAME/layout.py --jobs 1``,
+each pinned to its own core with taskset, and the 8-core times are the
+generation lines of ``make views`` and ``make update-views``, all with the
+generator of commit 7b6ee99 on 2026-12-20. The result is the same cell either
+way. "met1 inside" is the met1 of the cell besides the rails, read from the
+GDS. Before the density repair, at commit 67963d0, the cells were 9, 50 and
+53 sites with 1.490, 9.720 and 10.225 um2 of met1 inside. Their generation
+took 5.1, 29.3 and 42.7 s on one core (at commits 1dbd5a8 and e160095),
+because each cell routed the first trial of the fewest sites at one width
+and never tried a narrower width.
 
-The latches are about four times the area of sky130_fd_sc_hd__dlxtp_1. Most
-of the width is the expansion that routing needs. In a sweep of seeds 1 to 20
-of nachain_dicelat_1 in groups of 9, none routed at beta 1 (40 to 47 sites),
-where beta 2 gives 50 sites. The sweep was a scratch script, not kept, that
-called ``place_groups`` and ``route`` for each seed at commit 3ec9fda. The channel's gate contacts and the li1 that
-crosses it between them are where the routing stays in conflict.
+The column budget of nachain_dicelat_1's longer row is 37 gate and contact
+columns, 24 break columns (eight breaks), no separation and 28 expansion
+columns. Its 36 devices would fill 24 sites at the kit's density, and the
+density repair set out to reach 32. Trials below 42 sites leave nets in
+conflict after 40 PathFinder iterations, most often where a contact at
+0.93 um and its li1 meet another net's li1 on the channel level in the next
+column. Raising the iterations to 120, or changing the present and history
+factors, routed none of five such trials in a scratch run. nachain_tmrlat_1
+routes in 40 sites against the 38 set out. Both misses are rows of
+signoff/pending, and so is the one pin, nachain_maj3m_1's C, that holds fewer
+access points than before.
 
-At commit c371bce, with 0.64 and 0.65 um majority devices and the router's
-wider met1, nachain_maj3m_1 placed at beta 1 in 9 sites routed none of its
-trials: nets stayed in conflict after 40 iterations in the fourth round of pin
-reservations. Design review L1 and L4 record why. With its devices at 0.42 um
-it now routes at beta 1 in 9 sites, and ``layout.py --beta 0 --widenings 0``
-places it in 8 sites and routes none of the trials there (net P_C has no
-path once the pins reserve their points).
+A cost term that added the demand's columns to the anneal's area, tried in
+this repair, gave 45 and 43 sites and was left out. Groups of 10 to 14 gave
+nachain_dicelat_1 41 sites, but OpenROAD found one on-grid point on its D
+there, so the cell keeps groups of 8.
