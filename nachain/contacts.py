@@ -38,12 +38,15 @@ def _round_down(value, grid):
     return value // grid * grid
 
 
+def _p_spacing(rules):
+    return max(rules["licon.14"], rules["licon.9 + psdm.5a"])
+
+
 def floor_and_ceiling(rules):
     """The contact centres beside devices of the least width in each row."""
     half = rules["licon.1"] // 2
     floor = rules.ndiff_bottom + rules.min_device_width + rules["licon.14"] + half
-    p_spacing = max(rules["licon.14"], rules["licon.9 + psdm.5a"])
-    ceiling = rules.pdiff_top - rules.min_device_width - p_spacing - half
+    ceiling = rules.pdiff_top - rules.min_device_width - _p_spacing(rules) - half
     return _round_up(floor, rules.grid), _round_down(ceiling, rules.grid)
 
 
@@ -62,8 +65,7 @@ def heights_at(rules, x, diffusion):
             if rise is not None:
                 low = max(low, _round_up(top + rise + half, rules.grid))
         else:
-            spacing = max(rules["licon.14"], rules["licon.9 + psdm.5a"])
-            rise = _least_rise(spacing, dx)
+            rise = _least_rise(_p_spacing(rules), dx)
             if rise is not None:
                 high = min(high, _round_down(bottom - rise - half, rules.grid))
     return Heights(low, high)
@@ -111,16 +113,16 @@ def column_heights(rules, heights, channel, p_level):
 
 
 def heights_beside(rules, n_width, p_width):
-    """Legal centres in a column whose widest devices are n_width and p_width (None for none)."""
-    half = rules["licon.1"] // 2
-    low, high = floor_and_ceiling(rules)
+    """Legal centres in a column whose widest devices are n_width and p_width (None for none).
+
+    Each device is taken to lie straight under or over the contact.
+    """
+    diffusion = []
     if n_width is not None:
-        low = max(low, _round_up(rules.ndiff_bottom + n_width + rules["licon.14"] + half,
-                                 rules.grid))
+        diffusion.append(("n", (0, rules.ndiff_bottom, 0, rules.ndiff_bottom + n_width)))
     if p_width is not None:
-        spacing = max(rules["licon.14"], rules["licon.9 + psdm.5a"])
-        high = min(high, _round_down(rules.pdiff_top - p_width - spacing - half, rules.grid))
-    return Heights(low, high)
+        diffusion.append(("p", (0, rules.pdiff_top - p_width, 0, rules.pdiff_top)))
+    return heights_at(rules, 0, diffusion)
 
 
 def p_level(rules):

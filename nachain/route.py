@@ -541,30 +541,26 @@ class Grid:
                 for layer, box in element.shapes:
                     self._file(element.index, layer, box)
 
-        # Each pair of shapes is measured once: every shape against the
-        # later shapes filed under its own cells of the bucket grid
+        # Each pair of shapes is measured once. A shape is filed under every
+        # bucket within reach of it, so the buckets of a shape's own cells
+        # hold every shape near it.
         self.conflicts = [set() for _ in self.elements]
         bucket = self.bucket
-        for layer, limit in self.spacing.items():
-            shapes = [(element.index, box) for element in self.elements
-                      if element.kind != "dropped"
-                      for shape_layer, box in element.shapes if shape_layer == layer]
-            cells = {}
-            for order, (_, box) in enumerate(shapes):
+        for element in self.elements:
+            if element.kind == "dropped":
+                continue
+            a = element.index
+            for layer, box in element.shapes:
+                limit = self.spacing.get(layer)
+                if limit is None:
+                    continue
+                near = set()
                 for bx in range(box[0] // bucket, box[2] // bucket + 1):
                     for by in range(box[1] // bucket, box[3] // bucket + 1):
-                        cells.setdefault((bx, by), []).append(order)
-            square = limit * limit
-            for order, (a, box) in enumerate(shapes):
-                near = set()
-                for bx in range((box[0] - limit) // bucket, (box[2] + limit) // bucket + 1):
-                    for by in range((box[1] - limit) // bucket, (box[3] + limit) // bucket + 1):
-                        near.update(cells.get((bx, by), ()))
-                for other in near:
-                    if other <= order:
-                        continue
-                    b, other_box = shapes[other]
-                    if a != b and _distance_squared(box, other_box) < square:
+                        near.update(self.buckets.get((layer, bx, by), ()))
+                for b, other_box in near:
+                    if (b, other_box) > (a, box) and b != a and \
+                            _distance_squared(box, other_box) < limit * limit:
                         self.conflicts[a].add(b)
                         self.conflicts[b].add(a)
 

@@ -56,7 +56,7 @@ and does not fail CI.
 | char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:40 | `tests/test_char_arcs.py::test_verilog_reproduced` |
 | char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:168 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
 | char_values_marker_doubled | the printed values are read after the first of two values markers | nachain/char/ngspice.py:182 | `tests/test_char.py::test_printed_values_by_hand` |
-| contacts_p_spacing_licon14_only | a P diffusion is held to licon.14 alone, without licon.9 and psdm.5a | nachain/contacts.py:65 | `tests/test_contacts.py` |
+| contacts_p_spacing_licon14_only | a P diffusion is held to licon.14 alone, without licon.9 and psdm.5a | nachain/contacts.py:42 | `tests/test_contacts.py` |
 | contacts_side_boxes_ignored | a diffusion box beside the licon counts as if it lay straight under or over it | nachain/contacts.py:59 | `tests/test_contacts.py` |
 | contacts_split_gap_poly2_only | a split column needs only poly.2 between the contact centres, not the pads | nachain/contacts.py:74 | `tests/test_contacts.py` |
 | decks_klayout_area_as_length | KLayout areas in um2 are scaled like lengths | nachain/decks.py:150 | `tests/test_decks.py::test_klayout_values` |
@@ -154,7 +154,7 @@ and does not fail CI.
 | read_access_other_master | read_access refuses an access point only when both its master and its pin are foreign, so a point of another master on a pin of the same name passes on to the shape check | flow/pinaccess/read_access.py:128 | `tests/test_pinaccess_read.py::test_point_of_another_pin_fails[other_master]` |
 | readback_token_before_name | the read-back takes the token before a nachain cell name as the instance name | flow/showcase/readback.py:86 | `tests/test_showcase.py::test_instance_right_after_a_block` |
 | route_block_skips_owner | an owned element blocks its conflict set but stays open to other nets itself | nachain/route.py:527 | `tests/test_route.py::test_owned_element_refuses_other_nets` |
-| route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:565 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
+| route_conflict_at_spacing | two shapes exactly at the spacing rule count as a conflict | nachain/route.py:563 | `tests/test_route.py::test_conflicts_follow_the_spacing_rules` |
 | route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
 | route_contacts_past_bounds | poly contacts are offered at every height of the column, legal or not | nachain/route.py:427 | `tests/test_route.py::test_contact_heights_follow_the_devices` |
 | route_cut_neighbours_licon_only | cut_neighbours finds licon neighbours only, never mcon | nachain/route.py:881 | `tests/test_route.py::test_cut_neighbours_follow_the_cut_spacing` |
