@@ -18,7 +18,7 @@ LIBS := $(CORNERS:%=build/lib/nachain__%.lib) $(CORNERS:%=build/lib/kit_referenc
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice) $(KIT_CHAR_CELLS:%=build/extracted/%.spice)
 MODELS := $(CHAR_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef lib models report views check test chains signoff update-views clean
+.PHONY: all gds lef lib models report views check test chains search signoff update-views clean
 
 all: views
 
@@ -34,9 +34,20 @@ gds: $(GDS)
 
 lef: $(LEF)
 
+# Each cell is replayed from its recorded trial, cells/NAME/trial.toml
 .SECONDEXPANSION:
-build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl tech/sky130A.toml nachain/*.py $(VENV)/installed
+build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl cells/$$*/trial.toml tech/sky130A.toml \
+		nachain/*.py $(VENV)/installed
 	$(PYTHON) cells/$*/layout.py -o $@
+
+# The whole placement search of CELL, or of every cell, which rewrites the
+# record where it finds a better cell. CDL and RECORD name other files than
+# the cell's own. Not part of make check.
+search: $(VENV)/installed
+	@for cell in $(or $(CELL),$(CELLS)); do \
+		$(PYTHON) cells/$$cell/layout.py --search $(if $(CDL),--cdl $(CDL)) \
+			$(if $(RECORD),--record $(RECORD)) || exit 1; \
+	done
 
 build/lef/%.lef: build/gds/%.gds nachain/lef.py tech/sky130A.toml $(VENV)/installed
 	@mkdir -p build/lef

@@ -8,8 +8,9 @@ of the plan, P1 to P12 from probes of the plan's flows, C1 to C3 from a read
 of the project's own checks at commit 54dd0a6, G1 to G5 from building the
 clusters and chains of the generator, L1 to L7 from building the placer
 and router, L8 to L11 from generating the two latches, Q1 to Q5 from a
-third review of the characterisation plan, and D1 to D5 from a fourth review,
-of the generator's density. D4 concerns the SEU bench, step 7 of the Order of
+third review of the characterisation plan, D1 to D5 from a fourth review,
+of the generator's density, and E4 and E5 from a fifth review, of the
+recorded trials. D4 concerns the SEU bench, step 7 of the Order of
 work, and is not covered yet. Where the test comes with a later step of the architecture's Order
 of work, the row says that the finding is not covered yet and names the step.
 
@@ -176,12 +177,14 @@ were not run again here, except where the row names a run of ours.
        core-seconds on the DICE and TMR cells. This is the review's estimate
        and was not run here.
      - low
-     - Trials are routed in order of area, the first that routes is kept, and
-       the cell widens at most twice.
-     - nachain/generate.py routes the trials in order of area and widens at
-       most twice. tests/test_place.py::test_place_sorts_trials checks the
-       order and tests/test_generate.py::test_failed_routing_is_not_drawn a
-       cell that no trial routes.
+     - The search routes its candidates smallest first and leaves out those
+       wider than the narrowest that routed. A build replays one recorded
+       trial and anneals nothing else.
+     - tests/test_place.py::test_place_sorts_trials checks the order,
+       tests/test_generate.py::test_search_keeps_the_most_accessible_of_the_smallest
+       the candidates left out, and
+       tests/test_generate.py::test_search_leaves_a_record_when_nothing_routes
+       a cell that no candidate routes.
    * - P1
      - The first nachain_maj3m_1 ran XB over the B and C gate pads on met1,
        and each input pin was a 0.17 um pad on the single channel row.
@@ -586,5 +589,32 @@ were not run again here, except where the row names a run of ours.
        routed cell is kept. No whole-cell trial of a latch has routed, so
        the latches keep five beside twenty in groups.
      - tests/test_place.py::test_place_gives_the_same_trials_in_a_pool,
-       tests/test_generate.py::test_same_cell_from_any_number_of_jobs and
-       the generation lines of ``make views`` (doc/generator.rst, Results).
+       tests/test_generate.py::test_search_gives_the_same_record_from_any_number_of_jobs
+       and the search lines of ``make search`` (doc/generator.rst, Results).
+   * - E4
+     - A record at 29 sites that no longer routes after a fix of the rule
+       table fails every build, and a search that keeps a record unless it
+       finds a narrower cell would keep the broken one when it finds only 31
+       sites.
+     - medium
+     - The search replays the record first and compares only candidates
+       that route under the current generator. A record that no longer
+       replays is always replaced, and the search prints the sites lost
+       beside the cell's target. A record that replays is replaced only by
+       a narrower cell, or one as narrow with less met1 inside.
+     - tests/test_generate.py::test_record_that_no_longer_replays_is_replaced_by_a_wider_cell,
+       test_record_replaced_only_by_a_narrower_cell,
+       test_as_narrow_with_less_met1_replaces,
+       test_search_replaces_a_record_that_no_longer_replays and
+       test_search_leaves_a_record_when_nothing_routes.
+   * - E5
+     - A record kept inside the layout script breaks the DICE interlock
+       fault's patch after any new search of the DICE.
+     - medium
+     - Each record is a file of its own, cells/NAME/trial.toml, and the
+       layout script takes ``--cdl`` and ``--record``, so that the fault's
+       build can replay the cut cell from a record of its own.
+     - tests/test_generate.py::test_committed_records_write_back_unchanged
+       and test_replay_takes_the_recorded_trial. The interlock fault comes
+       with the SEU bench, step 7 of the Order of work, and is not covered
+       yet.

@@ -1,10 +1,10 @@
 """klayout.db writer for nachain cells.
 
-A CellWriter takes shapes in integer database units of 1 nm from a cell's
-layout script (and later from the placer and router) and draws them on the
-layers of the rule table. finish() adds what every cell of the template
-carries: rails, wells, implants, hvtp, npc, the standard-cell marker and the
-body pins.
+A CellWriter takes shapes in integer database units of 1 nm and draws them
+on the layers of the rule table. finish() adds what every cell of the
+template carries: rails, wells, implants, hvtp, npc, the standard-cell
+marker and the body pins. draw() turns a routed placement into a finished
+CellWriter.
 """
 
 from pathlib import Path
@@ -267,9 +267,102 @@ class CellWriter:
         path = Path(path)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
+
+        # No time stamps, so that the same cell gives the same bytes
+        options.gds2_write_timestamps = False
         try:
             path.parent.mkdir(parents=True, exist_ok=True)
             self.layout.write(str(path), options)
         except (OSError, RuntimeError) as error:
             raise DrawError(f"{path}: cannot write the GDS ({error})") from None
         return path
+
+
+# Routed cells
+
+CLOSED_LAYERS = ("poly", "li1", "met1")
+DRAWN_LAYERS = ("poly", "licon", "li1", "mcon", "met1")
+
+
+def _net_shapes(routed):
+    """Drawn shapes of every net, by layer."""
+    grid = routed.grid
+    shapes = {}
+    for net, used in routed.nets.items():
+        for index in used:
+            element = grid.elements[index]
+            if element.kind in ("fixed", "dropped"):
+                continue
+            for layer, box in element.shapes:
+                shapes.setdefault(net, {}).setdefault(layer, []).append(box)
+
+    # A via's li1 at each access point. OpenROAD refuses a point whose via
+    # li1 leaves a notch against the pin's own li1, so the pin covers it; the
+    # router kept other nets' li1 clear of it.
+    half = grid.rules["ct.1_a"] // 2
+    for net, reservation in routed.reservations.items():
+        for x, y in (*reservation.points, *reservation.grown):
+            shapes.setdefault(net, {}).setdefault("li1", []).append(
+                (x - half, y - half, x + half, y + half))
+    return shapes
+
+
+def gap_fill(region, spacing):
+    """Shapes that close every gap of one net narrower than the spacing.
+
+    A gap of exactly the spacing is legal and stays open, because closing it
+    can leave a neck narrower than the layer's width.
+    """
+    half = (spacing - 1) // 2
+    return region.sized(half, half, 2).sized(-half, -half, 2) - region
+
+
+def draw(rules, name, placement, routed):
+    """Draw a routed placement with the template around it."""
+    grid = routed.grid
+    cell = CellWriter(rules, name, grid.sites)
+
+    # Devices
+    for _, (left, bottom, right, top) in grid.diffusion:
+        cell.diffusion(left, bottom, right, top)
+
+    # Nets, with their gaps filled; poly fill keeps poly.4 from diffusion
+    diffusion = db.Region([db.Box(*rect) for _, rect in grid.diffusion]).merged()
+    near_diffusion = diffusion.sized(rules["poly.4"])
+    regions = {}
+    for net, layers in sorted(_net_shapes(routed).items()):
+        for layer in DRAWN_LAYERS:
+            boxes = layers.get(layer, [])
+            if not boxes:
+                continue
+            region = db.Region([db.Box(*box) for box in boxes]).merged()
+            if layer in CLOSED_LAYERS:
+                fill = gap_fill(region, grid.spacing[layer])
+                if layer == "poly":
+                    fill -= near_diffusion
+                region = (region + fill).merged()
+            regions[(net, layer)] = region
+            cell.polygons(layer, region)
+
+    # Pins on the li1 polygon that holds each reservation
+    for net, reservation in sorted(routed.reservations.items()):
+        (x, y), _ = reservation.points
+        li1 = regions[(net, "li1")]
+        polygon = next((polygon for polygon in li1.each() if polygon.inside(db.Point(x, y))), None)
+        if polygon is None:
+            raise DrawError(f"{name}: pin {net} has no li1 at its access point "
+                                f"({format_um(x)}, {format_um(y)})")
+        cell.pin_polygon(net, polygon, x, y)
+
+    # Poly contacts, for the npc around them
+    licon = db.Region()
+    poly = db.Region()
+    for (_, layer), region in regions.items():
+        if layer == "licon":
+            licon += region
+        elif layer == "poly":
+            poly += region
+    contacts = [(box.left, box.bottom, box.right, box.top)
+                for box in (polygon.bbox() for polygon in (licon & poly).each())]
+    cell.finish(poly_contacts=contacts)
+    return cell

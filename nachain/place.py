@@ -48,6 +48,7 @@ STALL_TEMPERATURES = 6
 MAX_TEMPERATURES = 150
 
 MOVES = ("swap", "translate", "mirror", "reorder")
+METHODS = ("whole", "groups")
 
 
 class PlaceError(ValueError):
@@ -853,16 +854,8 @@ def _trial(job):
     return place_groups(rules, devices, group, beta=beta, seed=seed, **options)
 
 
-def place(rules, devices, trials=TRIALS, beta=BETA, group=None, whole=None, pool=None,
-          **options):
-    """Anneal trials; return them smallest area first.
-
-    Trials with seeds 1 to whole (default trials) are annealed whole, and
-    with group, a cell of more transistors than that is also placed in
-    groups of at most that many (place_groups) with seeds 1 to trials. pool,
-    a multiprocessing pool, runs the trials side by side; the result does
-    not depend on it.
-    """
+def _checked_devices(devices, options):
+    """The devices as a tuple, refused with the reason where the placer cannot take them."""
     unknown = sorted(set(options) - set(OPTIONS))
     if unknown:
         raise PlaceError(f"unknown placer option {unknown[0]!r}; the options are "
@@ -877,6 +870,35 @@ def place(rules, devices, trials=TRIALS, beta=BETA, group=None, whole=None, pool
         raise PlaceError(str(error)) from None
     if not devices:
         raise PlaceError("no transistors to place")
+    return devices
+
+
+def place_trial(rules, devices, method, seed, beta=BETA, group=None, **options):
+    """One trial, annealed whole or placed in groups of at most group transistors, checked."""
+    if method not in METHODS:
+        raise PlaceError(f"a trial is placed {' or '.join(METHODS)}, not {method!r}")
+    if (method == "groups") != (group is not None):
+        raise PlaceError("a trial placed in groups needs a group size, and only such a trial")
+    devices = _checked_devices(devices, options)
+    _count("seed", seed)
+    if group is not None:
+        _count("group size", group)
+    placement = _trial((rules, devices, beta, group, seed, options))
+    check_placement(placement, devices, columns_of(rules), Splits(rules))
+    return placement
+
+
+def place(rules, devices, trials=TRIALS, beta=BETA, group=None, whole=None, pool=None,
+          **options):
+    """Anneal trials; return them smallest area first.
+
+    Trials with seeds 1 to whole (default trials) are annealed whole, and
+    with group, a cell of more transistors than that is also placed in
+    groups of at most that many (place_groups) with seeds 1 to trials. pool,
+    a multiprocessing pool, runs the trials side by side; the result does
+    not depend on it.
+    """
+    devices = _checked_devices(devices, options)
     _count("trials", trials)
     whole = trials if whole is None else _count("whole-cell trials", whole)
     if group is not None:

@@ -81,6 +81,23 @@ def test_searches_refuse_wrong_ends_and_steps():
         bracket(straight, 1e-9, 0.0, 30)
 
 
+def test_bracket_start_at_the_boundary_passes():
+    # A value of exactly 0 passes, so the search steps down from the start
+    step = 50e-12
+    assert straight(BOUNDARY) == 0
+    passing, failing, count = bracket(straight, BOUNDARY, step, 30)
+    assert passing == (BOUNDARY, 0)
+    assert failing[0] == BOUNDARY - step and failing[1] > 0
+    assert count == 2
+
+    # Just below the boundary the start fails and the search steps up
+    start = BOUNDARY - TOLERANCE
+    passing, failing, count = bracket(straight, start, step, 30)
+    assert failing == (start, straight(start)) and failing[1] > 0
+    assert passing[0] == start + step
+    assert count == 2
+
+
 def test_setup_rule():
     long_delay = 300e-12
     assert setup_verdict(1.11 * long_delay, True, long_delay) > 0

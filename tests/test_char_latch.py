@@ -233,6 +233,51 @@ def test_latch_liberty_read_back():
                 assert row == pytest.approx(expected), (related, kind, i)
 
 
+# Pin capacitance on a stand-in session
+
+def test_capacitance_measures_both_edges_of_each_pin(tmp_path, monkeypatch):
+    runs = []
+
+    def charge(levels):
+        """A distinct charge for each set of levels, so that every edge is told apart."""
+        code = 1 + 2 * levels["g0"] + 4 * levels["g1"] + 8 * levels["d0"] + 16 * levels["d1"]
+        return -code * 1e-15
+
+    class Recorded:
+        """Stands in for ngspice, recording each transient's levels and measure."""
+
+        def __init__(self, deck, folder, label):
+            self.label = label
+            self.transients = 0
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            pass
+
+        def transient(self, parameters, step, stop, measures, what, optional=()):
+            runs.append((dict(parameters), measures["charge"]))
+            self.transients += 1
+            return {"charge": charge(parameters)}
+
+    monkeypatch.setattr(seq, "Session", Recorded)
+    monkeypatch.setattr(seq, "header", lambda corner: "* models\n")
+    found, transients = seq.capacitance(TT, "latch.spice", CELL, MIDDLE_SLEW, tmp_path)
+
+    # D swings with GATE high, GATE swings with D low
+    edges = {("D", "rise"): {"g0": 1, "g1": 1, "d0": 0, "d1": 1},
+             ("D", "fall"): {"g0": 1, "g1": 1, "d0": 1, "d1": 0},
+             ("GATE", "rise"): {"g0": 0, "g1": 1, "d0": 0, "d1": 0},
+             ("GATE", "fall"): {"g0": 1, "g1": 0, "d0": 0, "d1": 0}}
+    assert transients == len(runs) == len(edges)
+    assert found == {key: abs(charge(levels)) / VDD for key, levels in edges.items()}
+    for (pin, _), levels in edges.items():
+        source = "i(vd)" if pin == "D" else "i(vgate)"
+        (measure,) = [measure for parameters, measure in runs if parameters == levels]
+        assert f"integ {source}" in measure, (pin, measure)
+
+
 # Runs on the kit's latch
 
 def pdk_root():

@@ -1,38 +1,39 @@
+import os
+import random
+import subprocess
+import sys
+import time
+from dataclasses import replace
 from fractions import Fraction
-from functools import partial
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from nachain import generate as generate_module
-from nachain.generate import GenerateError, gap_fill, generate
+from nachain.draw import gap_fill
+from nachain.generate import (GenerateError, Outcome, Record, Trial, best_of, format_um2, judge,
+                              read_record, record_text, replay, search, write_record)
 from nachain.netlist import read_cell
-from nachain.place import Placement
-from nachain.route import RouteError, route
-from nachain.rules import load_rules
+from nachain.place import Placement, place_trial, widen
+from nachain.route import RouteError
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "nachain_maj3m_1"
 CDL = ROOT / "cells" / NAME / f"{NAME}.cdl"
+RECORD = ROOT / "cells" / NAME / "trial.toml"
+RECORDS = sorted(ROOT.glob("cells/*/trial.toml"))
 LAYERS = ("poly", "licon", "li1", "mcon", "met1")
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def generated(rules):
-    return generate(rules, read_cell(CDL, NAME), trials=4)
 
 
 def drawn(cell, layer):
     return db.Region(cell.cell.begin_shapes_rec(cell.layer_index(layer))).merged()
 
 
-def test_drawn_shapes_cover_the_routing(generated):
+# The replayed cell
+
+def test_drawn_shapes_cover_the_routing(maj3m_1_replayed):
+    _, _, generated = maj3m_1_replayed
     cell = generated.cell
     grid = generated.routed.grid
     for net, used in sorted(generated.routed.nets.items()):
@@ -46,29 +47,32 @@ def test_drawn_shapes_cover_the_routing(generated):
         (x, y), _ = reservation.points
         assert any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in cell.pins[net]), net
 
-    report = generated.report()
-    assert report.startswith(f"{NAME}: {cell.sites} sites")
-    assert f"columns: {generated.placement.budget};" in report
-    assert f"met1 inside {generated.met1_area() / 10 ** 6:.3f} um2" in report
+    line = generated.describe()
+    assert line.startswith(f"{NAME}: {cell.sites} sites")
+    assert f"columns: {generated.placement.budget};" in line
+    assert f"met1 inside {format_um2(generated.met1_area())} um2" in line
 
 
-def test_same_cell_from_any_number_of_jobs(rules, generated):
-    pooled = generate(rules, read_cell(CDL, NAME), trials=4, jobs=3)
-    assert (pooled.placement, pooled.attempts) == (generated.placement, generated.attempts)
-    for layer in LAYERS:
-        assert (drawn(pooled.cell, layer) ^ drawn(generated.cell, layer)).is_empty(), layer
+def test_replay_gives_its_record(maj3m_1_replayed):
+    _, _, generated = maj3m_1_replayed
+    record = read_record(RECORD, NAME)
+    assert generated.trial == record.trial
+    assert (generated.cell.sites, generated.met1_area()) == (record.sites, record.met1)
+    assert generated.describe() == record.line
 
 
-def test_met1_area_leaves_out_the_rails(generated):
+def test_met1_area_leaves_out_the_rails(maj3m_1_replayed):
     # Only the routing's met1 counts, not the two rails across the cell
+    _, _, generated = maj3m_1_replayed
     cell = generated.cell
     met1 = drawn(cell, "met1")
     rails = 2 * cell.width * cell.rules.rail_width
     assert generated.met1_area() == met1.area() - rails
 
 
-def test_access_points_are_covered_by_li1(rules, generated):
+def test_access_points_are_covered_by_li1(maj3m_1_replayed):
     # A square of the mcon size, 170 nm, around every access point
+    rules, _, generated = maj3m_1_replayed
     li1 = drawn(generated.cell, "li1")
     half = rules["ct.1_a"] // 2
     for net, reservation in generated.routed.reservations.items():
@@ -90,53 +94,383 @@ def test_gap_fill_closes_gaps_below_the_spacing(spacing):
     assert gap_fill(boxes(spacing), spacing).is_empty()
 
 
-def test_failed_routing_is_not_drawn(rules, tmp_path, monkeypatch):
-    # One iteration is too few to route this cell
-    errors = []
-    drawings = []
-    draw = generate_module.draw
-
-    def failing_route(*args, **kwargs):
-        try:
-            return partial(route, iterations=1)(*args, **kwargs)
-        except RouteError as error:
-            errors.append(error)
-            raise
-
-    def recorded_draw(*args):
-        drawings.append(args)
-        return draw(*args)
-
-    monkeypatch.setattr(generate_module, "route", failing_route)
-    monkeypatch.setattr(generate_module, "draw", recorded_draw)
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(GenerateError, match="no trial routed") as caught:
-        generate(rules, read_cell(CDL, NAME), trials=1, widenings=0)
-
-    assert len(errors) == 1 and errors[0].nets
-    for net in errors[0].nets:
-        assert net in str(caught.value)
-    assert drawings == []
-    assert list(tmp_path.iterdir()) == []
+def test_same_record_gives_the_same_gds(tmp_path):
+    # Two processes with different string hashing, as two builds would be
+    written = []
+    for seed in ("1", "2"):
+        output = tmp_path / f"{seed}.gds"
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        subprocess.run([sys.executable, str(ROOT / "cells" / NAME / "layout.py"), "-o",
+                        str(output)], check=True, capture_output=True, env=environment,
+                       timeout=300)
+        written.append(output.read_bytes())
+    assert written[0] == written[1]
 
 
-def test_most_accessible_of_the_smallest_is_drawn(rules, monkeypatch):
-    # Four trials: seed 1 fails, seeds 2 and 3 route in 5 sites, seed 4 takes 6
-    trials = [Placement((), sites, Fraction(cost), 0, seed, Fraction(2), 0)
-              for seed, sites, cost in ((1, 5, 1), (2, 5, 2), (3, 5, 3), (4, 6, 0))]
-    monkeypatch.setattr(generate_module, "place", lambda *args, **options: trials)
-    monkeypatch.setattr(generate_module, "_drawn", lambda rules, subckt, placement, *rest: placement)
-    subckt = read_cell(CDL, NAME)
+# Records
 
+def example(method="groups", group=8):
+    trial = Trial(method, 3, group, Fraction(3, 2), 1)
+    return Record("nachain_dicelat_1", trial, 42, 9681025, "nachain_dicelat_1: 42 sites",
+                  "8ce6dff", "2026-12-20")
+
+
+def written(tmp_path, text):
+    path = tmp_path / "trial.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("path", RECORDS, ids=[path.parent.name for path in RECORDS])
+def test_committed_records_write_back_unchanged(path):
+    assert len(RECORDS) == 3
+    text = path.read_text()
+    assert record_text(read_record(path, path.parent.name)) == text
+    assert text.startswith("# Generated by make search")
+
+
+@pytest.mark.parametrize("method, group", [("groups", 8), ("whole", None)])
+def test_record_reads_back_what_was_written(tmp_path, method, group):
+    record = example(method, group)
+    path = tmp_path / "trial.toml"
+    write_record(path, record)
+    assert read_record(path, "nachain_dicelat_1") == record
+    assert record_text(read_record(path)) == path.read_text()
+    assert [item.name for item in tmp_path.iterdir()] == ["trial.toml"]
+
+
+def test_record_that_would_not_read_back_is_not_written(tmp_path):
+    path = tmp_path / "trial.toml"
+    write_record(path, example())
+    before = path.read_text()
+    with pytest.raises(GenerateError, match="line must be a string that is not empty"):
+        write_record(path, replace(example(), line=""))
+    assert path.read_text() == before
+    assert [item.name for item in tmp_path.iterdir()] == ["trial.toml"]
+
+
+def test_missing_record_names_the_file_and_the_search(tmp_path):
+    path = tmp_path / "trial.toml"
+    with pytest.raises(GenerateError, match="no recorded trial; run make search CELL=nachain_x"):
+        read_record(path, "nachain_x")
+
+
+FIELD_LINES = {"cell": 2, "method": 3, "group": 4, "seed": 5, "beta": 6, "widening": 7,
+               "stage": 8, "sites": 9, "met1_um2": 10, "commit": 11, "date": 12, "line": 13}
+
+
+@pytest.mark.parametrize("field", [field for field in FIELD_LINES if field != "group"])
+def test_missing_field_names_the_file_and_line(tmp_path, field):
+    lines = record_text(example()).splitlines()
+    assert lines[FIELD_LINES[field] - 1].startswith(f"{field} = ")
+    del lines[FIELD_LINES[field] - 1]
+    path = written(tmp_path, "\n".join(lines) + "\n")
+    with pytest.raises(GenerateError) as caught:
+        read_record(path)
+    assert str(caught.value) == f"{path}:12: the record has no {field!r}"
+
+
+GARBLED = [
+    ("cell", '""', "cell must be a string that is not empty"),
+    ("method", '"rows"', "method must be one of whole, groups, not 'rows'"),
+    ("group", "0", "group must be a whole number of at least 1, not 0"),
+    ("seed", "0", "seed must be a whole number of at least 1, not 0"),
+    ("seed", '"3"', "seed must be a whole number of at least 1, not '3'"),
+    ("seed", "true", "seed must be a whole number of at least 1, not True"),
+    ("seed", "3.0", "seed must be a whole number of at least 1, not Decimal('3.0')"),
+    ("beta", '"two"', "beta must be a fraction"),
+    ("beta", '"0"', "beta must be above 0, not 0"),
+    ("beta", '"1/0"', "beta must be a fraction"),
+    ("widening", "-1", "widening must be a whole number of at least 0, not -1"),
+    ("stage", '"exact"', "stage must be one of pathfinder, not 'exact'"),
+    ("sites", "0", "sites must be a whole number of at least 1, not 0"),
+    ("met1_um2", "9.6810255", "met1_um2 must be whole nm2 of at least 0, not 9.6810255"),
+    ("met1_um2", "-0.000001", "met1_um2 must be whole nm2 of at least 0"),
+    ("met1_um2", '"9.681"', "met1_um2 must be a number of um2, not '9.681'"),
+    ("date", '"yesterday"', "date must be a date such as 2026-12-20, not 'yesterday'"),
+    ("commit", "7", "commit must be a string that is not empty, not 7"),
+]
+
+
+@pytest.mark.parametrize("field, value, message", GARBLED,
+                         ids=[f"{field}={value}" for field, value, _ in GARBLED])
+def test_garbled_value_names_the_file_and_line(tmp_path, field, value, message):
+    lines = record_text(example()).splitlines()
+    line = FIELD_LINES[field]
+    lines[line - 1] = f"{field} = {value}"
+    path = written(tmp_path, "\n".join(lines) + "\n")
+    with pytest.raises(GenerateError) as caught:
+        read_record(path)
+    assert str(caught.value).startswith(f"{path}:{line}: {message}")
+
+
+@pytest.mark.parametrize("text, line, message", [
+    ('cell = "nachain_dicelat_1"\nseed = \n', 2, "Invalid value"),
+    ('cell = "nachain_dicelat_1"\ncell = "x"\n', 2, "Cannot overwrite a value"),
+], ids=["no value", "twice"])
+def test_unreadable_toml_names_the_file_and_line(tmp_path, text, line, message):
+    path = written(tmp_path, text)
+    with pytest.raises(GenerateError, match=f"^{path}:{line}: {message}"):
+        read_record(path)
+
+
+def test_unknown_field_and_other_cell_refused(tmp_path):
+    text = record_text(example())
+    path = written(tmp_path, text + "seeds = 4\n")
+    with pytest.raises(GenerateError, match=f"^{path}:14: unknown field 'seeds'"):
+        read_record(path)
+
+    path = written(tmp_path, text)
+    with pytest.raises(GenerateError, match=f"^{path}:2: the record is of nachain_dicelat_1, "
+                                            f"not of nachain_tmrlat_1"):
+        read_record(path, "nachain_tmrlat_1")
+
+
+def test_group_size_only_with_groups(tmp_path):
+    lines = record_text(example()).splitlines()
+    del lines[FIELD_LINES["group"] - 1]
+    path = written(tmp_path, "\n".join(lines) + "\n")
+    with pytest.raises(GenerateError, match=f"^{path}:3: a trial placed in groups needs"):
+        read_record(path)
+
+    text = record_text(example("whole", None)).replace('method = "whole"\n',
+                                                       'method = "whole"\ngroup = 8\n')
+    path = written(tmp_path, text)
+    with pytest.raises(GenerateError, match=f"^{path}:4: a trial placed whole has no group"):
+        read_record(path)
+
+
+# Replay
+
+@pytest.fixture(scope="module")
+def maj3m_1():
+    from nachain.rules import load_rules
+    return load_rules(), read_cell(CDL, NAME)
+
+
+def stand_in_route(seen):
+    def route(rules, placement, sites, ports, **options):
+        seen.append(placement)
+        raise RouteError("nets still in conflict after 40 iterations: A, X", ("A", "X"))
+    return route
+
+
+def test_replay_takes_the_recorded_trial(maj3m_1, monkeypatch):
+    # Seed 3 and two quarter steps, where the search would begin with seed 1
+    rules, subckt = maj3m_1
+    seen = []
+    monkeypatch.setattr(generate_module, "route", stand_in_route(seen))
+    trial = Trial("whole", 3, None, Fraction(1), 2)
+    expected = widen(rules, place_trial(rules, subckt.devices, "whole", 3, Fraction(1)), 2)
+    record = Record(NAME, trial, expected.sites, 0, "x", "x", "2026-12-20")
+    with pytest.raises(GenerateError) as caught:
+        replay(rules, subckt, record, "cells/x/trial.toml")
+
+    assert seen == [expected] and seen[0].seed == 3
+    message = str(caught.value)
+    assert message.startswith(f"{NAME}: the recorded trial (whole trial seed 3, beta 1, "
+                              f"2 quarter steps past the demand, pathfinder stage) of "
+                              f"cells/x/trial.toml does not route")
+    assert "A, X" in message and f"make search CELL={NAME}" in message
+
+
+@pytest.mark.parametrize("change", [-1, 1])
+def test_replay_of_another_width_fails(maj3m_1, monkeypatch, change):
+    rules, subckt = maj3m_1
+    seen = []
+    monkeypatch.setattr(generate_module, "route", stand_in_route(seen))
+    record = read_record(RECORD, NAME)
+    wrong = replace(record, sites=record.sites + change)
+    with pytest.raises(GenerateError) as caught:
+        replay(rules, subckt, wrong, RECORD)
+    assert str(caught.value).startswith(
+        f"{NAME}: the recorded trial ({record.trial}) of {RECORD} gives {record.sites} sites "
+        f"where the record says {record.sites + change}")
+    assert seen == []
+
+
+@pytest.mark.parametrize("change", [-1, 1])
+def test_replay_with_other_met1_fails(maj3m_1, change):
+    rules, subckt = maj3m_1
+    record = read_record(RECORD, NAME)
+    wrong = replace(record, met1=record.met1 + change)
+    with pytest.raises(GenerateError, match=r"gives [0-9.]+ um2 of met1 inside where the record "
+                                            r"says [0-9.]+") as caught:
+        replay(rules, subckt, wrong, RECORD)
+    assert str(caught.value).startswith(f"{NAME}: the recorded trial ({record.trial})")
+
+
+# The rule that rewrites a record
+
+def outcome(sites, met1=1000, reason=None, access=(2, 8), seed=1):
+    return Outcome(Trial("whole", seed), sites, reason, access, met1, f"{sites} sites")
+
+
+def kept(sites, met1=1000):
+    return Record("nachain_x", Trial("whole", 1), sites, met1, "x", "x", "2026-12-20")
+
+
+@pytest.mark.parametrize("record, best, replace_it", [
+    (42, 41, True),
+    (41, 42, False),
+    (42, 42, False),
+], ids=["narrower", "wider", "as wide"])
+def test_record_replaced_only_by_a_narrower_cell(record, best, replace_it):
+    found, message = judge(kept(record), outcome(record), outcome(best), 29)
+    assert found is replace_it
+    assert message.startswith("replaced" if replace_it else "the record stands")
+
+
+@pytest.mark.parametrize("record_met1, best_met1, replace_it", [
+    (9681, 9680, True),
+    (9680, 9681, False),
+], ids=["less met1", "more met1"])
+def test_as_narrow_with_less_met1_replaces(record_met1, best_met1, replace_it):
+    found, _ = judge(kept(42, record_met1), outcome(42, record_met1), outcome(42, best_met1), 29)
+    assert found is replace_it
+
+
+def test_record_that_no_longer_replays_is_replaced_by_a_wider_cell():
+    found, message = judge(kept(42), outcome(42, reason="nets in conflict"), outcome(44), 29)
+    assert found
+    assert "no longer replays: it does not route (nets in conflict)" in message
+    assert "replaced by 44 sites, 2 sites lost against the record, target 29 sites" in message
+
+    # Routing, but not to the recorded met1
+    found, message = judge(kept(42, 1000), outcome(42, 1001), outcome(43, 900), 29)
+    assert found and "no longer replays" in message
+
+
+def test_no_routed_candidate_writes_nothing():
+    with pytest.raises(GenerateError, match="no candidate routed"):
+        judge(None, None, None, 8)
+    with pytest.raises(GenerateError, match="left as it was"):
+        judge(kept(8), outcome(8, reason="no path"), None, 8)
+    assert judge(kept(8), outcome(8), None, 8)[0] is False
+
+
+@pytest.mark.parametrize("first, second, chosen", [
+    (outcome(5, seed=1), outcome(6, seed=2), 1),
+    (outcome(6, seed=1), outcome(5, seed=2), 2),
+    (outcome(5, access=(2, 5), seed=1), outcome(5, access=(3, 6), seed=2), 2),
+    (outcome(5, access=(3, 6), seed=1), outcome(5, access=(2, 5), seed=2), 1),
+    (outcome(5, access=(2, 7), seed=1), outcome(5, access=(2, 5), seed=2), 1),
+    (outcome(5, met1=20, seed=1), outcome(5, met1=10, seed=2), 2),
+    (outcome(5, met1=10, seed=1), outcome(5, met1=20, seed=2), 1),
+    (outcome(5, seed=1), outcome(5, seed=2), 1),
+    (outcome(5, reason="no path", seed=1), outcome(6, seed=2), 2),
+], ids=["fewer sites first", "fewer sites second", "more access second", "more access first",
+        "larger sum first", "less met1 second", "less met1 first", "tie", "only one routed"])
+def test_best_of_the_candidates(first, second, chosen):
+    assert best_of([first, second]).trial.seed == chosen
+
+
+# The search, with stand-ins for the placer and the router
+
+ROUTES = {}
+ATTEMPTED = []
+
+
+def stand_in_attempt(job):
+    """Route from the table ROUTES, after a random wait that shuffles the finishing order."""
+    _, _, trial, placement = job
+    ATTEMPTED.append((trial.seed, trial.widening))
+    time.sleep(random.random() * 0.05)
+    reason, access, met1 = ROUTES.get((trial.seed, trial.widening), ("no path", None, 0))
+    sites = placement.sites if placement is not None else 5
+    if reason is not None:
+        return Outcome(trial, sites, reason)
+    return Outcome(trial, sites, None, access, met1, f"seed {trial.seed}")
+
+
+def stand_in_search(monkeypatch, sites, routes):
+    """Placements of the given sites for seeds 1 up, each widening one site wider."""
+    placements = [Placement((), width, Fraction(seed), 0, seed, Fraction(2), 0)
+                  for seed, width in enumerate(sites, 1)]
+    monkeypatch.setattr(generate_module, "place", lambda *args, **options: placements)
+    monkeypatch.setattr(generate_module, "widen", lambda rules, placement, widening:
+                        replace(placement, sites=placement.sites + widening, widening=widening))
+    monkeypatch.setattr(generate_module, "_attempt", stand_in_attempt)
+    monkeypatch.setattr(generate_module, "_commit", lambda root: "abc1234")
+    ROUTES.clear()
+    ROUTES.update(routes)
+    ATTEMPTED.clear()
+
+
+def test_search_keeps_the_most_accessible_of_the_smallest(maj3m_1, tmp_path, monkeypatch):
+    # Seed 1 fails, seeds 2 and 3 route in 5 sites, seed 4 takes 6
+    rules, subckt = maj3m_1
     for access, chosen in (({2: (2, 5), 3: (3, 6)}, 3), ({2: (3, 6), 3: (2, 5)}, 2),
                            ({2: (2, 5), 3: (2, 5)}, 2), ({2: (2, 7), 3: (3, 4)}, 3)):
-        tried = []
+        stand_in_search(monkeypatch, [5, 5, 5, 6], {(seed, 0): (None, value, 100)
+                                                    for seed, value in access.items()})
+        path = tmp_path / f"{len(list(tmp_path.iterdir()))}.toml"
+        record = search(rules, subckt, path, widenings=0, out=lambda line: None)
+        assert record.trial.seed == chosen and record.commit == "abc1234"
+        assert ATTEMPTED == [(1, 0), (2, 0), (3, 0)]
+        assert read_record(path) == record
 
-        def outcome(job, access=access, tried=tried):
-            seed = job[1].seed
-            tried.append(seed)
-            return ("no path", None) if seed == 1 else (None, access.get(seed, (9, 9)))
 
-        monkeypatch.setattr(generate_module, "_route_trial", outcome)
-        assert generate(rules, subckt, widenings=0).seed == chosen
-        assert tried == [1, 2, 3]
+def test_search_gives_the_same_record_from_any_number_of_jobs(maj3m_1, tmp_path, monkeypatch):
+    rules, subckt = maj3m_1
+    routes = {(2, 1): (None, (2, 6), 50), (3, 1): (None, (2, 6), 40), (4, 0): (None, (2, 6), 60),
+              (1, 2): (None, (3, 9), 10)}
+    texts = []
+    lines = []
+    for jobs in (1, 3, 3):
+        stand_in_search(monkeypatch, [6, 5, 5, 6, 7], routes)
+        path = tmp_path / f"{len(texts)}.toml"
+        search(rules, subckt, path, widenings=2, jobs=jobs, out=lines.append)
+        texts.append(path.read_text())
+    assert texts[0] == texts[1] == texts[2]
+    assert "seed 3" in texts[0] and "sites = 6" in texts[0]
+    assert any(line.startswith("[1/15] trial ") for line in lines)
+
+
+def test_search_replaces_a_record_that_no_longer_replays(maj3m_1, tmp_path, monkeypatch):
+    rules, subckt = maj3m_1
+    path = tmp_path / "trial.toml"
+    write_record(path, replace(kept(5), cell=NAME, trial=Trial("whole", 9)))
+    stand_in_search(monkeypatch, [6], {(1, 0): (None, (2, 6), 50)})
+    lines = []
+    record = search(rules, subckt, path, widenings=0, target=4, out=lines.append)
+    assert (record.sites, record.trial.seed) == (6, 1)
+    assert ATTEMPTED[0] == (9, 0)
+    assert any("no longer replays" in line and "1 site lost" in line and "target 4" in line
+               for line in lines)
+
+
+def test_search_leaves_a_record_when_nothing_routes(maj3m_1, tmp_path, monkeypatch):
+    rules, subckt = maj3m_1
+    path = tmp_path / "trial.toml"
+    write_record(path, replace(kept(5), cell=NAME, trial=Trial("whole", 9)))
+    before = path.read_text()
+    stand_in_search(monkeypatch, [5, 6], {})
+    with pytest.raises(GenerateError, match="no candidate routed, so the record is left"):
+        search(rules, subckt, path, widenings=1, out=lambda line: None)
+    assert path.read_text() == before
+
+    # Without a record, none is written
+    other = tmp_path / "none.toml"
+    with pytest.raises(GenerateError, match="no candidate routed, so no record is written"):
+        search(rules, subckt, other, widenings=1, out=lambda line: None)
+    assert not other.exists()
+
+
+def test_commit_outside_a_repository_fails(tmp_path):
+    with pytest.raises(GenerateError, match="cannot name the commit"):
+        generate_module._commit(tmp_path)
+
+
+def test_search_of_maj3m_1_writes_a_record_that_replays(maj3m_1, tmp_path, monkeypatch):
+    # Two whole trials and three quarter steps: seed 2 routes at the last
+    rules, subckt = maj3m_1
+    monkeypatch.setattr(generate_module, "_commit", lambda root: "abc1234")
+    path = tmp_path / "trial.toml"
+    lines = []
+    record = search(rules, subckt, path, trials=2, beta=Fraction(1), widenings=3, jobs=2,
+                    target=8, out=lines.append)
+    assert lines[-1] == f"{NAME}: wrote {path}: {record.line}"
+    assert sum(line.startswith("[") for line in lines) <= 8
+    generated = replay(rules, subckt, read_record(path, NAME), path)
+    assert generated.describe() == record.line

@@ -1,26 +1,15 @@
-import importlib.util
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from nachain.draw import draw
 from nachain.lef import lef_text
-from nachain.netlist import read_cell
-from nachain.rules import load_rules
 from nachain.tracks import format_um
-
-ROOT = Path(__file__).resolve().parent.parent
-NAME = "nachain_maj3m_1"
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    spec = importlib.util.spec_from_file_location("maj3m_1_layout", ROOT / "cells" / NAME / "layout.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    rules = load_rules()
-    subckt = read_cell(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
-    return rules, subckt, module.draw(rules, subckt), module
+def drawn(maj3m_1_replayed):
+    rules, subckt, generated = maj3m_1_replayed
+    return rules, subckt, generated.cell, generated
 
 
 def region(cell, layer):
@@ -73,8 +62,8 @@ def test_pins_reach_two_track_rows(drawn):
 
 
 def test_met1_beside_a_pin_kills_its_points(drawn):
-    rules, subckt, _, module = drawn
-    cell = module.draw(rules, subckt)
+    rules, subckt, _, generated = drawn
+    cell = draw(rules, subckt.name, generated.placement, generated.routed)
     x, y = clear_points(rules, cell, "C")[0]
 
     # A met1 wire one router column (0.21 um) to the right, as in design review P2

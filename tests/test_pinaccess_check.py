@@ -11,10 +11,13 @@ CELL = "nachain_test_1"
 KIT = "kit_test_1"
 
 
-def run_check(table, pending="pending_none", cells=(CELL,)):
-    command = [sys.executable, str(CHECK), str(CASES / table), *cells,
-               "--pending", str(CASES / pending), "--lef", str(CASES / "cells.lef"),
-               "--reference", KIT]
+def run_check(table, pending="pending_none", cells=(CELL,), left_out=None):
+    options = {"--pending": str(CASES / pending), "--lef": str(CASES / "cells.lef"),
+               "--reference": KIT}
+    command = [sys.executable, str(CHECK), str(CASES / table), *cells]
+    for option, value in options.items():
+        if option != left_out:
+            command += [option, value]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     return done.returncode, done.stdout + done.stderr
 
@@ -38,6 +41,14 @@ def test_unparsed_line_is_named():
     code, out = run_check("short_line.csv")
     assert code == 1
     assert "short_line.csv:5" in out
+
+
+@pytest.mark.parametrize("option", ["--pending", "--lef", "--reference"])
+def test_missing_option_fails(option):
+    code, out = run_check("good.csv", left_out=option)
+    assert code == 2, out
+    assert f"the following arguments are required: {option}" in out
+    assert "PASS" not in out
 
 
 def test_missing_pending_file_fails():

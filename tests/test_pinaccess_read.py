@@ -114,3 +114,12 @@ def test_point_of_another_pin_fails(read_access, monkeypatch, tmp_path, owner):
                        match=f"access point on {owner[0]}/{owner[1]}, which is not a signal "
                              f"pin of {CELL}"):
         read(read_access, monkeypatch, tmp_path, points)
+
+
+def test_missing_min_points_fails(read_access, tmp_path, capsys):
+    table = tmp_path / "table.csv"
+    with pytest.raises(SystemExit) as caught:
+        read_access.main([str(tmp_path / "pin_access.odb"), CELL, "R0", str(table)])
+    assert caught.value.code == 2
+    assert "the following arguments are required: --min-points" in capsys.readouterr().err
+    assert not table.exists()

@@ -1,18 +1,14 @@
 import itertools
 from fractions import Fraction
-from pathlib import Path
 
 import pytest
 
-from nachain.generate import generate
-from nachain.netlist import Device, read_cell
+from nachain.netlist import Device
 from nachain.place import Placement, PlacedDevice
 from nachain.route import (SPACING, Grid, RouteError, Router, _distance_squared,
                            _route_candidates, net_terminals, reserve_pins, route)
 from nachain.rules import load_rules
 
-ROOT = Path(__file__).resolve().parents[1]
-NAME = "nachain_maj3m_1"
 INVERTER_PORTS = ("A", "Y", "VGND", "VPWR", "VNB", "VPB")
 
 
@@ -299,12 +295,58 @@ def test_contact_spreads(rules, nets, expected):
     assert [spreads[place][1] for place in sorted(nets)] == expected
 
 
+# Rails
+
+def test_met1_nodes_keep_clear_of_the_rails(rules):
+    grid = inverter_grid(rules)
+    half_rail = rules.rail_width // 2
+    half_met1 = rules["m1.1"] // 2
+
+    def gaps(y):
+        return (y - half_met1 - half_rail, rules.row_height - half_rail - (y + half_met1))
+
+    nodes = [item for name, item in grid.nodes.items() if name[0] == "met1"]
+    assert nodes
+    for item in nodes:
+        (box,) = shapes_on(item, "met1")
+        assert box[1] - half_rail >= rules["m1.2"], item.name
+        assert rules.row_height - half_rail - box[3] >= rules["m1.2"], item.name
+
+    # A level missing from every column is one that comes within m1.2 of a rail
+    columns = range(len(grid.column_x))
+    refused = [y for y in grid.levels if all(("met1", k, y) not in grid.nodes for k in columns)]
+    assert refused
+    for y in refused:
+        assert min(gaps(y)) < rules["m1.2"], y
+
+
+def test_rail_wires_run_from_the_contact_rows_to_the_rails(rules):
+    grid = inverter_grid(rules)
+    half_li = rules["li.1"] // 2
+    wires = [item for item in grid.elements if item.kind == "wire" and item.name[2][0] == "rail"]
+    assert len(wires) == 2 * len(grid.column_x)
+
+    for item in wires:
+        contact, rail = (grid.elements[index] for index in item.ends)
+        _, _, k = rail.name
+        levels = sorted(grid.column_levels[k])
+        assert contact.name == ("li1", k, levels[0] if rail.y == 0 else levels[-1]), item.name
+        assert rail.x == contact.x == grid.column_x[k]
+
+        # A vertical li1 box of the li1 width on the column
+        (box,) = shapes_on(item, "li1")
+        assert box == (contact.x - half_li, min(contact.y, rail.y),
+                       contact.x + half_li, max(contact.y, rail.y)), item.name
+        assert box[2] - box[0] == rules["li.1"]
+        assert box[3] - box[1] == item.length == abs(contact.y - rail.y) > 0
+
+
 # Whole cells
 
 @pytest.fixture(scope="module")
-def maj3m(rules):
-    subckt = read_cell(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
-    return subckt, generate(rules, subckt, trials=4, beta=Fraction(1))
+def maj3m(maj3m_1_replayed):
+    _, subckt, generated = maj3m_1_replayed
+    return subckt, generated
 
 
 def test_unroutable_cell_names_its_nets(rules, maj3m):

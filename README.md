@@ -36,6 +36,26 @@ OpenROAD-flow-scripts under `$FLOW_HOME`. Make creates a Python environment in
 | `make` | builds every view of every cell (the main job until the register-bank study exists, when it becomes `make study`) |
 | `make check` | builds the views, runs the unit tests, the chaining comparison, the pin-access check and the showcase block, then `signoff run signoff/nachain.toml` |
 
+## How a cell is made
+
+A cell starts as `cells/NAME/NAME.cdl` and a layout script,
+`cells/NAME/layout.py`, which names the options of the placement search. The
+search, `make search CELL=NAME` (or `make search` for every cell), places 20
+to 25 trials with fixed seeds, widens each in up to four quarter steps,
+routes every candidate in a pool of workers, one core each, and prints a line
+for each candidate as it finishes. It keeps the winner in
+`cells/NAME/trial.toml`, with the generation line, the commit and the date.
+The search takes minutes and is not part of `make check`. `CDL=PATH` and
+`RECORD=PATH` point it at other files, for example a cut cell of a planted
+fault.
+
+`make` then rebuilds the cell from its CDL with that recorded trial alone, in
+well under a minute of one core, and fails when the replay does not route or
+gives other sites or met1 than its record. The remedy is a new search. A
+search replaces a record that no longer replays with its best cell, whatever
+its width, and a record that still replays only with a narrower cell, or one
+as narrow with less met1 inside.
+
 Four more targets run parts of `make check` on their own.
 
 | command | what it does |
@@ -81,12 +101,12 @@ and has a row in `signoff/pending`.
 | `nachain/place.py` | simulated-annealing placement of the chains in the two diffusion rows |
 | `nachain/route.py` | grid router on poly, li1 and met1, with pin access reservations |
 | `nachain/contacts.py` | legal gate contact heights between the rows, from the rules |
-| `nachain/generate.py` | trials in a pool of workers, expansion steps and drawing of a generated cell |
-| `nachain/draw.py` | klayout.db writer |
+| `nachain/generate.py` | trials, the recorded trial of each cell (read, replayed and written) and the search in a pool of workers |
+| `nachain/draw.py` | klayout.db writer, and the drawing of a routed cell |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
 | `nachain/write_bench.py` | the latches' write testbench, run by `signoff` at each corner |
 | `nachain/char/` | the characteriser, which writes the Liberty, the Verilog models and the kit comparison (`doc/characterisation.rst`) |
-| `cells/NAME/` | each cell's CDL and layout script, which names the generator's options and prints its report |
+| `cells/NAME/` | each cell's CDL, its layout script, which names the search's options and prints the generation line, and its recorded trial, `trial.toml` |
 | `lef/`, `lib/`, `verilog/` | committed views; the LEF and Liberty are generated and compared with the rebuilt ones, and a Verilog model with specify delays is generated from the committed Liberty |
 | `flow/pinaccess/` | OpenROAD pin-access report and its check |
 | `flow/showcase/` | the showcase block for ORFS and the read-back of its masters |

@@ -35,6 +35,8 @@ and does not fail CI.
 | chain_reorder_no_rotation | the reorder move never rotates a closed subchain | nachain/chain.py:610 | `tests/test_chain.py::test_reorder_turns_a_closed_subchain` |
 | chain_share_of_misses | the agreement figure gives the share of misses | nachain/chain.py:700 | `tests/test_chain.py::test_report_by_hand` |
 | chain_width_ratio_exclusive | a width ratio of exactly the limit separates | nachain/chain.py:408 | `tests/test_chain.py::test_width_ratio` |
+| char_bracket_zero_fails | the bracket's first point passes only below 0, so a start whose value is exactly 0 counts as failing | nachain/char/search.py:22 | `tests/test_char.py::test_bracket_start_at_the_boundary_passes` |
+| char_capacitance_fall_only | a latch's pin capacitance is measured on falling edges only, twice for each of D and GATE | nachain/char/seq.py:299 | `tests/test_char_latch.py::test_capacitance_measures_both_edges_of_each_pin` |
 | char_compare_least_ratio | the comparison keeps the least ratio over the points instead of the greatest | nachain/char/compare.py:92 | `tests/test_char_compare.py::test_worst_point_in_both_orders[ours0-point0]` |
 | char_energy_keeps_load | the rising output energy keeps the charge of the load | nachain/char/comb.py:180 | `tests/test_char_arcs.py::test_energy_by_hand` |
 | char_fastest_side_state | keep_slowest keeps the side state with the smaller delay | nachain/char/comb.py:56 | `tests/test_char_arcs.py::test_keep_slowest_side_state` |
@@ -73,21 +75,29 @@ and does not fail CI.
 | draw_extension_corner_accepted | a pin extension meeting its pin at a corner only is accepted | nachain/draw.py:30 | `tests/test_draw.py::test_pin_extension_must_touch[top_right_corner]` |
 | draw_extension_unchecked | a pin extension apart from its pin is accepted | nachain/draw.py:177 | `tests/test_draw.py::test_pin_extension_must_touch[apart_right]` |
 | draw_fractional_coordinate_truncated | a fractional coordinate is truncated to whole units | nachain/draw.py:53 | `tests/test_draw.py::test_bad_coordinate_is_refused[half-x0]` |
+| draw_gap_fill_closes_spacing | gap_fill also closes a gap of exactly the spacing | nachain/draw.py:316 | `tests/test_generate.py::test_gap_fill_closes_gaps_below_the_spacing[140]` |
 | draw_gate_pad_edge_refused | a gate pad whose edge meets the gate edge is refused | nachain/draw.py:140 | `tests/test_draw.py::test_gate_pad_covering_gate[60]` |
 | draw_gate_pad_no_abs | a gate pad left of its gate is never refused | nachain/draw.py:140 | `tests/test_draw.py::test_gate_pad_must_cover_gate[-65]` |
 | draw_hvtp_to_nwell_top | hvtp drawn up to the nwell top instead of the cell top | nachain/draw.py:249 | `tests/test_draw.py::test_finish_draws_implants` |
 | draw_mcon_spread_unchecked | mcon draws any spread other than h as v | nachain/draw.py:151 | `tests/test_draw.py::test_enclosure_direction_must_be_h_or_v[x-mcon-where1]` |
+| draw_no_access_li1 | the li1 square of an mcon at each access point is not drawn | nachain/draw.py:305 | `tests/test_generate.py::test_access_points_are_covered_by_li1` |
 | draw_no_grid_check | manufacturing grid check deleted from units() | nachain/draw.py:58 | `tests/test_draw.py::test_bad_coordinate_is_refused[off_grid-x0]` |
+| draw_no_licon | the drawn cell leaves out every licon of the routing | nachain/draw.py:284 | `tests/test_generate.py::test_drawn_shapes_cover_the_routing` |
 | draw_npc_template_band | the npc band stays the template's and leaves contacts outside the channel uncovered | nachain/draw.py:255 | `tests/test_draw.py::test_npc_band_covers_every_poly_contact` |
 | draw_pin_drawn_before_check | a refused pin leaves its shapes behind | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[left-ordered]` |
 | draw_pin_label_unchecked | a pin label outside its pin shape is accepted | nachain/draw.py:164 | `tests/test_draw.py::test_pin_label_outside[above-reversed]` |
 | draw_sites_zero_accepted | sites <= 0 changed to sites < 0 | nachain/draw.py:35 | `tests/test_draw.py::test_sites_must_be_a_positive_whole_number[0]` |
 | draw_write_error_unwrapped | write() wraps only RuntimeError, not OSError | nachain/draw.py:245 | `tests/test_draw.py::test_write_to_unwritable_path_is_refused[proc_directory]` |
-| generate_first_routed_drawn | the first candidate that routes is drawn, without comparing the access points of the others of its size | nachain/generate.py:219 | `tests/test_generate.py::test_most_accessible_of_the_smallest_is_drawn` |
-| generate_gap_fill_closes_spacing | gap_fill also closes a gap of exactly the spacing | nachain/generate.py:87 | `tests/test_generate.py::test_gap_fill_closes_gaps_below_the_spacing[140]` |
-| generate_no_access_li1 | the li1 square of an mcon at each access point is not drawn | nachain/generate.py:69 | `tests/test_generate.py::test_access_points_are_covered_by_li1` |
-| generate_no_licon | the drawn cell leaves out every licon of the routing | nachain/generate.py:31 | `tests/test_generate.py::test_drawn_shapes_cover_the_routing` |
-| generate_returns_none | generate() returns nothing instead of raising when no trial routes | nachain/generate.py:227 | `tests/test_generate.py::test_failed_routing_is_not_drawn` |
+| generate_access_not_compared | the search keeps the first routed candidate of the fewest sites, without comparing the access points of the others | nachain/generate.py:359 | `tests/test_generate.py::test_best_of_the_candidates[more access second]` |
+| generate_equal_width_left_out | the search leaves out candidates as wide as the narrowest routed one, so a more accessible one of that width is never tried | nachain/generate.py:428 | `tests/test_generate.py::test_search_keeps_the_most_accessible_of_the_smallest` |
+| generate_met1_not_judged | a record is replaced only by a narrower cell, never by one as narrow with less met1 | nachain/generate.py:392 | `tests/test_generate.py::test_as_narrow_with_less_met1_replaces[less met1]` |
+| generate_nothing_routed_passes | a search in which no candidate routes and no record exists returns without an error | nachain/generate.py:381 | `tests/test_generate.py::test_no_routed_candidate_writes_nothing` |
+| generate_record_seed_zero_accepted | a record's seed of 0 is accepted | nachain/generate.py:259 | `tests/test_generate.py::test_garbled_value_names_the_file_and_line[seed=0]` |
+| generate_record_written_unread | a record is written without reading it back, so one that cannot be replayed replaces the old one | nachain/generate.py:183 | `tests/test_generate.py::test_record_that_would_not_read_back_is_not_written` |
+| generate_replay_met1_unchecked | a replay that gives more met1 than its record passes | nachain/generate.py:299 | `tests/test_generate.py::test_replay_with_other_met1_fails[-1]` |
+| generate_replay_sites_unchecked | a replay that gives other sites than its record is routed and drawn as if it were right | nachain/generate.py:289 | `tests/test_generate.py::test_replay_of_another_width_fails[1]` |
+| generate_replay_takes_seed_one | the build ignores the recorded seed and places the trial with seed 1 | nachain/generate.py:69 | `tests/test_generate.py::test_replay_takes_the_recorded_trial` |
+| generate_stale_record_kept | a record that no longer replays stands unless the search finds a cell no wider | nachain/generate.py:384 | `tests/test_generate.py::test_record_that_no_longer_replays_is_replaced_by_a_wider_cell` |
 | latch_dice_shared_gate_inverter | the DICE latch shares one GATE inverter between the pfets of X3 and X4 | cells/nachain_dicelat_1/nachain_dicelat_1.cdl:24 | `tests/test_latches.py::test_cdl_matches_its_description[nachain_dicelat_1]` |
 | lef_areaid_none_accepted | the areaid_sc count check refuses only more than one shape | nachain/lef.py:61 | `tests/test_lef.py::test_refused[areaid-missing]` |
 | lef_body_names_on_li1 | li1 labels may use the body names VPB and VNB | nachain/lef.py:225 | `tests/test_lef.py::test_refused[li1-VPB]` |
@@ -124,6 +134,7 @@ and does not fail CI.
 | netlist_unicode_digits | the length pattern uses \d, which accepts digits of other scripts | nachain/netlist.py:26 | `tests/test_netlist.py::test_bad_card[MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=\u0660.15-not a length]` |
 | netlist_unit_micron_only | only a u suffix scales to nanometres, so a bare length is taken as nanometres | nachain/netlist.py:78 | `tests/test_netlist.py::test_lengths[W=1 L=0.15-1000-150-1]` |
 | netlist_width_floor_inclusive | the W floor check refuses a width equal to the floor | nachain/netlist.py:152 | `tests/test_netlist.py::test_lengths[W=0.42 L=0.15-420-150-1]` |
+| pinaccess_check_pending_optional | check.py takes --pending as optional, so a run without it is not refused by the argument parser | flow/pinaccess/check.py:122 | `tests/test_pinaccess_check.py::test_missing_option_fails[--pending]` |
 | pinaccess_reference_fewest_pins | the report sets a cell beside the kit cell with the fewest pins of the same name | flow/pinaccess/pin_access.py:153 | `tests/test_pinaccess_openroad.py::test_reference_is_the_kit_cell_with_most_pins_of_the_same_name` |
 | place_arrange_over_limit | arrange keeps a group of one transistor more than the limit | nachain/place.py:355 | `tests/test_place.py::test_arrange_keeps_every_transistor_within_the_limit` |
 | place_arrange_unordered | arrange keeps the order of each bisection instead of putting first the half that shares more nets with the groups on its left | nachain/place.py:361 | `tests/test_place.py::test_arrange_puts_first_the_half_sharing_more_nets` |
@@ -151,6 +162,7 @@ and does not fail CI.
 | place_trials_largest_first | place returns its trials largest first | nachain/place.py:891 | `tests/test_place.py::test_place_sorts_trials` |
 | place_widening_ignored | the quarter steps past the demand add nothing | nachain/place.py:523 | `tests/test_place.py::test_expansion_keeps_whole_sites_shared_diffusion_and_breaks` |
 | place_widest_gate_column_only | the clash test reads the widths of the devices on the gate column only, not the neighbours whose diffusion reaches it | nachain/place.py:327 | `tests/test_place.py::test_split_needs_room_on_both_sides` |
+| read_access_min_points_optional | read_access.py takes --min-points as optional, so a run without it is not refused by the argument parser | flow/pinaccess/read_access.py:159 | `tests/test_pinaccess_read.py::test_missing_min_points_fails` |
 | read_access_other_master | read_access refuses an access point only when both its master and its pin are foreign, so a point of another master on a pin of the same name passes on to the shape check | flow/pinaccess/read_access.py:128 | `tests/test_pinaccess_read.py::test_point_of_another_pin_fails[other_master]` |
 | readback_token_before_name | the read-back takes the token before a nachain cell name as the instance name | flow/showcase/readback.py:86 | `tests/test_showcase.py::test_instance_right_after_a_block` |
 | route_block_skips_owner | an owned element blocks its conflict set but stays open to other nets itself | nachain/route.py:527 | `tests/test_route.py::test_owned_element_refuses_other_nets` |
@@ -158,9 +170,11 @@ and does not fail CI.
 | route_conflicted_never_reports | the router never reports nets in conflict, so the first iteration is taken as done | nachain/route.py:833 | `tests/test_route.py::test_negotiation_resolves_a_crossing` |
 | route_contacts_past_bounds | poly contacts are offered at every height of the column, legal or not | nachain/route.py:427 | `tests/test_route.py::test_contact_heights_follow_the_devices` |
 | route_cut_neighbours_licon_only | cut_neighbours finds licon neighbours only, never mcon | nachain/route.py:881 | `tests/test_route.py::test_cut_neighbours_follow_the_cut_spacing` |
+| route_met1_near_rails | a met1 node is kept where it lies inside the keepout or clear of the rails, so a node within m1.2 of a rail enters the grid | nachain/route.py:294 | `tests/test_route.py::test_met1_nodes_keep_clear_of_the_rails` |
 | route_n_gate_to_highest | an N gate reaches up to the highest poly node of its column, past a P gate's contact | nachain/route.py:372 | `tests/test_route.py::test_split_column_contacts_each_gate_on_its_side` |
 | route_net_ignores_shut_cuts | route_net lets a net use two vias whose cuts are closer than the cut spacing | nachain/route.py:934 | `tests/test_route.py::test_route_net_keeps_its_cuts_apart` |
 | route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:932 | `tests/test_route.py::test_maj3m_1_routes` |
+| route_rail_wire_across | the li1 strap from a contact row to its rail is built along the row, a box of no width at the contact's level | nachain/route.py:361 | `tests/test_route.py::test_rail_wires_run_from_the_contact_rows_to_the_rails` |
 | route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:729 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
 | route_reserve_one_row | a column candidate takes both access points in its lower track row | nachain/route.py:579 | `tests/test_route.py::test_maj3m_1_routes` |
 | route_returns_failed_round | route() returns the last round's routing, conflicts and all, when every round of pin reservations fails | nachain/route.py:915 | `tests/test_route.py::test_unroutable_cell_names_its_nets` |
@@ -194,7 +208,7 @@ and does not fail CI.
 | write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
 | write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-182 of 182 planted faults are caught.
+196 of 196 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
