@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := nachain_maj3m_1 nachain_dicelat_1 nachain_tmrlat_1
+NPROC := $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -30,7 +31,9 @@ $(VENV)/installed: pyproject.toml
 
 views: gds lef lib models report
 
-gds: $(GDS)
+# The replays are independent, so they run side by side, one core each
+gds:
+	@$(MAKE) --no-print-directory -j$(NPROC) $(GDS)
 
 lef: $(LEF)
 

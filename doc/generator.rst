@@ -8,9 +8,9 @@ of "Transistor Placement for Noncomplementary Digital VLSI Cell Synthesis"
 (Riepe and Sakallah). ``nachain/place.py`` places the chains' pieces in the two
 diffusion rows by simulated annealing (Sections 3.4 and 3.5).
 ``nachain/route.py`` routes the placed cell on poly, li1 and met1, and
-``nachain/generate.py`` runs the trials and draws the result with
-``nachain/draw.py``. A cell's layout script names its CDL and its options and
-calls ``generate``.
+``nachain/draw.py`` draws it. ``nachain/generate.py`` searches the trials for
+the best cell, records the winning trial and replays it in every build. A
+cell's layout script names the search's options and calls ``cell_main``.
 
 Clusters
 --------
@@ -519,17 +519,18 @@ nachain_maj3m_1's C does (signoff/pending).
 Generation
 ----------
 
-``generate`` places the trials in a pool of workers, one core each, as many
-as the processors the command may use (``--jobs`` sets another number). Each
-trial then gives five candidates, its demand alone and one to four quarter
-steps of the paper's figure past it, and the candidates are routed in the
-pool in order of width, then quarter steps, cost, kind and seed. Of the
-candidates that route in the fewest sites, the one whose pins hold the most
-access points (the fewest of any pin, then the sum) is drawn, the first in
-that order on a tie. The result depends only on the seeds, never on the
-number of workers, and the winner is routed once more in the main process to
-be drawn. When no candidate routes, generation fails with the reasons of the
-smallest.
+A candidate is one trial at one width. The search places the trials in a
+pool of workers, one core each, as many as the processors the command may
+use (``--jobs`` sets another number). Each trial then gives five candidates,
+its demand alone and one to four quarter steps of the paper's figure past
+it. The candidates are routed and drawn in the pool in order of width, then
+quarter steps, cost, kind and seed, and a candidate wider than the narrowest
+one routed so far is left out. Of the candidates that route in the fewest
+sites, the one whose pins hold the most access points (the fewest of any
+pin, then the sum) wins, then the one with the least met1 inside, and the
+first in that order on a tie. Every candidate as narrow as the winner is
+routed whatever order the workers finish in, so the result depends only on
+the seeds, never on the number of workers.
 
 The drawing fills gaps narrower than the spacing inside
 one net on poly, li1 and met1, so no net leaves a notch between its own
@@ -537,18 +538,67 @@ shapes, and poly fill keeps poly.4 from diffusion. A gap of exactly the
 spacing is legal and stays open, because filling it joined two met1 pads of
 nachain_dicelat_1 by a neck 0.08 um wide. Each pin's shape is the li1
 polygon that holds its reservation, labelled at its first access point. The
-layout script prints one report line with the column budget of the longer
-row (gate and contact columns, breaks, separation columns and expansion) and
-the met1 drawn inside the cell besides the rails, for example::
+drawing of a routed cell is ``draw`` in ``nachain/draw.py``, beside the
+writer.
 
-    nachain_maj3m_1: 8 sites, 10.010 um2; routed whole trial seed 4 of 20
-    trials, beta 1, 3 quarter steps past the demand, after 79 routing
-    attempts, 26 iterations; columns: 14 gate, 0 break, 0 separation and 2
-    expansion columns; wire li1 13.260 um, poly 8.810 um, met1 4.930 um;
-    met1 inside 1.012 um2; 8.4 s on 8 cores; grid step 0.210 um
+Records and replays
+-------------------
+
+The search is too slow to run in every build, so it keeps its winner in a
+record, ``cells/NAME/trial.toml``, and the build replays that one trial.
+``make search CELL=NAME`` runs the search with the options that the cell's
+layout script names and prints a line for each candidate as it finishes,
+with the trial, its width, whether it routed, its seconds and the count of
+candidates done of those planned. A record holds the trial and what it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Meaning
+   * - cell
+     - the cell of the record, which must be the cell that replays it
+   * - method, group
+     - placed ``whole`` or in ``groups`` of at most ``group`` transistors
+   * - seed, beta
+     - the anneal's seed and the paper's beta in its cost
+   * - widening
+     - quarter steps of the paper's figure past the demand
+   * - stage
+     - the router stage that routed it, now always ``pathfinder``
+   * - sites, met1_um2
+     - the width and the met1 inside the cell, in whole nm2
+   * - commit, date, line
+     - the commit and date of the search, and its generation line
+
+``make`` replays the record. It places that one trial, widens it, routes it
+with the recorded stage and draws it, and prints the generation line with
+"replayed from" and its seconds, for example::
+
+    nachain_maj3m_1: 8 sites, 10.010 um2; whole trial seed 2, beta 1, 3
+    quarter steps past the demand, pathfinder stage, 26 iterations; columns:
+    14 gate, 0 break, 0 separation and 2 expansion columns; wire li1 13.260
+    um, poly 8.810 um, met1 4.930 um; met1 inside 1.011500 um2; grid step
+    0.210 um; replayed from cells/nachain_maj3m_1/trial.toml in 3.5 s on
+    one core
+
+A replay that does not route, or that gives other sites or met1 than its
+record, stops the build with the cell, the trial and what differed, and so
+does a missing record or a garbled field, with its file and line. There is
+no fallback to a search. The remedy is ``make search``, which first replays
+the record under the current generator. A record that no longer replays is
+always replaced by the search's winner, whatever its width, and the search
+prints the sites lost beside the cell's target (design review E4). A record
+that replays is replaced only by a narrower cell, or one as narrow with less
+met1 inside; otherwise the search says that the record stands. ``CDL=PATH``
+and ``RECORD=PATH`` point the search at other files, and the layout script
+takes ``--cdl`` and ``--record`` for a replay, so that a planted fault can
+build a changed cell from a record of its own (design review E5).
 
 ``signoff`` is the judge of the result. The generator writes no check of its
-own beyond the placement check above.
+own beyond the placement check above and the replay's comparison with its
+record.
 
 Results
 -------

@@ -118,7 +118,7 @@ class Generated:
 
 
 def build(rules, subckt, trial, placement=None):
-    """Route and draw one trial, placing it first unless placed; RouteError where it does not route."""
+    """Route and draw one trial, placed here unless given; RouteError where it does not route."""
     start = time.time()
     if placement is None:
         placement = placed(rules, subckt, trial)
@@ -126,7 +126,7 @@ def build(rules, subckt, trial, placement=None):
     try:
         cell = draw(rules, subckt.name, placement, result)
     except DrawError as error:
-        raise GenerateError(f"{subckt.name}: trial {trial} routed but could not be drawn: "
+        raise GenerateError(f"{subckt.name}: the {trial} routed but could not be drawn: "
                             f"{error}") from None
     return Generated(cell, placement, result, trial, time.time() - start)
 
@@ -435,9 +435,10 @@ def _run(pool, jobs, work, sites, out):
             if pool is None:
                 finished.put((index, _attempt(work[index])))
             else:
-                pool.apply_async(_attempt, (work[index],),
-                                 callback=lambda outcome, index=index: finished.put((index, outcome)),
-                                 error_callback=lambda error, index=index: finished.put((index, error)))
+                def report(result, index=index):
+                    finished.put((index, result))
+                pool.apply_async(_attempt, (work[index],), callback=report,
+                                 error_callback=report)
             started += 1
             running += 1
         if running == 0:
@@ -455,8 +456,8 @@ def _run(pool, jobs, work, sites, out):
                 f"{outcome.access[1]} in all, met1 inside {format_um2(outcome.met1)} um2"
                 if outcome.reason is None else
                 f"not routed: {outcome.reason}")
-        label = "record" if sites[index] is None else "trial"
-        out(f"[{done}/{planned}] {label} {outcome.trial}: {outcome.sites} sites, {what}, "
+        label = "the record's " if sites[index] is None else ""
+        out(f"[{done}/{planned}] {label}{outcome.trial}: {outcome.sites} sites, {what}, "
             f"{outcome.seconds:.1f} s")
     return results
 

@@ -424,7 +424,7 @@ def test_search_gives_the_same_record_from_any_number_of_jobs(maj3m_1, tmp_path,
         texts.append(path.read_text())
     assert texts[0] == texts[1] == texts[2]
     assert "seed 3" in texts[0] and "sites = 6" in texts[0]
-    assert any(line.startswith("[1/15] trial ") for line in lines)
+    assert any(line.startswith("[1/15] whole trial seed ") for line in lines)
 
 
 def test_search_replaces_a_record_that_no_longer_replays(maj3m_1, tmp_path, monkeypatch):
@@ -474,3 +474,21 @@ def test_search_of_maj3m_1_writes_a_record_that_replays(maj3m_1, tmp_path, monke
     assert sum(line.startswith("[") for line in lines) <= 8
     generated = replay(rules, subckt, read_record(path, NAME), path)
     assert generated.describe() == record.line
+
+
+def crashing_attempt(job):
+    """Raise for seed 2, as a bug in a worker would."""
+    if job[2].seed == 2:
+        raise RuntimeError("worker bug")
+    return stand_in_attempt(job)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_crash_in_a_candidate_fails_the_search(maj3m_1, tmp_path, monkeypatch, jobs):
+    rules, subckt = maj3m_1
+    stand_in_search(monkeypatch, [5, 5], {(1, 0): (None, (2, 6), 50)})
+    monkeypatch.setattr(generate_module, "_attempt", crashing_attempt)
+    path = tmp_path / "trial.toml"
+    with pytest.raises((GenerateError, RuntimeError), match="worker bug"):
+        search(rules, subckt, path, widenings=0, jobs=jobs, out=lambda line: None)
+    assert not path.exists()
