@@ -1,14 +1,18 @@
 import itertools
 from fractions import Fraction
+from pathlib import Path
 
 import pytest
 
-from nachain.netlist import Device
+from nachain.generate import build, read_record
+from nachain.netlist import Device, read_cell
 from nachain.place import Placement, PlacedDevice
 from nachain.route import (SPACING, Grid, RouteError, Router, _distance_squared,
                            _route_candidates, net_terminals, reserve_pins, route)
 from nachain.rules import load_rules
 
+ROOT = Path(__file__).resolve().parents[1]
+NAME = "nachain_maj3m_1"
 INVERTER_PORTS = ("A", "Y", "VGND", "VPWR", "VNB", "VPB")
 
 
@@ -344,9 +348,12 @@ def test_rail_wires_run_from_the_contact_rows_to_the_rails(rules):
 # Whole cells
 
 @pytest.fixture(scope="module")
-def maj3m(maj3m_1_replayed):
-    _, subckt, generated = maj3m_1_replayed
-    return subckt, generated
+def maj3m(rules):
+    # The recorded trial built without the replay's comparison with its
+    # record, so that a fault of the router fails these tests, not their setup
+    subckt = read_cell(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
+    record = read_record(ROOT / "cells" / NAME / "trial.toml", NAME)
+    return subckt, build(rules, subckt, record.trial)
 
 
 def test_unroutable_cell_names_its_nets(rules, maj3m):
