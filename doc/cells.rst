@@ -446,26 +446,35 @@ bench failing a 5 ps pulse on both latches.
 Generation times
 ----------------
 
+Each build replays the cell's recorded trial, ``cells/NAME/trial.toml``, and
+``make search`` finds that trial anew when the generator changes
+(doc/generator.rst, Records and replays).
+
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 14 26 26
 
    * - Cell
      - Sites
-     - Generation time on one core
+     - Replay on one core
+     - Search on one core
    * - nachain_maj3m_1
      - 8
-     - 72.7 s
+     - 3.5 s
+     - 398.7 s
    * - nachain_dicelat_1
      - 42
-     - 465.8 s
+     - 40.9 s
+     - 1,774 s
    * - nachain_tmrlat_1
      - 40
-     - 427.1 s
+     - 46.2 s
+     - 1,515 s
 
-Each time is one run of the cell's ``cells/NAME/layout.py --jobs 1`` pinned
-to one core, with the generator of commit 7b6ee99 on 2026-12-20. On 8 cores the
-pool brings them to 8 to 65 s (doc/generator.rst, Results).
+Each time is one run under ``taskset`` to one core on 2026-12-20, the
+replays of ``cells/NAME/layout.py`` at commit b30998f and the searches of
+``make search`` with the same generator. On 8 cores the search takes 48 to
+290 s (doc/generator.rst, Results).
 
 Characterisation rules
 ----------------------

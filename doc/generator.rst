@@ -603,42 +603,50 @@ record.
 Results
 -------
 
+The three cells come out of ``make search`` as they did before the records,
+and their rebuilt LEF is the committed one byte for byte.
+
 .. list-table::
    :header-rows: 1
-   :widths: 24 20 11 13 11 11 10
+   :widths: 22 20 10 12 12 8 8 8
 
    * - Cell
-     - Options
+     - Options and recorded trial
      - Width
      - Area
      - met1 inside
-     - One core
-     - 8 cores
+     - Replay, one core
+     - Search, one core
+     - Search, 8 cores
    * - nachain_maj3m_1
-     - beta 1
+     - beta 1; whole, seed 2, 3 quarter steps
      - 8 sites
      - 10.010 um2
-     - 1.012 um2
-     - 72.7 s
-     - 8.1 s
+     - 1.011500 um2
+     - 3.5 s
+     - 398.7 s
+     - 47.6 s
    * - nachain_dicelat_1
-     - beta 2, groups of 8, 5 whole
+     - beta 2, groups of 8, 5 whole; groups, seed 7, 3 quarter steps
      - 42 sites
      - 52.550 um2
-     - 9.681 um2
-     - 465.8 s
-     - 64.7 s
+     - 9.681300 um2
+     - 40.9 s
+     - 1,774 s
+     - 289.6 s
    * - nachain_tmrlat_1
-     - beta 2, groups of 12, 5 whole
+     - beta 2, groups of 12, 5 whole; groups, seed 13, 2 quarter steps
      - 40 sites
      - 50.048 um2
-     - 9.196 um2
-     - 427.1 s
-     - 52.8 s
+     - 9.195925 um2
+     - 46.2 s
+     - 1,515 s
+     - 248.9 s
    * - sky130_fd_sc_hd__maj3_1, for scale
      -
      - 8 sites
      - 10.01 um2
+     -
      -
      -
      -
@@ -649,27 +657,50 @@ Results
      -
      -
      -
+     -
 
-The one-core times are single runs of ``cells/NAME/layout.py --jobs 1``,
-each pinned to its own core with taskset, and the 8-core times are the
-generation lines of ``make views`` and ``make update-views``, all with the
-generator of commit 7b6ee99 on 2026-12-20. The result is the same cell either
-way. "met1 inside" is the met1 of the cell besides the rails, read from the
-GDS. Before the density repair, at commit 67963d0, the cells were 9, 50 and
-53 sites with 1.490, 9.720 and 10.225 um2 of met1 inside. Their generation
-took 5.1, 29.3 and 42.7 s on one core (at commits 1dbd5a8 and e160095),
-because each cell routed the first trial of the fewest sites at one width
-and never tried a narrower width.
+All times are wall times of single runs on 2026-12-20. The 8-core searches
+are ``make search CELL=NAME`` at commit 3795b06 with nothing else running,
+and they wrote the committed records. The one-core searches are the same
+command under ``taskset`` to one core, with ``RECORD`` pointing at a new
+file, at commit b30998f with the same generator, each beside the other two
+searches and a ``.ci/run`` on other cores. They gave the same three records.
+The replays are ``cells/NAME/layout.py`` under ``taskset`` to one core at
+commit b30998f with nothing else running. "met1 inside" is the met1 of the
+cell besides the rails, read from the GDS.
+
+The search on one core routed 80, 84 and 56 candidates and left out 20, 41
+and 69 that were wider than the narrowest routed. On 8 cores it routed 80,
+97 and 68, because workers start wider candidates before a narrow one has
+finished. Before the records, every build ran the whole search. The
+generator of commit 8ce6dff took 361 s for nachain_maj3m_1 on one core in a
+run beside the searches above, and a clean clone of 8ce6dff spent 95, 573
+and 466 s on the three cells on 2 cores.
+
+Budget
+------
+
+The architecture's Budgets table gives the step "install and generate 8
+cells, one recorded trial each" 2 minutes on 8 cores and 6 minutes on 2
+cores. ``make gds`` replays the cells side by side, one core each, so the
+step takes about as long as the slowest replay where the cores suffice. We
+measured the three cells at 3.5, 40.9 and 46.2 s on one core (above), about
+90 core-seconds in all. Eight cells, five of them latches at about 45 s,
+would take about 240 core-seconds, about 2 minutes on 2 cores and under a
+minute on 8, installation aside. The step's time in CI is in the closing
+figures of the ``.ci/run`` lines below.
 
 The column budget of nachain_dicelat_1's longer row is 37 gate and contact
 columns, 24 break columns (eight breaks), no separation and 28 expansion
-columns. Its 36 devices would fill 24 sites at the kit's density, and the
-density repair set out to reach 32. Trials below 42 sites leave nets in
+columns. Its 36 devices would fill 24 sites at the kit's density, the
+density repair set out to reach 32, and the target is now 29, where two
+latches fit between the platform's tap cells. Trials below 42 sites leave nets in
 conflict after 40 PathFinder iterations, most often where a contact at
 0.93 um and its li1 meet another net's li1 on the channel level in the next
 column. Raising the iterations to 120, or changing the present and history
 factors, routed none of five such trials in a scratch run. nachain_tmrlat_1
-routes in 40 sites against the 38 set out. Both misses are rows of
+routes in 40 sites against the 38 that the repair set out and the 36 of its
+target now. Both misses are rows of
 signoff/pending, and so is the one pin, nachain_maj3m_1's C, that holds fewer
 access points than before.
 

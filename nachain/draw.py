@@ -351,7 +351,7 @@ def draw(rules, name, placement, routed):
         polygon = next((polygon for polygon in li1.each() if polygon.inside(db.Point(x, y))), None)
         if polygon is None:
             raise DrawError(f"{name}: pin {net} has no li1 at its access point "
-                                f"({format_um(x)}, {format_um(y)})")
+                            f"({format_um(x)}, {format_um(y)})")
         cell.pin_polygon(net, polygon, x, y)
 
     # Poly contacts, for the npc around them

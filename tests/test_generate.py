@@ -1,5 +1,4 @@
 import os
-import random
 import subprocess
 import sys
 import time
@@ -372,10 +371,10 @@ ATTEMPTED = []
 
 
 def stand_in_attempt(job):
-    """Route from the table ROUTES, after a random wait that shuffles the finishing order."""
+    """Route from the table ROUTES, after a wait that puts later candidates first at times."""
     _, _, trial, placement = job
     ATTEMPTED.append((trial.seed, trial.widening))
-    time.sleep(random.random() * 0.05)
+    time.sleep((7 * trial.seed + 3 * trial.widening) % 5 * 0.01)
     reason, access, met1 = ROUTES.get((trial.seed, trial.widening), ("no path", None, 0))
     sites = placement.sites if placement is not None else 5
     if reason is not None:
