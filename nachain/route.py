@@ -19,6 +19,7 @@ conflict fails and names the nets involved.
 
 import heapq
 import itertools
+import pickle
 from dataclasses import dataclass, field
 
 from .contacts import column_heights, heights_at, p_level
@@ -1076,7 +1077,11 @@ def route(rules, placement, sites, ports, iterations=ITERATIONS, rounds=RESERVE_
     take the next best, for a fixed number of rounds.
     """
     pins = [port for port in ports if port not in SUPPLIES and port not in BODY_NETS]
-    grid = Grid(rules, placement, sites, ports)
+
+    # Every routing starts on a fresh grid. Its conflict sets take most of
+    # the time to build, so the grid is built once and copied.
+    blank = pickle.dumps(Grid(rules, placement, sites, ports), pickle.HIGHEST_PROTOCOL)
+    grid = pickle.loads(blank)
     nets, _ = net_terminals(grid, pins, {})
     probe = Router(grid, iterations)
     probe.run(nets)
@@ -1084,7 +1089,7 @@ def route(rules, placement, sites, ports, iterations=ITERATIONS, rounds=RESERVE_
     tried = {}
     error = None
     for _ in range(rounds):
-        grid = Grid(rules, placement, sites, ports)
+        grid = pickle.loads(blank)
         reservations = reserve_pins(grid, pins, probe.routes, tried)
         nets, fixed = net_terminals(grid, pins, reservations)
         router = Router(grid, iterations)
