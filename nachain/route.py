@@ -923,13 +923,11 @@ class Router:
         users = self.pressure[index]
         return len(users) - (1 if net in users else 0)
 
-    def cost(self, index, net):
-        element = self.grid.elements[index]
-        return (element.cost + self.history[index]) * (1 + self.present * self.occupancy(index, net))
-
     def _use(self, net, elements, sign):
+        conflicts = self.grid.conflicts
         for index in elements:
-            for other in self.grid.conflicts[index] | {index}:
+            others = conflicts[index]
+            for other in itertools.chain(others, () if index in others else (index,)):
                 users = self.pressure[other]
                 users[net] = users.get(net, 0) + sign
                 if users[net] == 0:
@@ -949,14 +947,40 @@ class Router:
         return found
 
     def search(self, net, tree, targets, shut=frozenset()):
-        """Cheapest path from any tree node to any target node (A*), avoiding shut links."""
+        """Cheapest path from any tree node to any target node (A*), avoiding shut links.
+
+        Grid.usable() and an element's cost are written out here, because
+        this loop takes most of a cell's routing time.
+        """
         grid = self.grid
         elements = grid.elements
+        adjacent = grid.adjacent
+        blocked = grid.blocked
+        history = self.history
+        pressure = self.pressure
+        present = self.present
+        unit = self.unit
+        alone = {net}
         goal = [(elements[index].x, elements[index].y) for index in targets]
 
+        estimates = {}
+
         def estimate(index):
-            element = elements[index]
-            return self.unit * min(abs(element.x - x) + abs(element.y - y) for x, y in goal)
+            found = estimates.get(index)
+            if found is None:
+                element = elements[index]
+                found = unit * min(abs(element.x - x) + abs(element.y - y) for x, y in goal)
+                estimates[index] = found
+            return found
+
+        def usable(index):
+            kind = elements[index].kind
+            return kind != "dropped" and kind != "fixed" and blocked[index] <= alone
+
+        def cost(index):
+            users = pressure[index]
+            occupancy = len(users) - (1 if net in users else 0)
+            return (elements[index].cost + history[index]) * (1 + present * occupancy)
 
         counter = itertools.count()
         frontier = [(estimate(index), next(counter), index) for index in tree]
@@ -973,10 +997,10 @@ class Router:
                     node = previous
                 return path
             base = best[node]
-            for link, other in grid.adjacent[node]:
-                if link in shut or not grid.usable(link, net) or not grid.usable(other, net):
+            for link, other in adjacent[node]:
+                if link in shut or not usable(link) or not usable(other):
                     continue
-                step = base + self.cost(link, net) + self.cost(other, net)
+                step = base + cost(link) + cost(other)
                 if step < best.get(other, float("inf")):
                     best[other] = step
                     parent[other] = (link, node)

@@ -179,7 +179,7 @@ and does not fail CI.
 | route_reserve_one_row | a column candidate takes both access points in its lower track row | nachain/route.py:579 | `tests/test_route.py::test_maj3m_1_routes` |
 | route_returns_failed_round | route() returns the last round's routing, conflicts and all, when every round of pin reservations fails | nachain/route.py:915 | `tests/test_route.py::test_unroutable_cell_names_its_nets` |
 | route_route_candidates_one_row | a pin candidate on its own route may take two points in one track row | nachain/route.py:644 | `tests/test_route.py::test_route_candidates_follow_the_net_li1` |
-| route_search_ignores_shut | search steps over shut links | nachain/route.py:913 | `tests/test_route.py::test_search_avoids_shut_links` |
+| route_search_ignores_shut | search steps over shut links | nachain/route.py:1005 | `tests/test_route.py::test_search_avoids_shut_links` |
 | route_spreads_never_turn | a diffusion contact's pad never turns across the row, even beside another net's pad | nachain/route.py:426 | `tests/test_route.py::test_contact_spreads[other net two columns]` |
 | rules_any_layer | a rule may name the unknown layer nodiff | nachain/rules.py:208 | `tests/test_rules.py::test_bad_table` |
 | rules_area_in_um | area rules are scaled like lengths | nachain/rules.py:225 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
