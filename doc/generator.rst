@@ -677,19 +677,6 @@ generator of commit 8ce6dff took 361 s for nachain_maj3m_1 on one core in a
 run beside the searches above, and a clean clone of 8ce6dff spent 95, 573
 and 466 s on the three cells on 2 cores.
 
-Budget
-------
-
-The architecture's Budgets table gives the step "install and generate 8
-cells, one recorded trial each" 2 minutes on 8 cores and 6 minutes on 2
-cores. ``make gds`` replays the cells side by side, one core each, so the
-step takes about as long as the slowest replay where the cores suffice. We
-measured the three cells at 3.5, 40.9 and 46.2 s on one core (above), about
-90 core-seconds in all. Eight cells, five of them latches at about 45 s,
-would take about 240 core-seconds, about 2 minutes on 2 cores and under a
-minute on 8, installation aside. The step's time in CI is in the closing
-figures of the ``.ci/run`` lines below.
-
 The column budget of nachain_dicelat_1's longer row is 37 gate and contact
 columns, 24 break columns (eight breaks), no separation and 28 expansion
 columns. Its 36 devices would fill 24 sites at the kit's density, the
@@ -708,3 +695,65 @@ A cost term that added the demand's columns to the anneal's area, tried in
 this repair, gave 45 and 43 sites and was left out. Groups of 10 to 14 gave
 nachain_dicelat_1 41 sites, but OpenROAD found one on-grid point on its D
 there, so the cell keeps groups of 8.
+
+Budget
+------
+
+The architecture's Budgets table gives the step "install and generate 8
+cells, one recorded trial each" 2 minutes on 8 cores and 6 minutes on 2
+cores. ``make gds`` replays the cells side by side, one core each, so the
+step takes about as long as the slowest replay where the cores suffice. The
+replays took 3.5, 40.9 and 46.2 s on one core at commit b30998f (Results).
+The router then got faster without changing a cell (commits 8de8c35 and
+f2c0654, each replayed GDS the same byte for byte). In the ``.ci/run`` of
+f2c0654 below they took 3.1, 64.0 and 68.2 s, on a day when the same
+characterisation tables took 2.5 to 3.6 times as long as in the runs of
+doc/characterisation.rst. Eight cells, five of them latches at about a
+minute, would take about 6 core-minutes, 3 minutes on 2 cores and a little
+over one on 8, installation aside.
+
+Both runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
+and a read-only copy of shared/ beside it, on 2026-12-20. The 8-core run is
+of commit f2c0654 with nothing else running. The 2-core run is of commit
+5b25d2f under ``taskset`` to two cores, beside searches and probes on the
+other cores. Each step is timed from the first line it printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Step
+     - 8 cores
+     - 2 cores
+     - Architecture, 2 cores
+   * - install and replay the cells
+     - 91 s
+     - 85 s
+     - 6 min
+   * - LEF, extraction and characterisation
+     - 741 s
+     - 1,389 s
+     - 18 min
+   * - unit tests and chains
+     - 236 s
+     - 278 s
+     - 4 min
+   * - pin access
+     - 286 s
+     - 320 s
+     - 4 min, with the showcase
+   * - showcase block
+     - 84 s
+     - 133 s
+     -
+   * - ``signoff run``, 196 planted faults among its checks
+     - 328 s
+     - 615 s
+     - 12 min
+   * - total
+     - 1,766 s
+     - 2,821 s
+     - 60 min
+
+Both ended SIGNOFF OPEN with only the SEU rows open, 811 unit tests passed
+and the one listed strict xfail.
