@@ -755,5 +755,7 @@ other cores. Each step is timed from the first line it printed.
      - 2,821 s
      - 60 min
 
-Both ended SIGNOFF OPEN with only the SEU rows open, 811 unit tests passed
-and the one listed strict xfail.
+Both ended SIGNOFF OPEN with only the SEU rows open. 811 unit tests passed,
+and the one expected failure is the listed miss
+tests/test_rule_decks.py::test_value_of_another_context, a row of
+signoff/pending.
