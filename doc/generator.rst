@@ -705,18 +705,18 @@ cores. ``make gds`` replays the cells side by side, one core each, so the
 step takes about as long as the slowest replay where the cores suffice. The
 replays took 3.5, 40.9 and 46.2 s on one core at commit b30998f (Results).
 The router then got faster without changing a cell (commits 8de8c35 and
-f2c0654, each replayed GDS the same byte for byte). In the ``.ci/run`` of
-f2c0654 below they took 3.1, 64.0 and 68.2 s, on a day when the same
-characterisation tables took 2.5 to 3.6 times as long as in the runs of
-doc/characterisation.rst. Eight cells, five of them latches at about a
-minute, would take about 6 core-minutes, 3 minutes on 2 cores and a little
-over one on 8, installation aside.
+f2c0654, each replayed GDS the same byte for byte). In the two runs of ``.ci/run``
+below they took 3.1, 64.0 and 68.2 s on 8 cores and 1.9, 30.6 and
+32.6 s on 2 cores. The machine was slower during the 8-core run, where the
+kit's dlxtp_1 tables at tt took 131 s against 80 s in the 2-core run. Eight
+cells, five of them latches at 30 to 70 s, would take 3 to 6 core-minutes,
+2 to 3 minutes on 2 cores and about a minute on 8, installation aside.
 
 Both runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
 and a read-only copy of shared/ beside it, on 2026-12-20. The 8-core run is
-of commit f2c0654 with nothing else running. The 2-core run is of commit
-5b25d2f under ``taskset`` to two cores, beside searches and probes on the
-other cores. Each step is timed from the first line it printed.
+of commit f2c0654 and the 2-core run of commit 9912e34, with the same code,
+under ``taskset`` to two cores. Nothing else ran beside either. Each step is
+timed from the first line it printed.
 
 .. list-table::
    :header-rows: 1
@@ -728,31 +728,31 @@ other cores. Each step is timed from the first line it printed.
      - Architecture, 2 cores
    * - install and replay the cells
      - 91 s
-     - 85 s
+     - 53 s
      - 6 min
    * - LEF, extraction and characterisation
      - 741 s
-     - 1,389 s
+     - 1,004 s
      - 18 min
    * - unit tests and chains
      - 236 s
-     - 278 s
+     - 180 s
      - 4 min
    * - pin access
      - 286 s
-     - 320 s
+     - 234 s
      - 4 min, with the showcase
    * - showcase block
      - 84 s
-     - 133 s
+     - 103 s
      -
    * - ``signoff run``, 196 planted faults among its checks
      - 328 s
-     - 615 s
+     - 458 s
      - 12 min
    * - total
      - 1,766 s
-     - 2,821 s
+     - 2,032 s
      - 60 min
 
 Both ended SIGNOFF OPEN with only the SEU rows open. 811 unit tests passed,
