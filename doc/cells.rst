@@ -448,7 +448,7 @@ Generation times
 
 Each build replays the cell's recorded trial, ``cells/NAME/trial.toml``, and
 ``make search`` finds that trial anew when the generator changes
-(doc/generator.rst, Records and replays).
+(Records and replays in the Generator document).
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +474,7 @@ Each build replays the cell's recorded trial, ``cells/NAME/trial.toml``, and
 Each time is one run under ``taskset`` to one core on 2026-12-20, the
 replays of ``cells/NAME/layout.py`` at commit b30998f and the searches of
 ``make search`` with the same generator. On 8 cores the search takes 48 to
-290 s (doc/generator.rst, Results).
+290 s (Results in the Generator document).
 
 Characterisation rules
 ----------------------

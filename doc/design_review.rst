@@ -590,7 +590,7 @@ were not run again here, except where the row names a run of ours.
        the latches keep five beside twenty in groups.
      - tests/test_place.py::test_place_gives_the_same_trials_in_a_pool,
        tests/test_generate.py::test_search_gives_the_same_record_from_any_number_of_jobs
-       and the search lines of ``make search`` (doc/generator.rst, Results).
+       and the search lines of ``make search`` (Results in the Generator document).
    * - E4
      - A record at 29 sites that no longer routes after a fix of the rule
        table fails every build, and a search that keeps a record unless it
