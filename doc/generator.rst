@@ -715,8 +715,9 @@ cells, five of them latches at 30 to 70 s, would take 3 to 6 core-minutes,
 Both runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
 and a read-only copy of shared/ beside it, on 2026-12-20. The 8-core run is
 of commit f2c0654 and the 2-core run of commit 9912e34, with the same code,
-under ``taskset`` to two cores. Nothing else ran beside either. Each step is
-timed from the first line it printed.
+under ``taskset`` to two cores. Nothing else ran beside the 2-core run, and
+a routing probe of about a minute on two cores ran beside the 8-core run's
+characterisation. Each step is timed from the first line it printed.
 
 .. list-table::
    :header-rows: 1
