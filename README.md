@@ -50,7 +50,7 @@ The search takes minutes and is not part of `make check`. `CDL=PATH` and
 fault.
 
 `make` then rebuilds the cell from its CDL with that recorded trial alone, in
-well under a minute of one core, and fails when the replay does not route or
+half a minute to a minute of one core for a latch, and fails when the replay does not route or
 gives other sites or met1 than its record. The remedy is a new search. A
 search replaces a record that no longer replays with its best cell, whatever
 its width, and a record that still replays only with a narrower cell, or one
