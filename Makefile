@@ -19,7 +19,7 @@ LIBS := $(CORNERS:%=build/lib/nachain__%.lib) $(CORNERS:%=build/lib/kit_referenc
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice) $(KIT_CHAR_CELLS:%=build/extracted/%.spice)
 MODELS := $(CHAR_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds lef lib models report views check test chains search signoff update-views clean
+.PHONY: all gds lef lib models report views check test chains search seu signoff update-views clean
 
 all: views
 
@@ -84,10 +84,26 @@ build/reports/kit_comparison.md build/reports/kit_comparison.csv &: \
 		nachain/char/compare.py nachain/char/read_liberty.py $(VENV)/installed
 	$(PYTHON) -m nachain.char.compare --lib-dir lib --out-dir build/reports
 
+# SEU report: the bench on every latch at every corner, one core each. signoff
+# runs the same bench on the same netlists, so make check leaves this out.
+SEU_CELLS := nachain_dicelat_1 nachain_tmrlat_1 sky130_fd_sc_hd__dlxtp_1
+SEU_RESULTS := $(foreach cell,$(SEU_CELLS),$(CORNERS:%=build/seu/$(cell)/%/seu.json))
+
+seu:
+	@$(MAKE) --no-print-directory -j$(NPROC) build/reports/seu.md
+
+build/reports/seu.md build/reports/seu.csv &: $(SEU_RESULTS) nachain/bench/seu_report.py
+	$(PYTHON) -m nachain.bench.seu_report --in-dir build/seu --out-dir build/reports
+
+build/seu/%/seu.json: build/extracted/$$(*D).spice nachain/bench/seu.py nachain/char/ngspice.py \
+		$(VENV)/installed
+	$(PYTHON) -m nachain.bench.seu --netlist $< --corner $(*F) --out-dir $(@D) > $(@D).out
+
 # Copy rebuilt views and reports over the committed ones, after a deliberate change.
 # The Verilog is made again from the Liberty just copied.
-update-views: lef lib pinaccess
+update-views: lef lib pinaccess seu
 	cp $(LEF) lef/
+	cp build/reports/seu.md build/reports/seu.csv reports/
 	cp $(LIBS) lib/
 	$(PYTHON) -m nachain.char.verilog lib/nachain__tt_025C_1v80.lib $(CHAR_CELLS) --out-dir verilog
 	$(PYTHON) -m nachain.char.compare --lib-dir lib --out-dir reports

@@ -409,7 +409,7 @@ repair set out to reach.
 Latch writes
 ------------
 
-The write testbench (nachain/write_bench.py) is a ``signoff`` bench of both
+The write testbench (nachain/bench/write.py) is a ``signoff`` bench of both
 latches at both corners, on their extracted netlists. The kit's
 sky130_fd_sc_hd__nor4_1 drives D from its input A with B, C and D low, which
 is its slowest rising output, and GATE is high for the shortest pulse we
@@ -419,7 +419,9 @@ a long pulse, moves D to 1, lets it settle and writes 1 with the short pulse,
 then does the same for 0 over 1. Two nanoseconds after GATE falls, Q and
 every storage node (X1 to X4, or M1 to M3 and R1 to R3) must lie above 90% of
 VDD for a 1 and below 10% for a 0. The figure is the least distance past
-those levels, in percent of VDD, and its limit is 0.
+those levels, in percent of VDD, and its limit is 0. ngspice runs the
+transient with a 1 ps step through the characteriser's session
+(nachain/char/ngspice.py), so both read the simulator's output the same way.
 
 .. list-table::
    :header-rows: 1

@@ -314,7 +314,7 @@ were not run again here, except where the row names a run of ours.
      - The write benches write_dicelat_1 and write_tmrlat_1 in
        ``signoff run`` drive D through the kit's nor4_1 and write each value
        over the other with a 0.40 ns GATE pulse, at both corners, on the
-       extracted netlists (nachain/write_bench.py). tests/test_write_bench.py
+       extracted netlists (nachain/bench/write.py). tests/test_bench_write.py
        shows the judge failing a 5 ps pulse.
    * - S3
      - Setup bisected on the stored value alone lands at the metastable edge,

@@ -402,7 +402,7 @@ def test_leakage_in_every_state_of_our_latches(name, tmp_path):
     # The schematic netlist from the CDL; the nodesets put the storage nodes
     # at each GATE-low state's levels, and Q must settle at its rail
     from nachain.char.__main__ import CELLS
-    from nachain.write_bench import cdl_to_spice
+    from nachain.bench.write import cdl_to_spice
 
     path = tmp_path / f"{name}.spice"
     path.write_text(cdl_to_spice(Path(__file__).resolve().parent.parent / "cells" / name /

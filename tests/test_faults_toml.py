@@ -54,8 +54,22 @@ def test_entries(project):
     assert faults_toml.main(["--check"]) == 1
 
 
+def test_layout_fault_builds(project):
+    write(project, "a_views", "deliberate test bug: a moved pin\ncaught by: signoff lvs\n" + BODY)
+    write(project, "b_one_cell", "deliberate test bug: a cut ring\ncaught by: signoff spec:row\n"
+          "build: make build/gds/cell.gds\n" + BODY)
+    assert faults_toml.main([]) == 0
+    views, one_cell = tomllib.loads(faults_toml.OUTPUT.read_text())["fault"]
+    assert (views["build"], views["fails"]) == ("make views", "lvs")
+    assert (one_cell["build"], one_cell["fails"]) == ("make build/gds/cell.gds", "spec:row")
+    assert "| b_one_cell | a cut ring | x.py:12 | `signoff spec:row` |" in faults_toml.MUTANTS.read_text()
+
+
 @pytest.mark.parametrize("text, words", [
     ("caught by: tests/test_x.py::test_y\n" + BODY, "first two lines"),
+    ("deliberate test bug: a fault\ncaught by: signoff lvs\nbuild: \n" + BODY, "no command named"),
+    ("deliberate test bug: a fault\ncaught by: tests/test_x.py::test_y\nbuild: make x\n" + BODY,
+     "only a fault that signoff catches"),
     ("deliberate test bug: a fault\n" + BODY, "first two lines"),
     ("deliberate test bug: a fault\n", "first two lines"),
     ("deliberate test bug: a fault\ncaught by: \n" + BODY, "no test named"),

@@ -116,10 +116,19 @@ def test_point_of_another_pin_fails(read_access, monkeypatch, tmp_path, owner):
         read(read_access, monkeypatch, tmp_path, points)
 
 
-def test_missing_min_points_fails(read_access, tmp_path, capsys):
+def test_missing_min_points_fails(read_access, monkeypatch, tmp_path, capsys):
+    path = tmp_path / "pin_access.odb"
+    path.write_bytes(b"")
+    monkeypatch.setattr(read_access, "odb", database(OWN_POINTS))
     table = tmp_path / "table.csv"
+    arguments = [str(path), CELL, "R0", str(table)]
     with pytest.raises(SystemExit) as caught:
-        read_access.main([str(tmp_path / "pin_access.odb"), CELL, "R0", str(table)])
+        read_access.main(arguments)
     assert caught.value.code == 2
     assert "the following arguments are required: --min-points" in capsys.readouterr().err
     assert not table.exists()
+
+    # The same run with the option writes the table
+    assert read_access.main([*arguments, "--min-points", "1000"]) == 0
+    assert table.exists()
+    assert f"read_access: {CELL}/A R0: li1 1, met1 0, off-grid 1" in capsys.readouterr().out

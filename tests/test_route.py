@@ -8,7 +8,8 @@ from nachain.generate import build, read_record
 from nachain.netlist import Device, read_cell
 from nachain.place import Placement, PlacedDevice
 from nachain.route import (SPACING, Grid, RouteError, Router, _distance_squared,
-                           _route_candidates, net_terminals, reserve_pins, route)
+                           _point_clear, _route_candidates, net_terminals, reserve_pins,
+                           route)
 from nachain.rules import load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -280,6 +281,31 @@ def test_port_without_a_device_is_refused(rules):
     with pytest.raises(RouteError, match="pin Z connects to no transistor") as caught:
         route(rules, inverter(sites=4), 4, INVERTER_PORTS + ("Z",))
     assert "Z" in caught.value.nets
+
+
+@pytest.mark.parametrize("layer, own_net_clear", [("met1", False), ("li1", True)],
+                         ids=["met1", "li1"])
+def test_access_point_keeps_the_via_clearance(rules, layer, own_net_clear):
+    # A via's met1 pad keeps m1.2 to any met1, its li1 keeps li.3 to other nets
+    half_mcon = rules["ct.1_a"] // 2
+    half_x = half_mcon + (rules["m1.5"] if layer == "met1" else 0)
+    half_y = half_mcon + (rules["met1.4"] if layer == "met1" else 0)
+    reach = half_x + rules[SPACING[layer]]
+
+    def clear(owner, gap):
+        grid = inverter_grid(rules)
+
+        # Free access column right of the inverter
+        x, y = grid.access_x[max(grid.access_x)], 1530
+        right = x - reach + gap
+        box = (right - 100, y - half_y, right, y + half_y)
+        grid.add_fixed(layer, ("shape", owner), box, owner)
+        return _point_clear(grid, {}, "A", (x, y))
+
+    # A shape exactly at the spacing, then one grid step closer
+    assert clear("Q", 0)
+    assert not clear("Q", rules.grid)
+    assert clear("A", rules.grid) == own_net_clear
 
 
 # Diffusion contact pads

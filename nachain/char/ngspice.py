@@ -141,13 +141,15 @@ class Session:
         line, self.pending = self.pending.split(b"\n", 1)
         return line.decode(errors="replace") + "\n"
 
-    def transient(self, parameters, step, stop, measures, what, optional=()):
+    def transient(self, parameters, step, stop, measures, what, optional=(), maximum=None):
         """Set parameters, run one transient and return the named measures.
 
-        A measure in optional that fails comes back as None.
+        A measure in optional that fails comes back as None. maximum is the
+        largest time step, where one is given.
         """
         commands = [f"alterparam {name}={value!r}" for name, value in parameters.items()]
-        commands += ["reset", f"tran {step!r} {stop!r}"]
+        limit = "" if maximum is None else f" 0 {maximum!r}"
+        commands += ["reset", f"tran {step!r} {stop!r}{limit}"]
         commands += list(measures.values())
         commands += [f"echo {VALUES}"] + [f"print {name}" for name in measures]
         lines = self.run(commands, what, optional)

@@ -2,7 +2,8 @@
 
 Each patch starts with two lines, the fault and the test that catches it:
 a pytest node id, "signoff CHECK" for a layout fault that a check of
-signoff must catch after `make views`, or a listed miss.
+signoff must catch after `make views`, or a listed miss. A layout fault may
+name a narrower build on a third line, "build: COMMAND".
 From them we write signoff/nachain.faults.toml, one [[fault]] entry a patch,
 and the table of tests/mutants.md with the file and line each patch changes.
 """
@@ -20,6 +21,7 @@ MUTANTS = ROOT / "tests" / "mutants.md"
 PYTEST = "build/venv/bin/python -m pytest -q -p no:cacheprovider"
 MISS = "none (listed miss)"
 SIGNOFF = "signoff "
+BUILD = "build: "
 
 
 class FaultError(ValueError):
@@ -39,15 +41,30 @@ def header(path):
     return lines[0].removeprefix("deliberate test bug: ").strip(), test
 
 
+def built_by(path):
+    """The build command of an optional third header line, 'build: ...'."""
+    lines = path.read_text().splitlines()
+    if len(lines) > 2 and lines[2].startswith(BUILD):
+        command = lines[2].removeprefix(BUILD).strip()
+        if not command:
+            raise FaultError(f"{path}:3: no command named after 'build:'")
+        if not header(path)[1].startswith(SIGNOFF):
+            raise FaultError(f"{path}:3: only a fault that signoff catches has a build")
+        return command
+    return None
+
+
 def entry(path):
     fault, test = header(path)
     relative = path.relative_to(ROOT).as_posix()
 
     lines = [f"# {fault}", "[[fault]]", f"name = {quoted(path.stem)}", f"patch = {quoted(relative)}"]
 
-    # A layout fault rebuilds the views, and signoff's own check must fail
+    # A layout fault rebuilds the views, or what its patch names, and signoff's own check must fail
+    build = built_by(path)
     if test.startswith(SIGNOFF):
-        return "\n".join(lines + ['build = "make views"', f"fails = {quoted(test.removeprefix(SIGNOFF))}"])
+        build = quoted(build or "make views")
+        return "\n".join(lines + [f"build = {build}", f"fails = {quoted(test.removeprefix(SIGNOFF))}"])
 
     # A listed miss runs every test, and signoff reports it uncaught
     if test == MISS:
@@ -92,8 +109,9 @@ MUTANTS_HEAD = """\
 Each row is a deliberate test bug kept as a patch in tests/faults. `signoff`
 plants each one in a copy of the project as a [[fault]] entry of
 signoff/nachain.faults.toml. For most rows it runs the unit test named in the
-last column, which must fail. For a layout fault it runs `make views` and its
-own check named there, which must fail. A fault that nothing catches is a
+last column, which must fail. For a layout fault it runs `make views`, or
+the narrower build that its patch names, and its own check named there, which
+must fail. A fault that nothing catches is a
 listed miss. It runs the whole unit test suite, stays open in signoff/pending,
 and does not fail CI.
 

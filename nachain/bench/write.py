@@ -4,22 +4,21 @@ The kit's sky130_fd_sc_hd__nor4_1 drives the latch's D pin, and an ideal
 source drives GATE. One transient writes each value with a long pulse, moves D
 to the opposite value and writes it with the claimed shortest pulse. Two
 nanoseconds after GATE falls we read the output and the storage nodes, and the
-least margin past the 90% and 10% levels of VDD is the figure.
+least margin past the 90% and 10% levels of VDD is the figure. ngspice runs
+the transient in the shared session of nachain.char.ngspice.
 """
 
 import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .char.ngspice import SPICEINIT
-from .netlist import read_cell
-from .tracks import format_um
+from ..char.ngspice import Session, SimulationError
+from ..netlist import read_cell
+from ..tracks import format_um
 
 # Claimed shortest GATE pulse between the 50% points. The kit's dlxtp_1 states
 # 0.398 ns as GATE's min_pulse_width at ss_100C_1v60.
@@ -36,6 +35,8 @@ JUDGED = {
 HIGH_FRACTION = 0.9
 LOW_FRACTION = 0.1
 
+# Transient step in seconds, and the waveform's times in ps
+STEP = 1e-12
 RAMP_PS = 50
 LONG_PULSE_PS = 2000
 LEAD_PS = 500
@@ -45,20 +46,6 @@ HOLD_PS = 2000
 DRIVER = "sky130_fd_sc_hd__nor4_1"
 DRIVER_PORTS = ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y")
 KIT_NETLIST = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-
-# A hang guard only. A run past it is an error, never a result.
-HANG_GUARD_SECONDS = 600
-
-BEGIN = "write bench values begin"
-END = "write bench values end"
-
-_NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
-_VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
-_FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|failed!|timestep too small|doanalyses|simulation\(s\) aborted|"
-    r"interrupted due to error|no such vector|is not available|singular matrix|"
-    r"unable to open|could not find|unknown subckt|too (few|many) parameters|undefined parameter",
-    re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -115,44 +102,6 @@ def judge(cell, vdd, measured):
 
     (case_name, node), least = min(margins.items(), key=lambda item: item[1])
     return Verdict(least, case_name, node, margins)
-
-
-def read_measures(output, errors, names):
-    """The values of names from ngspice's standard output, between the BEGIN and END lines.
-
-    Any failure line in either stream, a missing or unparsed value or a
-    missing section raises BenchError.
-    """
-    # Failures in either stream
-    for text in (output, errors):
-        for line in text.splitlines():
-            if _FAILURE.search(line):
-                raise BenchError(f"ngspice reported: {line.strip()[:200]}")
-    if not output.strip():
-        raise BenchError("ngspice printed nothing")
-
-    # Values section
-    lines = [line.strip() for line in output.splitlines()]
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
-        raise BenchError(f"the output has no single section from '{BEGIN}' to '{END}'")
-
-    found = {}
-    for line in lines[lines.index(BEGIN) + 1:lines.index(END)]:
-        if not line:
-            continue
-        match = _VALUE.fullmatch(line)
-        if not match:
-            raise BenchError(f"unparsed line in the values: {line[:200]}")
-        name, text = match[1].lower(), match[2]
-        if not _NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise BenchError(f"measure {name} is not a number: {text}")
-        if name in found:
-            raise BenchError(f"measure {name} is printed twice")
-        found[name] = float(text)
-
-    if missing := [name for name in names if name not in found]:
-        raise BenchError(f"no value for measure {', '.join(missing)}")
-    return {name: found[name] for name in names}
 
 
 def cdl_to_spice(path, name):
@@ -275,8 +224,8 @@ def _pwl(points):
 
 
 def deck_text(cell, corner, vdd, pulse_ps, header, netlist, driver):
-    """A deck that runs the bench in one transient and prints each measure."""
-    a_points, gate_points, measures, stop = waveforms(vdd, pulse_ps)
+    """The deck without analysis, the measure commands by name and the stop time in seconds."""
+    a_points, gate_points, times, stop = waveforms(vdd, pulse_ps)
     follow, complement = JUDGED[cell]["follow"], JUDGED[cell]["complement"]
 
     lines = [
@@ -293,58 +242,19 @@ def deck_text(cell, corner, vdd, pulse_ps, header, netlist, driver):
         f"vgate gate 0 {_pwl(gate_points)}",
         f"xdriver a vgnd vgnd vgnd vgnd vnb vpb vpwr d {DRIVER}",
         f"xdut d gate vgnd vnb vpb vpwr q {cell}",
-        "",
-        ".control",
-        f"tran 1p {stop:.6g}p",
+        ".end",
     ]
 
     # Measures
-    names = []
+    measures = {}
     for case in CASES:
         for node in follow + complement:
             probe = "v(q)" if node == "Q" else f"v(xdut.{node.lower()})"
-            names.append(measure_name(case, node))
-            lines.append(f"meas tran {names[-1]} find {probe} at={measures[case.key]:.6g}p")
+            name = measure_name(case, node)
+            measures[name] = f"meas tran {name} find {probe} at={times[case.key]:.6g}p"
 
-    # One print for each measure, since ngspice prints nothing for a list when
-    # one of them is absent
-    lines.append(f"echo {BEGIN}")
-    lines += [f"print {name}" for name in names]
-    lines += [f"echo {END}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
-
-
-def simulate(deck, folder):
-    """Run ngspice in batch mode on the deck in folder.
-
-    Returns the texts of standard output and standard error.
-    """
-    program = shutil.which("ngspice")
-    if program is None:
-        raise BenchError("ngspice is not on PATH")
-
-    # Our own start-up file, so that a run by hand matches one under signoff
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-
-    # Separate streams, since a message on standard error can land inside a
-    # printed number
-    output, errors = folder / "ngspice.log", folder / "ngspice.err"
-    with open(output, "w") as out, open(errors, "w") as err:
-        try:
-            done = subprocess.run([program, "-b", deck.name], cwd=folder, stdout=out,
-                                  stderr=err, env=environment, timeout=HANG_GUARD_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran past the hang guard of {HANG_GUARD_SECONDS} s; "
-                             f"see {output}") from None
-    texts = output.read_text(), errors.read_text()
-    if done.returncode != 0:
-        reported = [line.strip()[:200] for text in texts for line in text.splitlines()
-                    if _FAILURE.search(line)]
-        first = f" after '{reported[0]}'" if reported else ""
-        raise BenchError(f"ngspice exited with code {done.returncode}{first}; "
-                         f"see {output} and {errors}")
-    return texts
+    # Stop time in seconds, to six digits as the other times
+    return "\n".join(lines) + "\n", measures, float(f"{stop:.6g}e-12")
 
 
 def run(cell, netlist, header, corner, vdd, folder, pulse_ps=PULSE_PS, pdk_root=None):
@@ -359,16 +269,10 @@ def run(cell, netlist, header, corner, vdd, folder, pulse_ps=PULSE_PS, pdk_root=
     driver.write_text(driver_subckt(pdk_root))
 
     # Deck and run
-    text, names = deck_text(cell, corner, vdd, pulse_ps, Path(header).resolve(),
-                            Path(netlist).resolve(), driver)
-    deck = folder / "write_bench.sp"
-    deck.write_text(text)
-
-    output, errors = simulate(deck, folder)
-    try:
-        measured = read_measures(output, errors, names)
-    except BenchError as error:
-        raise BenchError(f"{error}; see {folder / 'ngspice.log'}") from None
+    text, measures, stop = deck_text(cell, corner, vdd, pulse_ps, Path(header).resolve(),
+                                     Path(netlist).resolve(), driver)
+    with Session(text, folder, "ngspice") as session:
+        measured = session.transient({}, STEP, stop, measures, f"the {pulse_ps:g} ps write")
     return judge(cell, vdd, measured)
 
 
@@ -384,7 +288,7 @@ def _number(text, what):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m nachain.write_bench",
+        prog="python -m nachain.bench.write",
         description="Write each value into a latch through a nor4_1 and the claimed shortest "
                     "GATE pulse, and print the least margin in percent of VDD.")
     parser.add_argument("--netlist", help="the cell's netlist (default $SIGNOFF_NETLIST)")
@@ -418,8 +322,8 @@ def main(argv=None):
         cell = cell_under_test(settings["netlist"])
         verdict = run(cell, settings["netlist"], settings["header"], corner, vdd,
                       settings["out_dir"], pulse_ps, os.environ.get("PDK_ROOT"))
-    except (BenchError, OSError) as error:
-        print(f"write_bench: {cell} at {corner}: {error}", file=sys.stderr)
+    except (BenchError, SimulationError, OSError) as error:
+        print(f"write bench: {cell} at {corner}: {error}", file=sys.stderr)
         return 1
 
     # Figures

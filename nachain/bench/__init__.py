@@ -1,0 +1,1 @@
+"""Cell testbenches that signoff runs at each corner on the extracted netlist."""

@@ -56,7 +56,8 @@ search replaces a record that no longer replays with its best cell, whatever
 its width, and a record that still replays only with a narrower cell, or one
 as narrow with less met1 inside.
 
-Four more targets run parts of `make check` on their own.
+Four more targets run parts of `make check` on their own, and `make seu`
+writes the SEU report.
 
 | command | what it does |
 |---|---|
@@ -64,6 +65,7 @@ Four more targets run parts of `make check` on their own.
 | `make lib` | extracts the characterised cells with `signoff extract` and writes their Liberty, and the kit's counterparts', at both corners into `build/lib` |
 | `make pinaccess` | runs OpenROAD's pin_access on every cell beside the kit's maj3_1 and dlxtp_1, writes `build/pinaccess/pin_access_openroad.md` and fails when a pin of ours lacks two on-grid access points in two track rows |
 | `make showcase` | places and routes the showcase block with ORFS in `build/showcase` and checks that every nachain instance kept its master |
+| `make seu` | runs the SEU bench on nachain_dicelat_1, nachain_tmrlat_1 and the kit's dlxtp_1 at both corners, one core each, and writes `build/reports/seu.md` and `.csv`; `signoff` runs the same benches in `make check`, so this target is not part of it |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make check`.
 
@@ -104,13 +106,15 @@ and has a row in `signoff/pending`.
 | `nachain/generate.py` | trials, the recorded trial of each cell (read, replayed and written) and the search in a pool of workers |
 | `nachain/draw.py` | klayout.db writer, and the drawing of a routed cell |
 | `nachain/lef.py` | LEF abstract from the drawn GDS |
-| `nachain/write_bench.py` | the latches' write testbench, run by `signoff` at each corner |
+| `nachain/bench/write.py` | the latches' write testbench, run by `signoff` at each corner |
+| `nachain/bench/seu.py` | the SEU testbench, run by `signoff` on the hardened latches and the kit's dlxtp_1 at each corner |
+| `nachain/bench/seu_report.py` | `reports/seu.md` and `reports/seu.csv` from the SEU bench's results |
 | `nachain/char/` | the characteriser, which writes the Liberty, the Verilog models and the kit comparison (`doc/characterisation.rst`) |
 | `cells/NAME/` | each cell's CDL, its layout script, which names the search's options and prints the generation line, and its recorded trial, `trial.toml` |
 | `lef/`, `lib/`, `verilog/` | committed views; the LEF and Liberty are generated and compared with the rebuilt ones, and a Verilog model with specify delays is generated from the committed Liberty |
 | `flow/pinaccess/` | OpenROAD pin-access report and its check |
 | `flow/showcase/` | the showcase block for ORFS and the read-back of its masters |
-| `reports/` | generated reports, compared with the rebuilt ones by `signoff` |
+| `reports/` | generated reports; `signoff` compares the kit comparison and OpenROAD's pin access with the rebuilt ones, and the SEU report names the run of `make seu` that wrote it |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | cell descriptions, the generator, characterisation and the design-review table |
 | `tests/` | unit tests, with inputs we write in `tests/cases/` and deliberate test bugs in `tests/faults/` |

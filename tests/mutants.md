@@ -4,13 +4,16 @@
 Each row is a deliberate test bug kept as a patch in tests/faults. `signoff`
 plants each one in a copy of the project as a [[fault]] entry of
 signoff/nachain.faults.toml. For most rows it runs the unit test named in the
-last column, which must fail. For a layout fault it runs `make views` and its
-own check named there, which must fail. A fault that nothing catches is a
+last column, which must fail. For a layout fault it runs `make views`, or
+the narrower build that its patch names, and its own check named there, which
+must fail. A fault that nothing catches is a
 listed miss. It runs the whole unit test suite, stays open in signoff/pending,
 and does not fail CI.
 
 | patch | fault | file and line | caught by |
 |---|---|---|---|
+| bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:212 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
+| bench_write_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/bench/write.py:35 | `tests/test_bench_write.py::test_judge_threshold[short-Q-one_over_zero]` |
 | chain_breaks_count_subchains | a chaining's break count is its subchain count | nachain/chain.py:68 | `tests/test_chain.py::test_figure_5_by_hand` |
 | chain_brute_force_no_flip | the brute-force reference never flips a transistor | nachain/chain.py:643 | `tests/test_chain.py::test_small_cases_by_hand` |
 | chain_brute_force_stops_at_one | the brute-force search stops at the first order with one break | nachain/chain.py:650 | `tests/test_chain.py::test_brute_force_finds_the_best_order_in_either_listing` |
@@ -72,6 +75,7 @@ and does not fail CI.
 | decks_reason_none | a deck that cannot be read for an error without a strerror is reported with the reason None | nachain/decks.py:111 | `tests/test_decks.py::test_undecodable_deck[klayout]` |
 | decks_scalefactor_and | the drc scalefactor check joins its count and value tests with and, so a scalefactor of three numbers or of a zero is read | nachain/decks.py:223 | `tests/test_decks.py::test_bad_magic[magic_scalefactor_three.tech]` |
 | decks_value_index_unbounded | a Magic rule value is read by its index with no bound check, so a rule line shorter than its value index raises IndexError instead of DeckError | nachain/decks.py:246 | `tests/test_decks.py::test_bad_magic[magic_short_rule.tech]` |
+| dice_cut_interlock | one interlock of the DICE ring is cut, the nfet of X1 gated by X4 in place of X2 | cells/nachain_dicelat_1/nachain_dicelat_1.cdl:7 | `signoff spec:dicelat_1_single_node` |
 | draw_extension_corner_accepted | a pin extension meeting its pin at a corner only is accepted | nachain/draw.py:30 | `tests/test_draw.py::test_pin_extension_must_touch[top_right_corner]` |
 | draw_extension_unchecked | a pin extension apart from its pin is accepted | nachain/draw.py:177 | `tests/test_draw.py::test_pin_extension_must_touch[apart_right]` |
 | draw_fractional_coordinate_truncated | a fractional coordinate is truncated to whole units | nachain/draw.py:53 | `tests/test_draw.py::test_bad_coordinate_is_refused[half-x0]` |
@@ -174,6 +178,7 @@ and does not fail CI.
 | route_n_gate_to_highest | an N gate reaches up to the highest poly node of its column, past a P gate's contact | nachain/route.py:372 | `tests/test_route.py::test_split_column_contacts_each_gate_on_its_side` |
 | route_net_ignores_shut_cuts | route_net lets a net use two vias whose cuts are closer than the cut spacing | nachain/route.py:934 | `tests/test_route.py::test_route_net_keeps_its_cuts_apart` |
 | route_net_joins_two_groups | a net's routing joins its first terminal group to one other and leaves the rest unconnected | nachain/route.py:932 | `tests/test_route.py::test_maj3m_1_routes` |
+| route_point_clear_refuses_all | _point_clear refuses every access point, even one whose via keeps its met1 and li1 clearances, so grow_pins adds no access point | nachain/route.py:848 | `tests/test_route.py::test_access_point_keeps_the_via_clearance[met1]` |
 | route_rail_wire_across | the li1 strap from a contact row to its rail is built along the row, a box of no width at the contact's level | nachain/route.py:361 | `tests/test_route.py::test_rail_wires_run_from_the_contact_rows_to_the_rails` |
 | route_ranking_ignores_score | pin candidates are ranked by their points first and their cost second | nachain/route.py:729 | `tests/test_route.py::test_reservation_takes_the_cheaper_candidate` |
 | route_reserve_one_row | a column candidate takes both access points in its lower track row | nachain/route.py:579 | `tests/test_route.py::test_maj3m_1_routes` |
@@ -200,15 +205,28 @@ and does not fail CI.
 | rules_no_rail | the rail width check is deleted | nachain/rules.py:365 | `tests/test_rules.py::test_template_check[rail width]` |
 | rules_own_and_deck | a rule may carry both deck and own | nachain/rules.py:214 | `tests/test_rules.py::test_bad_table` |
 | rules_site_pitch_one_sense | vertical tracks narrower than the site pass | nachain/rules.py:362 | `tests/test_rules.py::test_template_check[tracks off the site pitch, narrow]` |
+| seu_bisection_stops_early | the bisection stops at ten times the resolution | nachain/bench/seu.py:245 | `tests/test_bench_seu.py::test_search_finds_each_edge[1.001-hardened]` |
+| seu_both_senses_everywhere | every net is struck in both senses, whatever its diffusion | nachain/bench/seu.py:213 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
+| seu_bracket_skips_the_last_level | a hardened cell is never struck at the ceiling | nachain/bench/seu.py:232 | `tests/test_bench_seu.py::test_search_finds_each_edge[999-hardened]` |
+| seu_charge_unchecked | the delivered charge is checked to 10% in place of 1% | nachain/bench/seu.py:40 | `tests/test_bench_seu.py::test_delivered_charge_within_one_percent[over]` |
+| seu_floor_trusted | the floor of a bracket is trusted without a strike | nachain/bench/seu.py:243 | `tests/test_bench_seu.py::test_floor_is_struck_before_it_is_trusted` |
+| seu_latch_flip_with_q_wrong | a latch flip counts for the one-latch figure even where Q is wrong | nachain/bench/seu.py:477 | `tests/test_bench_seu.py::test_one_latch_flipped_while_q_holds` |
+| seu_least_keeps_the_greatest | the least over options keeps the greater charge | nachain/bench/seu.py:272 | `tests/test_bench_seu.py::test_least_over_options_in_both_orders[values0]` |
+| seu_one_latch_keeps_the_first | the one-latch search keeps the first option of the group at 414 fC | nachain/bench/seu.py:293 | `tests/test_bench_seu.py::test_least_below_in_both_orders[values0]` |
+| seu_p_strike_from_vgnd | a p strike drives its charge from VGND in place of VPWR | nachain/bench/seu.py:342 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
+| seu_report_cell_unchecked | a result file of another cell or corner is reported under the one asked for | nachain/bench/seu_report.py:38 | `tests/test_bench_seu_report.py::test_bad_result_fails[other_cell]` |
+| seu_source_half_charge | the strike source's amplitude is halved | nachain/bench/seu.py:335 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
+| seu_source_times_swapped | the strike source's rise and fall times are swapped | nachain/bench/seu.py:336 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
+| seu_threshold_at_half | a strike is judged against half of VDD | nachain/bench/seu.py:51 | `tests/test_bench_seu.py::test_upset_past_the_level[just_below]` |
+| seu_unknown_card_skipped | a card the bench cannot read inside the subcircuit is skipped | nachain/bench/seu.py:178 | `tests/test_bench_seu.py::test_bad_netlist[change0-cannot read the card]` |
+| seu_worst_net_greatest | the cell's figure is the greatest over nets | nachain/bench/seu.py:575 | `tests/test_bench_seu.py::test_worst_net_in_both_orders[charges0]` |
 | table_gate_contact_near_p_row | the gate-contact channel top raised to 1.295 um, 0.19 um from the P row | tech/sky130A.toml:105 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
 | table_li_spacing_narrow | the rule table's li.3 set to 0.10 um, which the template checks do not see | tech/sky130A.toml:68 | `tests/test_rule_decks.py::test_table_matches_decks` |
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
 | tracks_decimal_rounding | micrometres are scaled with Decimal arithmetic, which rounds past 28 digits | nachain/tracks.py:36 | `tests/test_pinaccess_tracks.py::test_micrometres_that_are_not_whole_nanometres_fail[0.17000000000000000000000000001]` |
 | tracks_total_minus_off | a pin's total of access points subtracts its off-grid points | nachain/tracks.py:140 | `tests/test_pinaccess_tracks.py::test_total_counts_every_point_on_and_off_the_grid` |
-| write_bench_garbled_read_as_zero | a measure that does not parse as a number is read as 0.0 | nachain/write_bench.py:155 | `tests/test_write_bench.py::test_garbled_value_fails[1.2.3]` |
-| write_bench_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/write_bench.py:35 | `tests/test_write_bench.py::test_judge_threshold[short-Q-one_over_zero]` |
 
-196 of 196 planted faults are caught.
+213 of 213 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
