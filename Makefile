@@ -97,7 +97,8 @@ build/reports/seu.md build/reports/seu.csv &: $(SEU_RESULTS) nachain/bench/seu_r
 
 build/seu/%/seu.json: build/extracted/$$(*D).spice nachain/bench/seu.py nachain/char/ngspice.py \
 		$(VENV)/installed
-	$(PYTHON) -m nachain.bench.seu --netlist $< --corner $(*F) --out-dir $(@D) > $(@D).out
+	@mkdir -p $(@D)
+	$(PYTHON) -m nachain.bench.seu --netlist $< --corner $(*F) --out-dir $(@D) > $(@D)/figures.txt
 
 # Copy rebuilt views and reports over the committed ones, after a deliberate change.
 # The Verilog is made again from the Liberty just copied.
