@@ -53,7 +53,8 @@ def test_report(results, tmp_path, monkeypatch):
     assert "commit abc1234" in markdown and "junction models" in markdown
     assert ("| sky130_fd_sc_hd__dlxtp_1 | tt_025C_1v80 | 8.3 | a_560_47 | stored 1, D 0 | "
             "n diffusion, toward VGND | upset at 8.8, held at 7.9 | 225 | 199 |") in markdown
-    assert "| nachain_dicelat_1 | ss_100C_1v60 | none to 1,000 | x2 |" in markdown
+    assert "| nachain_dicelat_1 | ss_100C_1v60 | none to 1,000 |  |  |  | x2 held at 1,000 |" \
+        in markdown
     assert "| tt_025C_1v80 | 12.3 | m1 | stored 0, D 0 | p diffusion, from VPWR |" in markdown
     assert "| x2 | np | none to 1,000 |  |  | -1.71 | +5.03 |" in markdown
 

@@ -554,7 +554,7 @@ def _run(bench, started):
         "step_ps": STEP * 1e12,
         "least_upset_fc": worst.least_fc,
         "ceiling": worst.ceiling,
-        "net": worst.net,
+        "net": "" if worst.ceiling else worst.net,
         "case": worst.case,
         "sense": worst.sense,
         "nets": [asdict(result) for result in nets],

@@ -112,9 +112,10 @@ def markdown_text(results, commit, date):
                        f"{check['charges_fc'][1]:.1f}")
         else:
             checked = f"{check['net']} held at {check['charges_fc'][0]:,.0f}"
+        net = "" if result["ceiling"] else result["net"]
         lines.append(
             f"| {result['cell']} | {result['corner']} | "
-            f"{_charge(result['least_upset_fc'], result['ceiling'])} | {result['net']} | "
+            f"{_charge(result['least_upset_fc'], result['ceiling'])} | {net} | "
             f"{result['case']} | {_sense(result['sense'])} | {checked} | "
             f"{result['transients']} | {result['seconds']:.0f} |")
 
