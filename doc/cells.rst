@@ -160,8 +160,9 @@ that a struck neighbour pulls down is pulled back by its pfet once the
 neighbour recovers, because its other neighbour still holds that pfet on. We
 keep the ring at the least width, 0.42 um, because the transmission gates
 must overpower it on every write, and the write bench below checks that they
-do through a weak driver at the slow corner. The single-node strike bound of
-414 fC is held by the SEU bench, which is not built yet (signoff/pending).
+do through a weak driver at the slow corner. The SEU bench below holds the
+single-node strike bound of 414 fC, and no net of the cell upsets up to
+1,000 fC.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +287,8 @@ latch has its own D inverter and its own GATE inverter (design review R6 and
 S1), so no single node reaches more than one latch. A strike can flip one
 latch, and Q stays right because the voter outvotes it. The flipped latch is
 corrected only at the next write, so the cell tolerates one upset between
-writes, and it is held to the same bound as the DICE latches.
+writes, and it is held to the same bound as the DICE latches. The SEU bench
+gives the charge that flips one latch (Single-event upsets).
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +447,132 @@ The figures come from ``make check`` with the cells of commit 7b6ee99 on
 margin near 10% means every node reached its rail. The unit tests show the
 bench failing a 5 ps pulse on both latches.
 
+Single-event upsets
+-------------------
+
+The SEU testbench (nachain/bench/seu.py) is a ``signoff`` bench of
+nachain_dicelat_1, nachain_tmrlat_1 and the kit's sky130_fd_sc_hd__dlxtp_1 at
+both corners, on the netlist that ``signoff extract`` writes. It strikes one
+inner net at a time with a double-exponential current,
+I(t) = Q / (tau_f - tau_r) (exp(-t / tau_f) - exp(-t / tau_r)) with tau_r =
+5 ps and tau_f = 50 ps, and asks whether Q is still right 2 ns later.
+
+Each run writes the stored value with GATE high, lets GATE fall, moves D to
+the value of the case and strikes 400 ps into the transient. There are four
+cases, the stored value 0 or 1 with D equal to it or opposite. D opposite is
+the usual worst case, but a strike on a D inverter hurts most when D equals the
+stored value (design review S1). The struck nets are read from the devices of
+the netlist: every net on a drain or source, except the supplies, D and GATE.
+So Q, the storage nodes, the GATE and D inverter outputs, the keeper stacks and
+the voter's inner nets are all struck, and a net added to a CDL is struck
+without a change of code.
+
+The sense of the current follows the diffusion the particle hits (design
+review P6). A strike on n diffusion takes the charge out of the net into VGND,
+and one on p diffusion drives it in from VPWR. A net with both kinds is struck
+both ways in every case, and a net with one kind only in its own sense,
+because nothing in silicon would collect the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Rule
+   * - Charges of a hardened cell
+     - 414 fC on every net, case and sense, then 1,000 fC where 414 fC holds,
+       or 1, 10 and 100 fC in rising order where it upsets
+   * - Charges of the kit's latch
+     - 1, 10, 100, 414 and 1,000 fC in rising order, stopping at the first
+       charge that upsets
+   * - Upset
+     - Q is not past 90% of VDD for a stored 1, or 10% for a stored 0, 2 ns
+       after the strike
+   * - Least charge of a net
+     - bisected on a log scale between the first charge that upsets and the
+       one below it (or 0.1 fC, which is struck first) to 1%; a net that
+       holds at 1,000 fC is reported at that ceiling
+   * - Figure
+     - the least over all nets, cases and senses
+   * - Time step
+     - 2 ps at most
+   * - Second simulation
+     - at 0.5 ps, the figure's strike must upset at 1.05 times the figure and
+       hold at 0.95 times it; at the ceiling, the 1,000 fC strike that brought
+       Q nearest the other rail (a strike on Q itself aside) must hold
+   * - Charge
+     - the current of each strike is integrated over its 2 ns and must lie
+       within 1% of the charge due
+
+Each strike also fails the run, naming the cell, corner, net, case and
+charge, when Q is wrong before the strike, when ngspice reports an error or a
+run that does not converge, or when a value is missing or garbled. All strikes
+of one cell at one corner run in one ngspice session, one thread, with a reset
+between strikes (design review R11). For the TMR latch the bench also reads
+R1 to R3 and gives, at tt only, the least charge that leaves one latch flipped
+while Q stays right, by striking the strikes that flip a latch at 414 fC at
+each lower charge in turn and bisecting the last group together.
+
+``make seu`` runs the same bench on the netlists in build/extracted, one core
+a cell and corner, and writes reports/seu.md and reports/seu.csv, which give
+every net with its diffusion, its least upset charge, the case and sense that
+set it and its peak voltage at 414 fC. These are its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Cell
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - Net, case and sense
+   * - nachain_dicelat_1
+     - none to 1,000 fC
+     - none to 1,000 fC
+     - no net upsets
+   * - nachain_tmrlat_1
+     - none to 1,000 fC
+     - none to 1,000 fC
+     - no net upsets
+   * - sky130_fd_sc_hd__dlxtp_1
+     - 8.35 fC
+     - 6.49 fC
+     - a_659_47 at tt and a_560_47 at ss, stored 1, D 0, n diffusion
+   * - nachain_tmrlat_1, one latch
+     - 8.74 fC
+     -
+     - NK3, stored 0, D 0, n diffusion
+
+Both hardened cells hold every single-node strike up to the 1,000 fC ceiling
+at both corners, against the specification's 414 fC. The second simulation
+held at 0.5 ps on X2 of the DICE and QB of the TMR latch. The kit's latch
+upsets at 8.35 and 6.49 fC, 2.6% and 6.2% below the architecture's probe
+(8.58 and 6.92 fC), on its keeper and storage nodes with the stored value at
+1, as the probe found, and the 0.5 ps check upset it at 1.05 times the figure
+and held at 0.95 times it. The one-latch figure of nachain_tmrlat_1 is about
+that of a plain latch: a strike of 8.74 fC below ground on the keeper stack of
+latch 3 turns its keeper nfet on and flips M3, and Q stays right until that
+latch is written again.
+
+A struck node goes well past its rail even when it is struck the way its
+diffusion collects, to -1.4 to -2.6 V and +4.2 to +8.0 V at 414 fC on the
+hardened cells, because the kit's junction models put roughly 0.8 kOhm in
+series with each junction. Figures above a few hundred fC carry that limit
+of the models.
+
+A deliberate test bug, tests/faults/dice_cut_interlock.patch, gates X1's
+nfet by X4 in place of X2, so X1 becomes a plain inverter of X4 and one
+interlock of the ring is cut. Its [[fault]] build replays only that cell from
+tests/faults/dice_cut_interlock.trial.toml, which ``make search`` wrote from
+the cut CDL (41 sites), so LVS still passes and the rest of the library is
+untouched. ``signoff`` then runs the SEU row alone, and the cut DICE upsets at
+25.3 fC at tt and 19.3 fC at ss on X4 (stored 1, D 0, p diffusion), so the
+row fails and the fault is caught.
+
+The figures come from ``make seu`` at commit d85e19d on 2026-12-20 and the
+cut DICE's from ``signoff run`` of its fault at commit a1a2374. The bench
+times are in Budget of doc/generator.rst.
+
 Generation times
 ----------------
 
@@ -498,6 +626,7 @@ review P4).
 
 The SEU bench strikes every internal net of a cell, including the storage
 nodes and the outputs of the GATE and D inverters, with the stored value at 0
-and at 1 and with D at both values (design review S1). For each net it finds
-the least charge that leaves Q wrong, and the cell's figure is the least over
-all nets and cases.
+and at 1 and with D at both values (design review S1), in the sense of the
+struck diffusion (design review P6). For each net it finds the least charge
+that leaves Q wrong, and the cell's figure is the least over all nets, cases
+and senses (Single-event upsets above).

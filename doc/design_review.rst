@@ -10,8 +10,7 @@ clusters and chains of the generator, L1 to L7 from building the placer
 and router, L8 to L11 from generating the two latches, Q1 to Q5 from a
 third review of the characterisation plan, D1 to D5 from a fourth review,
 of the generator's density, and E4 and E5 from a fifth review, of the
-recorded trials. D4 concerns the SEU bench, step 7 of the Order of
-work, and is not covered yet. Where the test comes with a later step of the architecture's Order
+recorded trials. Where the test comes with a later step of the architecture's Order
 of work, the row says that the finding is not covered yet and names the step.
 
 A figure in the Failing case column comes from the review of the plan and was
@@ -22,8 +21,8 @@ every commit.
 The second review found S1 to S3 by reading the plan and the specification.
 Nothing was simulated in that review. Each case held on reading, and its fix
 is a rule in Cells (in the latch sections or in Characterisation rules). The
-write bench now simulates S2's case. S1 and S3 are not simulated yet and stay
-rows of signoff/pending until the SEU bench and the characteriser are built.
+write bench now simulates S2's case, the SEU bench S1's and the characteriser
+S3's.
 
 Findings P1 to P12 come from probes of the plan's flows on the kit's cells
 and the first landed cell, made in the design review. Their figures (access
@@ -109,7 +108,10 @@ were not run again here, except where the row names a run of ours.
      - The CDL of both latches has one GATE inverter for each transmission
        gate, held by tests/test_latches.py against the node map in
        doc/cells.rst (a fault that shares one of the DICE's GATE inverters is
-       caught). The strikes come with the SEU bench.
+       caught). The SEU bench of ``signoff run`` strikes every GATE inverter
+       output (GN1 to GN4 of the DICE, GN1 to GN3 of the TMR latch) in every
+       case, and no strike up to 1,000 fC upsets either cell at either corner
+       (``make seu`` at commit d85e19d, reports/seu.md).
    * - R7
      - The kit latch's hold sits near zero, so bisecting to 1 ps on how fast Q
        settles cannot give a value that works and fails when cut by 30%.
@@ -154,7 +156,11 @@ were not run again here, except where the row names a run of ours.
      - medium
      - All strikes of one cell and corner run in one ngspice process, and the
        fault build remakes only the DICE cell.
-     - Not covered yet. It comes with the SEU bench.
+     - nachain/bench/seu.py runs each cell and corner in one ngspice session,
+       and the interlock fault's build replays only the cut DICE
+       (tests/faults/dice_cut_interlock.patch). ``make seu`` at commit d85e19d
+       took 225 to 451 transients a cell and corner, in 2.0 to 5.9 minutes on
+       one core each (doc/generator.rst, Budget).
    * - R12
      - The kit mux tree is the most crowded region of every bank, so 5% steps
        with one seed are likely to tie, and utilization alone favours the
@@ -244,7 +250,13 @@ were not run again here, except where the row names a run of ours.
      - The sense follows the struck diffusion, both senses on a net with both
        kinds, in every state, and one figure is checked by a second
        simulation.
-     - Not covered yet. It comes with the SEU bench.
+     - nachain/bench/seu.py reads each net's diffusion kinds from the
+       netlist's devices. tests/test_bench_seu.py::test_sense_follows_the_diffusion
+       holds an n-only net to VGND and a p-only net to VPWR, and
+       test_added_net_is_struck adds a net to the CDL. In ``make seu`` at
+       commit d85e19d the 414 fC strikes reached -1.4 to -2.6 V and +4.2 to
+       +8.0 V on the hardened cells, where the probe's ideal source reached
+       -174 V.
    * - P7
      - The study's seeds changed nothing, and a clean-or-not result ranked
        the cells by when placement ran out of room.
@@ -267,14 +279,20 @@ were not run again here, except where the row names a run of ours.
      - medium
      - The second simulation must flip at 1.05 times the figure and hold at
        0.95 times it.
-     - Not covered yet. It comes with the SEU bench.
+     - Every run of nachain/bench/seu.py makes that check at 0.5 ps and fails
+       without it. On dlxtp_1 it upset at 8.77 fC and held at 7.94 fC at tt,
+       and upset at 6.82 fC and held at 6.17 fC at ss (``make seu`` at commit
+       d85e19d).
    * - P10
      - Striking every net of a hardened cell in two senses at five charges
        cost twice the budgeted SEU time.
      - medium
      - Hardened cells are struck at 414 and 1,000 fC only, and swept lower
        only where 414 fC flips.
-     - Not covered yet. It comes with the SEU bench.
+     - tests/test_bench_seu.py::test_hardened_search_starts_at_414. ``make
+       seu`` at commit d85e19d struck the DICE 224 times and the TMR latch 304
+       times a corner, plus the 0.5 ps check and, at tt, 146 strikes for the
+       one-latch figure.
    * - P11
      - The study's continuous figures were flat (global routing overflow) or
        noisy (first-iteration violations) at the steps that route.
@@ -300,8 +318,10 @@ were not run again here, except where the row names a run of ours.
        at both values, because a bench with D only opposite the stored value
        misses this case.
      - nachain_dicelat_1 has a final D inverter for each transmission gate,
-       held by tests/test_latches.py. The strikes with D at both values come
-       with the SEU bench.
+       held by tests/test_latches.py. The SEU bench of ``signoff run`` strikes
+       D1 to D4 and DB in all four cases and both senses, and none upsets the
+       cell up to 1,000 fC at either corner (``make seu`` at commit d85e19d,
+       reports/seu.md).
    * - S2
      - D writes X1 and X3 through transmission gates against a ring that is
        never switched off, so a weak driver such as a kit nor4_1 (about one
@@ -579,8 +599,12 @@ were not run again here, except where the row names a run of ours.
    * - D4
      - The SEU bench's budget counted too few strikes.
      - high
-     - Restated in the architecture's Budgets; the bench is step 7.
-     - Not covered yet: the SEU bench is step 7 of the Order of work.
+     - Restated in the architecture's Budgets. Baselines strike in rising
+       order and stop at the first flip, and the one-latch figure is taken at
+       tt only.
+     - tests/test_bench_seu.py::test_baseline_stops_at_the_first_upset.
+       doc/generator.rst, Budget, gives the bench's measured strikes and
+       times beside the architecture's row.
    * - D5
      - A whole-cell anneal is not a sure gain and takes 9 to 26 s a trial.
      - medium
@@ -615,6 +639,7 @@ were not run again here, except where the row names a run of ours.
        layout script takes ``--cdl`` and ``--record``, so that the fault's
        build can replay the cut cell from a record of its own.
      - tests/test_generate.py::test_committed_records_write_back_unchanged
-       and test_replay_takes_the_recorded_trial. The interlock fault comes
-       with the SEU bench, step 7 of the Order of work, and is not covered
-       yet.
+       and test_replay_takes_the_recorded_trial. The interlock fault,
+       tests/faults/dice_cut_interlock.patch, is replayed from
+       tests/faults/dice_cut_interlock.trial.toml, and ``signoff run`` catches
+       it on dicelat_1_single_node.

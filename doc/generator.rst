@@ -712,6 +712,69 @@ kit's dlxtp_1 tables at tt took 131 s against 80 s in the 2-core run. Eight
 cells, five of them latches at 30 to 70 s, would take 3 to 6 core-minutes,
 2 to 3 minutes on 2 cores and about a minute on 8, installation aside.
 
+The architecture gives the SEU bench 5 minutes on 8 cores and 12 minutes on
+2 cores, for about 1,060 strikes at 0.8 to 1.2 s each. ``signoff run`` runs
+one bench process for each cell and corner, six in all, side by side. Two
+runs of ``make seu``, which runs the same benches on the same netlists, give
+their cost. Each process had a core of its own in both, so the times agree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 15 15
+
+   * - Cell
+     - Corner
+     - Transients
+     - 6 free cores (s)
+     - 2 cores (s)
+   * - nachain_dicelat_1
+     - tt_025C_1v80
+     - 225
+     - 142
+     - 126
+   * - nachain_dicelat_1
+     - ss_100C_1v60
+     - 225
+     - 129
+     - 126
+   * - nachain_tmrlat_1, with the one-latch figure
+     - tt_025C_1v80
+     - 451
+     - 354
+     - 332
+   * - nachain_tmrlat_1
+     - ss_100C_1v60
+     - 305
+     - 245
+     - 239
+   * - sky130_fd_sc_hd__dlxtp_1
+     - tt_025C_1v80
+     - 397
+     - 120
+     - 103
+   * - sky130_fd_sc_hd__dlxtp_1
+     - ss_100C_1v60
+     - 420
+     - 121
+     - 124
+   * - total, wall
+     -
+     - 2,023
+     - 355
+     - 583
+
+The first run was at commit 53c28e9 under ``taskset`` to six cores of this
+8-core machine, while a ``.ci/run`` held the other two, so it stands for the
+8-core case. The second was at commit d85e19d under ``taskset`` to two cores
+beside that same ``.ci/run``, with ``make -j2``. Both were on 2026-12-20. The
+hardened cells cost 0.56 s a strike for the DICE and 0.74 to 0.80 s for the
+TMR latch, and the kit's latch 0.26 to 0.30 s. The strikes are 2,023 against
+the architecture's 1,060 because the baseline stops at its first upset and
+then bisects each net, and the one-latch figure adds 146 strikes at tt. The
+wall time on 8 cores is the TMR latch at tt, about 6 minutes against the
+architecture's 5. On 2 cores it is near 10 minutes, inside the 12 of the
+architecture.
+
 Both runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
 and a read-only copy of shared/ beside it, on 2026-12-20. The 8-core run is
 of commit f2c0654 and the 2-core run of commit 9912e34, with the same code,

@@ -11,7 +11,8 @@ import pytest
 from nachain.bench.seu import (CASES, CEILING, CHARGE_TOLERANCE, FLOOR, HARDENED_FIRST, LEVELS,
                                RESOLUTION, TAU_FALL, TAU_RISE, BenchError, Candidate, NetResult,
                                bisect, bracket, candidates, delivered_fraction, judge, least,
-                               least_below, main, read_netlist, sources, struck_nets, worst_of)
+                               least_below, main, read_netlist, sources, struck_nets,
+                               struck_text, worst_of)
 from nachain.char.ngspice import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,6 +81,20 @@ R0 x2 x2_1 10
     netlist = read_netlist(text, "case")
     assert netlist.name == "nachain_dicelat_1"
     assert struck_nets(netlist) == {"q": "np", "x2": "p"}
+
+
+def test_sources_go_into_the_cell():
+    text = """.subckt other a y
+X0 y a vgnd vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+.SUBCKT nachain_dicelat_1 D GATE VGND VNB VPB VPWR Q
+X1 VPWR x2 q VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ENDS
+"""
+    netlist = read_netlist(text, "case")
+    struck = struck_text(netlist, struck_nets(netlist)).splitlines()
+    assert struck[:3] == text.splitlines()[:3]
+    assert struck[-2].startswith("v_strike_0_p vpwr") and struck[-1] == ".ENDS"
 
 
 @pytest.mark.parametrize("change, words", [

@@ -345,10 +345,9 @@ def sources(nets):
 
 def struck_text(netlist, nets):
     """The netlist with the strike sources added to the cell's subcircuit."""
-    pattern = re.compile(rf"(?im)^\.ends\b[^\n]*$")
     text = netlist.text
-    starts = [match.start() for match in re.finditer(rf"(?im)^\.subckt\s+{netlist.name}\s", text)]
-    end = pattern.search(text, starts[0])
+    start = re.search(rf"(?im)^\.subckt\s+{re.escape(netlist.name)}\s", text)
+    end = re.compile(r"(?im)^\.ends\b[^\n]*$").search(text, start.end())
     added = "\n".join(["* strike sources of the SEU bench"] + sources(nets)) + "\n"
     return text[:end.start()] + added + text[end.start():]
 
