@@ -461,11 +461,11 @@ Each run writes the stored value with GATE high, lets GATE fall, moves D to
 the value of the case and strikes 400 ps into the transient. There are four
 cases, the stored value 0 or 1 with D equal to it or opposite. D opposite is
 the usual worst case, but a strike on a D inverter hurts most when D equals the
-stored value (design review S1). The struck nets are read from the devices of
-the netlist: every net on a drain or source, except the supplies, D and GATE.
-So Q, the storage nodes, the GATE and D inverter outputs, the keeper stacks and
-the voter's inner nets are all struck, and a net added to a CDL is struck
-without a change of code.
+stored value (design review S1). The bench reads the struck nets from the
+devices of the netlist. They are every net on a drain or source except the
+supplies, D and GATE, so Q, the storage nodes, the GATE and D inverter
+outputs, the keeper stacks and the voter's inner nets are all struck, and a
+net added to a CDL is struck without a change of code.
 
 The sense of the current follows the diffusion the particle hits (design
 review P6). A strike on n diffusion takes the charge out of the net into VGND,
@@ -504,14 +504,15 @@ because nothing in silicon would collect the other.
      - the current of each strike is integrated over its 2 ns and must lie
        within 1% of the charge due
 
-Each strike also fails the run, naming the cell, corner, net, case and
+A strike fails the whole run, naming the cell, corner, net, case and
 charge, when Q is wrong before the strike, when ngspice reports an error or a
 run that does not converge, or when a value is missing or garbled. All strikes
 of one cell at one corner run in one ngspice session, one thread, with a reset
 between strikes (design review R11). For the TMR latch the bench also reads
 R1 to R3 and gives, at tt only, the least charge that leaves one latch flipped
-while Q stays right, by striking the strikes that flip a latch at 414 fC at
-each lower charge in turn and bisecting the last group together.
+while Q stays right. The strikes that flip a latch at 414 fC are repeated at
+100, 10 and 1 fC in turn while any of them still flips one, and the last
+such group is bisected together.
 
 ``make seu`` runs the same bench on the netlists in build/extracted, one core
 a cell and corner, and writes reports/seu.md and reports/seu.csv, which give
@@ -569,7 +570,7 @@ untouched. ``signoff`` then runs the SEU row alone, and the cut DICE upsets at
 25.3 fC at tt and 19.3 fC at ss on X4 (stored 1, D 0, p diffusion), so the
 row fails and the fault is caught.
 
-The figures come from ``make seu`` at commit d85e19d on 2026-12-20 and the
+The figures come from ``make seu`` at commit a998688 on 2026-12-20 and the
 cut DICE's from ``signoff run`` of its fault at commit a1a2374. The bench
 times are in Budget of doc/generator.rst.
 

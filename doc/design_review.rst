@@ -111,7 +111,7 @@ were not run again here, except where the row names a run of ours.
        caught). The SEU bench of ``signoff run`` strikes every GATE inverter
        output (GN1 to GN4 of the DICE, GN1 to GN3 of the TMR latch) in every
        case, and no strike up to 1,000 fC upsets either cell at either corner
-       (``make seu`` at commit d85e19d, reports/seu.md).
+       (``make seu`` at commit a998688, reports/seu.md).
    * - R7
      - The kit latch's hold sits near zero, so bisecting to 1 ps on how fast Q
        settles cannot give a value that works and fails when cut by 30%.
@@ -158,8 +158,8 @@ were not run again here, except where the row names a run of ours.
        fault build remakes only the DICE cell.
      - nachain/bench/seu.py runs each cell and corner in one ngspice session,
        and the interlock fault's build replays only the cut DICE
-       (tests/faults/dice_cut_interlock.patch). ``make seu`` at commit d85e19d
-       took 225 to 451 transients a cell and corner, in 2.0 to 5.9 minutes on
+       (tests/faults/dice_cut_interlock.patch). ``make seu`` at commit a998688
+       took 225 to 451 transients a cell and corner, in 1.7 to 5.4 minutes on
        one core each (doc/generator.rst, Budget).
    * - R12
      - The kit mux tree is the most crowded region of every bank, so 5% steps
@@ -254,7 +254,7 @@ were not run again here, except where the row names a run of ours.
        netlist's devices. tests/test_bench_seu.py::test_sense_follows_the_diffusion
        holds an n-only net to VGND and a p-only net to VPWR, and
        test_added_net_is_struck adds a net to the CDL. In ``make seu`` at
-       commit d85e19d the 414 fC strikes reached -1.4 to -2.6 V and +4.2 to
+       commit a998688 the 414 fC strikes reached -1.4 to -2.6 V and +4.2 to
        +8.0 V on the hardened cells, where the probe's ideal source reached
        -174 V.
    * - P7
@@ -282,7 +282,7 @@ were not run again here, except where the row names a run of ours.
      - Every run of nachain/bench/seu.py makes that check at 0.5 ps and fails
        without it. On dlxtp_1 it upset at 8.77 fC and held at 7.94 fC at tt,
        and upset at 6.82 fC and held at 6.17 fC at ss (``make seu`` at commit
-       d85e19d).
+       a998688).
    * - P10
      - Striking every net of a hardened cell in two senses at five charges
        cost twice the budgeted SEU time.
@@ -290,7 +290,7 @@ were not run again here, except where the row names a run of ours.
      - Hardened cells are struck at 414 and 1,000 fC only, and swept lower
        only where 414 fC flips.
      - tests/test_bench_seu.py::test_hardened_search_starts_at_414. ``make
-       seu`` at commit d85e19d struck the DICE 224 times and the TMR latch 304
+       seu`` at commit a998688 struck the DICE 224 times and the TMR latch 304
        times a corner, plus the 0.5 ps check and, at tt, 146 strikes for the
        one-latch figure.
    * - P11
@@ -320,7 +320,7 @@ were not run again here, except where the row names a run of ours.
      - nachain_dicelat_1 has a final D inverter for each transmission gate,
        held by tests/test_latches.py. The SEU bench of ``signoff run`` strikes
        D1 to D4 and DB in all four cases and both senses, and none upsets the
-       cell up to 1,000 fC at either corner (``make seu`` at commit d85e19d,
+       cell up to 1,000 fC at either corner (``make seu`` at commit a998688,
        reports/seu.md).
    * - S2
      - D writes X1 and X3 through transmission gates against a ring that is

@@ -716,7 +716,8 @@ The architecture gives the SEU bench 5 minutes on 8 cores and 12 minutes on
 2 cores, for about 1,060 strikes at 0.8 to 1.2 s each. ``signoff run`` runs
 one bench process for each cell and corner, six in all, side by side. Two
 runs of ``make seu``, which runs the same benches on the same netlists, give
-their cost. Each process had a core of its own in both, so the times agree.
+their cost. Each process had a core of its own in both, so a process takes
+about as long in either, and only the wall time differs.
 
 .. list-table::
    :header-rows: 1
@@ -730,50 +731,50 @@ their cost. Each process had a core of its own in both, so the times agree.
    * - nachain_dicelat_1
      - tt_025C_1v80
      - 225
-     - 142
-     - 126
+     - 121
+     - 134
    * - nachain_dicelat_1
      - ss_100C_1v60
      - 225
-     - 129
-     - 126
+     - 115
+     - 128
    * - nachain_tmrlat_1, with the one-latch figure
      - tt_025C_1v80
      - 451
-     - 354
-     - 332
+     - 314
+     - 322
    * - nachain_tmrlat_1
      - ss_100C_1v60
      - 305
-     - 245
-     - 239
+     - 219
+     - 207
    * - sky130_fd_sc_hd__dlxtp_1
      - tt_025C_1v80
      - 397
-     - 120
-     - 103
+     - 107
+     - 109
    * - sky130_fd_sc_hd__dlxtp_1
      - ss_100C_1v60
      - 420
-     - 121
-     - 124
+     - 102
+     - 117
    * - total, wall
      -
      - 2,023
-     - 355
-     - 583
+     - 315
+     - 568
 
-The first run was at commit 53c28e9 under ``taskset`` to six cores of this
-8-core machine, while a ``.ci/run`` held the other two, so it stands for the
-8-core case. The second was at commit d85e19d under ``taskset`` to two cores
-beside that same ``.ci/run``, with ``make -j2``. Both were on 2026-12-20. The
-hardened cells cost 0.56 s a strike for the DICE and 0.74 to 0.80 s for the
-TMR latch, and the kit's latch 0.26 to 0.30 s. The strikes are 2,023 against
-the architecture's 1,060 because the baseline stops at its first upset and
-then bisects each net, and the one-latch figure adds 146 strikes at tt. The
-wall time on 8 cores is the TMR latch at tt, about 6 minutes against the
-architecture's 5. On 2 cores it is near 10 minutes, inside the 12 of the
-architecture.
+Both runs were at commit a998688 on 2026-12-20, beside a ``.ci/run`` under
+``taskset`` to the machine's other two cores. The first ran under
+``taskset`` to six cores, so each process had a core of its own as on 8
+cores, and the second under ``taskset`` to two cores with ``make -j2``. The
+DICE costs 0.51 to 0.60 s a strike, the TMR latch 0.68 to 0.72 s and the
+kit's latch 0.24 to 0.28 s. The hardened cells take 1,206 strikes, the
+architecture's 1,060 with the 0.5 ps checks and the 146 strikes of the
+one-latch figure at tt, and the kit's latch 817 more, because it stops at its
+first upset and then bisects each net. On 8 cores the wall time is that of
+the TMR latch at tt, about 5 minutes as the architecture planned. On 2
+cores it is 9.5 minutes against the architecture's 12.
 
 Both runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
 and a read-only copy of shared/ beside it, on 2026-12-20. The 8-core run is
