@@ -9,8 +9,8 @@ Signal pins are on li1. Each has at least two of OpenROAD's on-grid access
 points in different track rows, with no met1 of the cell within a via pad's
 clearance of them, because a pin the block router cannot reach makes the cell
 useless (design review P1 and P2). The architecture, Cell template, gives every
-edge of the template, and reports/pin_access_openroad.md gives OpenROAD's count
-for every pin.
+edge of the template, and the report Pin access from OpenROAD gives
+OpenROAD's count for every pin.
 
 The latches use the pin names of sky130_fd_sc_hd__dlxtp_1 and the voters those
 of sky130_fd_sc_hd__maj3_1, so we can swap a storage cell in a block by name
@@ -62,11 +62,11 @@ is the same network in pfets, so XB is the complement of the majority and the
 inverter restores it. Every majority device is 0.42 um wide, as in
 sky130_fd_sc_hd__maj3_1, and the inverter's nfet is 0.65 um and its pfet
 1.0 um. The majority devices were 0.64 and 0.65 um wide until the kit
-comparison (reports/kit_comparison.md) showed 1.44 times maj3_1's energy and
+comparison (the report Our cells beside the kit's) showed 1.44 times maj3_1's energy and
 1.61 times its input capacitance, and we sized them down.
 
 The generator places and routes the cell from its CDL at beta 1
-(doc/generator.rst). Both rows hold one unbroken diffusion chain in the same
+(the Generator document). Both rows hold one unbroken diffusion chain in the same
 gate order, so every gate is one poly column through the channel, and the
 inverter's gate sits a width step from the majority gates. From left to
 right the diffusion nets and gates are::
@@ -74,8 +74,8 @@ right the diffusion nets and gates are::
     N row:  X | XB | VGND | B | N_AB | A | XB | C | N_C | A | VGND | B | N_C
     P row:  X | XB | VPWR | B | P_AB | A | XB | C | P_C | A | VPWR | B | P_C
 
-The pins hold these on-grid access points in OpenROAD's count
-(reports/pin_access_openroad.md).
+The pins hold these on-grid access points in OpenROAD's count (the report
+Pin access from OpenROAD).
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +103,9 @@ signoff/pending.
 
 The cell is 8 sites wide (3.68 by 2.72 um, 10.010 um2), as
 sky130_fd_sc_hd__maj3_1 is. Its gate contacts sit at 0.93, 1.16 and 1.53 um
-(doc/generator.rst, Routing). Against maj3_1 its worst delay is 0.99 times,
+(the Generator document, Routing). Against maj3_1 its worst delay is 0.99 times,
 its worst energy 1.10 times and its worst input capacitance 1.21 times
-(reports/kit_comparison.md). The energy and capacitance ratios are rows of
+(the report Our cells beside the kit's). The energy and capacitance ratios are rows of
 signoff/pending.
 
 nachain_maj3m_2 (not built yet)
@@ -233,15 +233,15 @@ The node map gives every net of the CDL that is not a port.
      - Complement of GATE, gate of X4's transmission-gate pfet
 
 The generator places the cell in groups of at most eight transistors at beta
-2 (doc/generator.rst, Groups). The smallest candidate that routes is seed 7
+2 (the Generator document, Groups). The smallest candidate that routes is seed 7
 of the grouped trials, at its demand plus three quarter steps of the paper's
 expansion, in 42 sites (19.32 by 2.72 um, 52.550 um2). That is 3.5 times
 sky130_fd_sc_hd__dlxtp_1's 12 sites and 15.01 um2, for 36 transistors
 against its 16, and a row of signoff/pending against the 32 sites that the
 density repair set out to reach. Groups of 10 to 14 routed seed 9 in 41
 sites, but OpenROAD then found one on-grid access point on D. The pins hold
-these on-grid access points in OpenROAD's count
-(reports/pin_access_openroad.md).
+these on-grid access points in OpenROAD's count (the report Pin access from
+OpenROAD).
 
 .. list-table::
    :header-rows: 1
@@ -572,7 +572,7 @@ row fails and the fault is caught.
 
 The figures come from ``make seu`` at commit a998688 on 2026-12-20 and the
 cut DICE's from ``signoff run`` of its fault at commit a1a2374. The bench
-times are in Budget of doc/generator.rst.
+times are in the Generator document, Budget.
 
 Generation times
 ----------------
@@ -610,7 +610,7 @@ replays of ``cells/NAME/layout.py`` at commit b30998f and the searches of
 Characterisation rules
 ----------------------
 
-The characteriser (doc/characterisation.rst) follows these rules at the
+The characteriser (the Characterisation document) follows these rules at the
 corners tt_025C_1v80 and ss_100C_1v60 for all three cells.
 
 Delay is measured at 50% of the swing and slew from 20% to 80%, as in the kit's

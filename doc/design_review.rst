@@ -75,7 +75,7 @@ were not run again here, except where the row names a run of ours.
        as the fallback instead of fewer corners.
      - ``python -m nachain.char.first_step`` timed one setup point and one
        ss transient of nachain_tmrlat_1 in one ngspice process, and
-       doc/characterisation.rst restates the budget from that run. The
+       the Characterisation document restates the budget from that run. The
        models loaded within the first transient there, not in 4 s.
    * - R4
      - A LEF without VPB and VNB leaves the body pins out of the flow's global
@@ -107,11 +107,11 @@ were not run again here, except where the row names a run of ours.
        inverter, and the SEU bench strikes every internal net.
      - The CDL of both latches has one GATE inverter for each transmission
        gate, held by tests/test_latches.py against the node map in
-       doc/cells.rst (a fault that shares one of the DICE's GATE inverters is
+       the Cells document (a fault that shares one of the DICE's GATE inverters is
        caught). The SEU bench of ``signoff run`` strikes every GATE inverter
        output (GN1 to GN4 of the DICE, GN1 to GN3 of the TMR latch) in every
        case, and no strike up to 1,000 fC upsets either cell at either corner
-       (``make seu`` at commit a998688, reports/seu.md).
+       (``make seu`` at commit a998688).
    * - R7
      - The kit latch's hold sits near zero, so bisecting to 1 ps on how fast Q
        settles cannot give a value that works and fails when cut by 30%.
@@ -123,7 +123,7 @@ were not run again here, except where the row names a run of ours.
      - Requiring the via's li1 enclosure inside the pin gives maj3_1 pin A no
        access points, where OpenROAD finds 4. The review found the first
        figure and it was not run here. The 4 on-grid points are in
-       reports/pin_access_openroad.md from ``make pinaccess``.
+       the report Pin access from OpenROAD, from ``make pinaccess``.
      - medium
      - Access points follow OpenROAD's OnGrid kind, matched first on dlxtp_1
        and maj3_1.
@@ -160,7 +160,7 @@ were not run again here, except where the row names a run of ours.
        and the interlock fault's build replays only the cut DICE
        (tests/faults/dice_cut_interlock.patch). ``make seu`` at commit a998688
        took 225 to 451 transients a cell and corner, in 1.7 to 5.4 minutes on
-       one core each (doc/generator.rst, Budget).
+       one core each (the Generator document, Budget).
    * - R12
      - The kit mux tree is the most crowded region of every bank, so 5% steps
        with one seed are likely to tie, and utilization alone favours the
@@ -204,7 +204,7 @@ were not run again here, except where the row names a run of ours.
        routes the cell in the showcase block and counts its access points
        with OpenROAD.
      - ``make pinaccess`` in every ``make check`` fails on a pin without two
-       on-grid rows, and reports/pin_access_openroad.md gives A 4, B 2, C 2
+       on-grid rows, and the report Pin access from OpenROAD gives A 4, B 2, C 2
        and X 6 on-grid points against maj3_1's A 4, B 2, C 2 and X 5. On the
        LEF of commit 54dd0a6 the same flow finds no access point on B or C
        (``flow/pinaccess/pin_access.py`` with that LEF, run on 2026-12-19).
@@ -320,8 +320,8 @@ were not run again here, except where the row names a run of ours.
      - nachain_dicelat_1 has a final D inverter for each transmission gate,
        held by tests/test_latches.py. The SEU bench of ``signoff run`` strikes
        D1 to D4 and DB in all four cases and both senses, and none upsets the
-       cell up to 1,000 fC at either corner (``make seu`` at commit a998688,
-       reports/seu.md).
+       cell up to 1,000 fC at either corner (``make seu`` at commit
+       a998688).
    * - S2
      - D writes X1 and X3 through transmission gates against a ring that is
        never switched off, so a weak driver such as a kit nor4_1 (about one
@@ -428,7 +428,7 @@ were not run again here, except where the row names a run of ours.
        majority device at 0.42 um and the router's met1 at its least width,
        it routes at 9 sites.
      - The cell signs off at 9 sites in ``make check``, generated at beta 1
-       (doc/generator.rst, Results).
+       (the Generator document, Results).
    * - L2
      - The paper's uniform expansion moves whole objects. nachain_maj3m_1's
        rows are one chain each, so all the added width landed at the right
@@ -501,7 +501,7 @@ were not run again here, except where the row names a run of ours.
        follows the demand, and the latches take 42 and 40 sites.
      - tests/test_place.py::test_arrange_cuts_between_blocks and the
        generation of both latches in every ``make check``. The area is
-       recorded in doc/cells.rst.
+       recorded in the Cells document.
    * - L10
      - OpenROAD found no on-grid access point on nachain_dicelat_1's D. The
        via li1 at a li1 track 0.03 um off the pin's column left a notch
@@ -529,18 +529,18 @@ were not run again here, except where the row names a run of ours.
        grid point's result. The first step timed one setup point and one ss
        transient of nachain_tmrlat_1 and restated the budget.
      - tests/test_char.py (the secant stops within 0.1 ps, a search at its
-       count limit fails) and doc/characterisation.rst, First step.
+       count limit fails) and the Characterisation document, First step.
    * - Q2
      - A reset after each alterparam might reload the models.
      - low
      - None needed. In pipe mode the models load within the first transient,
        and later resets cost no more than a transient.
-     - doc/characterisation.rst, First step.
+     - The Characterisation document, First step.
    * - Q3
      - Views printed from Liberty numbers (Verilog delays, the kit
        comparison) have no tolerance in the rebuilt check.
      - high
-     - The Verilog models and reports/kit_comparison.md are made from the
+     - The Verilog models and the report Our cells beside the kit's are made from the
        committed Liberty only, and the kit cells' figures are a committed
        Liberty of their own.
      - tests/test_char_arcs.py::test_verilog_reproduced and the rebuilt
@@ -551,7 +551,7 @@ were not run again here, except where the row names a run of ours.
      - The kit cells run on the sub-grid of indices 2, 4 and 6, and each ratio
        is taken at its worst over those nine points, with the point named.
      - tests/test_char_compare.py::test_worst_point_in_both_orders and
-       reports/kit_comparison.md.
+       the report Our cells beside the kit's.
    * - Q5
      - Latches in the showcase stay unclocked once they have Liberty, so
        OpenSTA checks nothing at their D.
@@ -603,8 +603,8 @@ were not run again here, except where the row names a run of ours.
        order and stop at the first flip, and the one-latch figure is taken at
        tt only.
      - tests/test_bench_seu.py::test_baseline_stops_at_the_first_upset.
-       doc/generator.rst, Budget, gives the bench's measured strikes and
-       times beside the architecture's row.
+       The Generator document, Budget, gives the bench's measured strikes
+       and times beside the architecture's row.
    * - D5
      - A whole-cell anneal is not a sure gain and takes 9 to 26 s a trial.
      - medium
