@@ -705,10 +705,10 @@ cores. ``make gds`` replays the cells side by side, one core each, so the
 step takes about as long as the slowest replay where the cores suffice. The
 replays took 3.5, 40.9 and 46.2 s on one core at commit b30998f (Results).
 The router then got faster without changing a cell (commits 8de8c35 and
-f2c0654, each replayed GDS the same byte for byte). In the two runs of ``.ci/run``
-below they took 3.1, 64.0 and 68.2 s on 8 cores and 1.9, 30.6 and
-32.6 s on 2 cores. The machine was slower during the 8-core run, where the
-kit's dlxtp_1 tables at tt took 131 s against 80 s in the 2-core run. Eight
+f2c0654, each replayed GDS the same byte for byte). In the two new runs of
+``.ci/run`` below they took 2.8, 51.8 and 51.0 s on 8 cores and 3.3, 58.2 and
+58.6 s on 2 cores, against 1.9, 30.6 and 32.6 s in the 2-core run of commit
+9912e34, when the same machine was faster. Eight
 cells, five of them latches at 30 to 70 s, would take 3 to 6 core-minutes,
 2 to 3 minutes on 2 cores and about a minute on 8, installation aside.
 
@@ -776,51 +776,71 @@ first upset and then bisects each net. On 8 cores the wall time is that of
 the TMR latch at tt, about 5 minutes as the architecture planned. On 2
 cores it is 9.5 minutes against the architecture's 12.
 
-Both runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
-and a read-only copy of shared/ beside it, on 2026-12-20. The 8-core run is
-of commit f2c0654 and the 2-core run of commit 9912e34, with the same code,
-under ``taskset`` to two cores. Nothing else ran beside the 2-core run, and
-a routing probe of about a minute on two cores ran beside the 8-core run's
-characterisation. Each step is timed from the first line it printed.
+The runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
+and a read-only copy of shared/ beside it, on 2026-12-20 and 2026-12-21. The
+8-core run is of commit 1ce3b11 and the 2-core run of commit 7f619d3, with the
+same code, under ``taskset`` to two cores. Nothing else ran beside either. The
+last column is the 2-core run of commit 9912e34, before the SEU bench. Each
+step is timed from the first line it printed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 36 16 16 16 16
 
    * - Step
      - 8 cores
      - 2 cores
+     - 2 cores, 9912e34
      - Architecture, 2 cores
    * - install and replay the cells
-     - 91 s
+     - 68 s
+     - 84 s
      - 53 s
      - 6 min
    * - LEF, extraction and characterisation
-     - 741 s
+     - 586 s
+     - 1,486 s
      - 1,004 s
      - 18 min
    * - unit tests and chains
-     - 236 s
+     - 207 s
+     - 246 s
      - 180 s
      - 4 min
    * - pin access
-     - 286 s
+     - 311 s
+     - 274 s
      - 234 s
      - 4 min, with the showcase
    * - showcase block
-     - 84 s
+     - 101 s
+     - 108 s
      - 103 s
      -
-   * - ``signoff run``, 196 planted faults among its checks
-     - 328 s
+   * - ``signoff run``, with the SEU benches and 213 planted faults
+     - 836 s
+     - 1,276 s
      - 458 s
-     - 12 min
+     - 12 min, and 12 for the SEU bench
    * - total
-     - 1,766 s
+     - 2,109 s
+     - 3,474 s
      - 2,032 s
      - 60 min
 
-Both ended SIGNOFF OPEN with only the SEU rows open. 811 unit tests passed,
-and the one expected failure is the listed miss
-tests/test_rule_decks.py::test_value_of_another_context, a row of
-signoff/pending.
+All three ended SIGNOFF OPEN. In the two new runs the only open row is
+dicelat_2_single_node, whose cell is not built, and 894 unit tests passed
+with the one expected failure, the listed miss
+tests/test_rule_decks.py::test_value_of_another_context. Inside
+``signoff run`` the specification's benches ended 414 s after its start on
+8 cores and 616 s on 2 cores, and its faults check 420 s later on 8 cores and
+657 s later on 2 cores, where the cut DICE runs its SEU bench at both corners.
+
+The 2-core run of 7f619d3 took 57.9 minutes, inside the 60 but past the 50
+at which the architecture's Budgets apply the characterisation fallback. The
+machine was slower than for 9912e34: the same characterisation took 1,486 s
+against 1,004 s and the replays 58 s against 31 s. A 2-core run of commit
+a1a2374, with a ``make seu`` on the other six cores, took 52.5 minutes. The
+fallback, delay tables at 5 of the kit's 7 index points, is not applied,
+because the kit comparison takes its worst ratios over indices 2, 4 and 6.
+That is a row of signoff/pending.

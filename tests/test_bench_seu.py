@@ -305,7 +305,7 @@ def test_delivered_charge_by_hand():
 def test_strike_source_in_ngspice(tmp_path):
     """414 fC into 1 kOhm: the charge in the first 100 ps and the peak current.
 
-    By hand the current peaks at 5 * 50 / 45 * ln(10) = 12.79 ps with
+    In closed form the current peaks at 5 * 50 / 45 * ln(10) = 12.79 ps with
     414 fC / 45 ps * (exp(-0.2558) - exp(-2.5584)) = 6.411 mA.
     """
     deck = "\n".join(["* strike source", ".param tstrike=0 q_strike_0_n=414",
