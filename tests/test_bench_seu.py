@@ -1,7 +1,6 @@
 """The SEU testbench: nets and senses, the charge search, the strike source and failures."""
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -325,22 +324,6 @@ def test_strike_source_in_ngspice(tmp_path):
 
 # ngspice failures through a stand-in
 
-STAND_IN = """#!{python}
-import sys
-
-replies = {replies!r}
-for line in sys.stdin:
-    command = line.strip()
-    if command == "quit":
-        break
-    if command.startswith("echo "):
-        print(command[5:], flush=True)
-        continue
-    for start, reply in replies.items():
-        if command.startswith(start):
-            print(reply, end="", flush=True)
-"""
-
 PRINTS = {f"print {name}": f"{name} = {value}\n" for name, value in (
     ("q_before", "0"), ("q_after", "0"), ("peak", "-1.0"), ("excursion", "0"),
     ("delivered", "4.14e-13"))}
@@ -352,13 +335,8 @@ PRINTS = {f"print {name}": f"{name} = {value}\n" for name, value in (
     ({key: "" for key in PRINTS}, "no value printed for q_before"),
     ({"tran": "doAnalyses: TRAN:  Timestep too small; time = 4.1e-10\n"}, "Timestep too small"),
 ], ids=("garbled", "missing", "empty", "not_converged"))
-def test_failed_run_names_the_strike(tmp_path, monkeypatch, capsys, replies, words):
-    programs = tmp_path / "bin"
-    programs.mkdir()
-    program = programs / "ngspice"
-    program.write_text(STAND_IN.format(python=sys.executable, replies=PRINTS | replies))
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+def test_failed_run_names_the_strike(tmp_path, stand_in_ngspice, capsys, replies, words):
+    stand_in_ngspice(PRINTS | replies)
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
 

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shlex
-import sys
 from pathlib import Path
 
 import pytest
@@ -168,24 +167,6 @@ def test_failure_lines_by_hand():
 
 # A stand-in ngspice
 
-STAND_IN = """#!{python}
-import sys
-
-replies = {replies!r}
-for line in sys.stdin:
-    command = line.strip()
-    if command == "quit":
-        break
-    if command.startswith("echo "):
-        print(command[5:], flush=True)
-        continue
-    for start, reply in replies.items():
-        if command.startswith(start):
-            if reply is None:
-                sys.exit(1)
-            print(reply, end="", flush=True)
-"""
-
 MEASURES = {
     "dq": "meas tran dq trig v(d) val=0.9 rise=1 targ v(q) val=0.9 rise=1",
     "qend": "meas tran qend find v(q) at=5e-09",
@@ -193,29 +174,19 @@ MEASURES = {
 PRINTS = {"print dq": "dq = 2.9482990000e-10\n", "print qend": "qend = 1.8000000000e+00\n"}
 
 
-def stand_in(folder, monkeypatch, replies, text=None):
-    """Put an ngspice that answers commands from replies first on PATH."""
-    programs = folder / "bin"
-    programs.mkdir()
-    program = programs / "ngspice"
-    program.write_text(text or STAND_IN.format(python=sys.executable, replies=replies))
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
-
-
 def transient(folder, optional=("dq",)):
     with Session("* stand-in\n.end\n", folder / "run", LABEL) as session:
         return session.transient({"tsetup": 1.2345e-10}, 10e-12, 5e-9, MEASURES, WHAT, optional)
 
 
-def test_stand_in_gives_values(tmp_path, monkeypatch):
-    stand_in(tmp_path, monkeypatch, PRINTS)
+def test_stand_in_gives_values(tmp_path, stand_in_ngspice):
+    stand_in_ngspice(PRINTS)
     assert transient(tmp_path) == {"dq": 2.948299e-10, "qend": 1.8}
     assert "nachain_values" in (tmp_path / "run" / "ngspice.log").read_text()
 
 
-def test_ngspice_that_exits_at_once(tmp_path, monkeypatch):
-    stand_in(tmp_path, monkeypatch, {}, "#!/bin/sh\nexit 0\n")
+def test_ngspice_that_exits_at_once(tmp_path, stand_in_ngspice):
+    stand_in_ngspice({}, "#!/bin/sh\nexit 0\n")
     with pytest.raises(SimulationError, match=re.escape(f"{LABEL}: ngspice ended")) as error:
         Session("* stand-in\n.end\n", tmp_path / "run", LABEL)
     assert "the deck" in str(error.value)
@@ -229,18 +200,18 @@ def test_ngspice_that_exits_at_once(tmp_path, monkeypatch):
     {"tran": "".join(TIMESTEP)},
     {"print qend": "Warning from checkvalid: vector qend is not available\n"},
 ), ids=("ends", "measure_failed", "garbled", "not_finite", "timestep", "no_value"))
-def test_failed_runs_give_no_number(tmp_path, monkeypatch, replies):
-    stand_in(tmp_path, monkeypatch, PRINTS | replies)
+def test_failed_runs_give_no_number(tmp_path, stand_in_ngspice, replies):
+    stand_in_ngspice(PRINTS | replies)
     with pytest.raises(SimulationError) as error:
         transient(tmp_path)
     assert str(error.value).startswith(f"{LABEL}: ")
     assert WHAT in str(error.value)
 
 
-def test_optional_measure_may_fail(tmp_path, monkeypatch):
+def test_optional_measure_may_fail(tmp_path, stand_in_ngspice):
     dq_failed = "".join(MEASURE_FAILED)
     dq_missing = "Warning from checkvalid: vector dq is not available or has zero length.\n"
-    stand_in(tmp_path, monkeypatch, PRINTS | {"meas tran dq": dq_failed, "print dq": dq_missing})
+    stand_in_ngspice(PRINTS | {"meas tran dq": dq_failed, "print dq": dq_missing})
     assert transient(tmp_path) == {"dq": None, "qend": 1.8}
 
     # The same failure of a measure that is not optional
@@ -248,10 +219,10 @@ def test_optional_measure_may_fail(tmp_path, monkeypatch):
         transient(tmp_path, optional=())
 
 
-def test_other_measure_fails_beside_an_optional_one(tmp_path, monkeypatch):
+def test_other_measure_fails_beside_an_optional_one(tmp_path, stand_in_ngspice):
     qend_failed = "Error: measure  qend  find : out of interval\n"
-    stand_in(tmp_path, monkeypatch, PRINTS | {"meas tran dq": "".join(MEASURE_FAILED),
-                                              "meas tran qend": qend_failed})
+    stand_in_ngspice(PRINTS | {"meas tran dq": "".join(MEASURE_FAILED),
+                               "meas tran qend": qend_failed})
     with pytest.raises(SimulationError, match="qend") as error:
         transient(tmp_path)
     assert str(error.value).startswith(f"{LABEL}: {WHAT}: ")

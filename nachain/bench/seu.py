@@ -10,7 +10,6 @@ charges and then a bisection on a log scale, all in one ngspice session.
 import argparse
 import json
 import math
-import os
 import re
 import sys
 import time
@@ -19,6 +18,7 @@ from pathlib import Path
 
 from ..char.corners import CornerError, corner as named_corner, header as corner_header
 from ..char.ngspice import Session, SimulationError
+from . import BenchError, positive, require, settings
 
 # Strike current I(t) = Q / (tau_f - tau_r) (exp(-t / tau_f) - exp(-t / tau_r))
 TAU_RISE = 5e-12
@@ -73,10 +73,6 @@ CELLS = {
 ONE_LATCH_CORNER = "tt_025C_1v80"
 
 SENSES = {"n": "n diffusion, toward VGND", "p": "p diffusion, from VPWR"}
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce a trustworthy figure."""
 
 
 @dataclass(frozen=True)
@@ -614,16 +610,6 @@ def second_simulation(bench, worst):
 
 # Command
 
-def _vdd(text):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise BenchError(f"VDD {text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"VDD {text!r} is not a positive number")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nachain.bench.seu",
@@ -641,25 +627,15 @@ def main(argv=None):
                         help="strike these inner nets only (default every inner net)")
     arguments = parser.parse_args(argv)
 
-    settings = {
-        "netlist": arguments.netlist or os.environ.get("SIGNOFF_NETLIST"),
-        "header": arguments.header or os.environ.get("SIGNOFF_HEADER"),
-        "corner": arguments.corner or os.environ.get("SIGNOFF_CORNER"),
-        "vdd": arguments.vdd or os.environ.get("SIGNOFF_VDD"),
-        "out_dir": arguments.out_dir or os.environ.get("SIGNOFF_DIR"),
-    }
-    cell, corner = "cell not read", settings["corner"] or "no corner"
+    given = settings(arguments)
+    cell, corner = "cell not read", given["corner"] or "no corner"
 
     try:
-        missing = [key for key in ("netlist", "corner", "out_dir") if not settings[key]]
-        if missing:
-            raise BenchError("not given: " + ", ".join(
-                f"--{key.replace('_', '-')} or $SIGNOFF_{key.upper().replace('OUT_', '')}"
-                for key in missing))
+        require(given, ("netlist", "corner", "out_dir"))
 
         # Outside signoff the kit's corner gives the supply and the models
-        vdd = _vdd(settings["vdd"]) if settings["vdd"] else named_corner(corner).vdd
-        path = Path(settings["netlist"])
+        vdd = positive(given["vdd"], "VDD") if given["vdd"] else named_corner(corner).vdd
+        path = Path(given["netlist"])
         try:
             text = path.read_text()
         except (OSError, UnicodeDecodeError) as error:
@@ -667,9 +643,9 @@ def main(argv=None):
         netlist = read_netlist(text, str(path))
         cell = netlist.name
 
-        folder = Path(settings["out_dir"])
+        folder = Path(given["out_dir"])
         folder.mkdir(parents=True, exist_ok=True)
-        header = settings["header"]
+        header = given["header"]
         if not header:
             header = folder / "header.spice"
             header.write_text(corner_header(named_corner(corner)))

@@ -9,7 +9,6 @@ the transient in the shared session of nachain.char.ngspice.
 """
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -19,6 +18,7 @@ from pathlib import Path
 from ..char.ngspice import Session, SimulationError
 from ..netlist import read_cell
 from ..tracks import format_um
+from . import VARIABLES, BenchError, positive, require, settings
 
 # Claimed shortest GATE pulse between the 50% points. The kit's dlxtp_1 states
 # 0.398 ns as GATE's min_pulse_width at ss_100C_1v60.
@@ -46,10 +46,6 @@ HOLD_PS = 2000
 DRIVER = "sky130_fd_sc_hd__nor4_1"
 DRIVER_PORTS = ("A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y")
 KIT_NETLIST = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-
-
-class BenchError(RuntimeError):
-    """The bench could not produce a trustworthy figure."""
 
 
 @dataclass(frozen=True)
@@ -276,16 +272,6 @@ def run(cell, netlist, header, corner, vdd, folder, pulse_ps=PULSE_PS, pdk_root=
     return judge(cell, vdd, measured)
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} {text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{what} {text!r} is not a positive number")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nachain.bench.write",
@@ -301,27 +287,16 @@ def main(argv=None):
                         help=f"GATE pulse width between the 50%% points (default {PULSE_PS})")
     arguments = parser.parse_args(argv)
 
-    # Options or environment
-    given = {
-        "netlist": (arguments.netlist, "SIGNOFF_NETLIST"),
-        "header": (arguments.header, "SIGNOFF_HEADER"),
-        "corner": (arguments.corner, "SIGNOFF_CORNER"),
-        "vdd": (arguments.vdd, "SIGNOFF_VDD"),
-        "out_dir": (arguments.out_dir, "SIGNOFF_DIR"),
-    }
-    settings = {key: value or os.environ.get(variable)
-                for key, (value, variable) in given.items()}
-    cell, corner = "cell not read", settings["corner"] or "no corner"
+    given = settings(arguments)
+    cell, corner = "cell not read", given["corner"] or "no corner"
 
     try:
-        if missing := [f"--{key.replace('_', '-')} or ${given[key][1]}"
-                       for key, value in settings.items() if not value]:
-            raise BenchError(f"not given: {', '.join(missing)}")
-        vdd = _number(settings["vdd"], "VDD")
-        pulse_ps = _number(arguments.pulse_ps, "the pulse width")
-        cell = cell_under_test(settings["netlist"])
-        verdict = run(cell, settings["netlist"], settings["header"], corner, vdd,
-                      settings["out_dir"], pulse_ps, os.environ.get("PDK_ROOT"))
+        require(given, VARIABLES)
+        vdd = positive(given["vdd"], "VDD")
+        pulse_ps = positive(arguments.pulse_ps, "the pulse width")
+        cell = cell_under_test(given["netlist"])
+        verdict = run(cell, given["netlist"], given["header"], corner, vdd,
+                      given["out_dir"], pulse_ps, os.environ.get("PDK_ROOT"))
     except (BenchError, SimulationError, OSError) as error:
         print(f"write bench: {cell} at {corner}: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ and does not fail CI.
 
 | patch | fault | file and line | caught by |
 |---|---|---|---|
-| bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:212 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
+| bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:208 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
 | bench_write_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/bench/write.py:35 | `tests/test_bench_write.py::test_judge_threshold[short-Q-one_over_zero]` |
 | chain_breaks_count_subchains | a chaining's break count is its subchain count | nachain/chain.py:68 | `tests/test_chain.py::test_figure_5_by_hand` |
 | chain_brute_force_no_flip | the brute-force reference never flips a transistor | nachain/chain.py:643 | `tests/test_chain.py::test_small_cases_by_hand` |
@@ -205,21 +205,21 @@ and does not fail CI.
 | rules_no_rail | the rail width check is deleted | nachain/rules.py:365 | `tests/test_rules.py::test_template_check[rail width]` |
 | rules_own_and_deck | a rule may carry both deck and own | nachain/rules.py:214 | `tests/test_rules.py::test_bad_table` |
 | rules_site_pitch_one_sense | vertical tracks narrower than the site pass | nachain/rules.py:362 | `tests/test_rules.py::test_template_check[tracks off the site pitch, narrow]` |
-| seu_bisection_stops_early | the bisection stops at ten times the resolution | nachain/bench/seu.py:245 | `tests/test_bench_seu.py::test_search_finds_each_edge[1.001-hardened]` |
-| seu_both_senses_everywhere | every net is struck in both senses, whatever its diffusion | nachain/bench/seu.py:213 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
-| seu_bracket_skips_the_last_level | a hardened cell is never struck at the ceiling | nachain/bench/seu.py:232 | `tests/test_bench_seu.py::test_search_finds_each_edge[999-hardened]` |
+| seu_bisection_stops_early | the bisection stops at ten times the resolution | nachain/bench/seu.py:241 | `tests/test_bench_seu.py::test_search_finds_each_edge[1.001-hardened]` |
+| seu_both_senses_everywhere | every net is struck in both senses, whatever its diffusion | nachain/bench/seu.py:209 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
+| seu_bracket_skips_the_last_level | a hardened cell is never struck at the ceiling | nachain/bench/seu.py:228 | `tests/test_bench_seu.py::test_search_finds_each_edge[999-hardened]` |
 | seu_charge_unchecked | the delivered charge is checked to 10% in place of 1% | nachain/bench/seu.py:40 | `tests/test_bench_seu.py::test_delivered_charge_within_one_percent[over]` |
-| seu_floor_trusted | the floor of a bracket is trusted without a strike | nachain/bench/seu.py:243 | `tests/test_bench_seu.py::test_floor_is_struck_before_it_is_trusted` |
-| seu_latch_flip_with_q_wrong | a latch flip counts for the one-latch figure even where Q is wrong | nachain/bench/seu.py:477 | `tests/test_bench_seu.py::test_one_latch_flipped_while_q_holds` |
-| seu_least_keeps_the_greatest | the least over options keeps the greater charge | nachain/bench/seu.py:272 | `tests/test_bench_seu.py::test_least_over_options_in_both_orders[values0]` |
-| seu_one_latch_keeps_the_first | the one-latch search keeps the first option of the group at 414 fC | nachain/bench/seu.py:293 | `tests/test_bench_seu.py::test_least_below_in_both_orders[values0]` |
-| seu_p_strike_from_vgnd | a p strike drives its charge from VGND in place of VPWR | nachain/bench/seu.py:342 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
+| seu_floor_trusted | the floor of a bracket is trusted without a strike | nachain/bench/seu.py:239 | `tests/test_bench_seu.py::test_floor_is_struck_before_it_is_trusted` |
+| seu_latch_flip_with_q_wrong | a latch flip counts for the one-latch figure even where Q is wrong | nachain/bench/seu.py:472 | `tests/test_bench_seu.py::test_one_latch_flipped_while_q_holds` |
+| seu_least_keeps_the_greatest | the least over options keeps the greater charge | nachain/bench/seu.py:268 | `tests/test_bench_seu.py::test_least_over_options_in_both_orders[values0]` |
+| seu_one_latch_keeps_the_first | the one-latch search keeps the first option of the group at 414 fC | nachain/bench/seu.py:289 | `tests/test_bench_seu.py::test_least_below_in_both_orders[values0]` |
+| seu_p_strike_from_vgnd | a p strike drives its charge from VGND in place of VPWR | nachain/bench/seu.py:338 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
 | seu_report_cell_unchecked | a result file of another cell or corner is reported under the one asked for | nachain/bench/seu_report.py:38 | `tests/test_bench_seu_report.py::test_bad_result_fails[other_cell]` |
-| seu_source_half_charge | the strike source's amplitude is halved | nachain/bench/seu.py:335 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
-| seu_source_times_swapped | the strike source's rise and fall times are swapped | nachain/bench/seu.py:336 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
+| seu_source_half_charge | the strike source's amplitude is halved | nachain/bench/seu.py:331 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
+| seu_source_times_swapped | the strike source's rise and fall times are swapped | nachain/bench/seu.py:332 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
 | seu_threshold_at_half | a strike is judged against half of VDD | nachain/bench/seu.py:51 | `tests/test_bench_seu.py::test_upset_past_the_level[just_below]` |
-| seu_unknown_card_skipped | a card the bench cannot read inside the subcircuit is skipped | nachain/bench/seu.py:178 | `tests/test_bench_seu.py::test_bad_netlist[change0-cannot read the card]` |
-| seu_worst_net_greatest | the cell's figure is the greatest over nets | nachain/bench/seu.py:575 | `tests/test_bench_seu.py::test_worst_net_in_both_orders[charges0]` |
+| seu_unknown_card_skipped | a card the bench cannot read inside the subcircuit is skipped | nachain/bench/seu.py:174 | `tests/test_bench_seu.py::test_bad_netlist[change0-cannot read the card]` |
+| seu_worst_net_greatest | the cell's figure is the greatest over nets | nachain/bench/seu.py:570 | `tests/test_bench_seu.py::test_worst_net_in_both_orders[charges0]` |
 | table_gate_contact_near_p_row | the gate-contact channel top raised to 1.295 um, 0.19 um from the P row | tech/sky130A.toml:105 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
 | table_li_spacing_narrow | the rule table's li.3 set to 0.10 um, which the template checks do not see | tech/sky130A.toml:68 | `tests/test_rule_decks.py::test_table_matches_decks` |
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
