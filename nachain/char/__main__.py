@@ -20,6 +20,7 @@ from .search import SearchError
 from .corners import CORNERS, CornerError, corner
 from .kit import area as kit_area
 from .kit import constraint_grid, index_grid
+from .latch import STORAGE
 from .liberty import library
 from .ngspice import SimulationError
 
@@ -38,14 +39,10 @@ VOTER = dict(ports=PORTS, inputs=("A", "B", "C"), output="X", function=majority,
              liberty="(A&B) | (A&C) | (B&C)", kit="sky130_fd_sc_hd__maj3_1")
 LATCH = dict(latch=True, liberty=None, kit="sky130_fd_sc_hd__dlxtp_1")
 
-# Storage nodes of our latches, True where the node holds Q
-DICE_STORAGE = {"X1": True, "X2": False, "X3": True, "X4": False}
-TMR_STORAGE = {"M1": False, "M2": False, "M3": False, "R1": True, "R2": True, "R3": True}
-
 CELLS = {
     "nachain_maj3m_1": VOTER,
-    "nachain_dicelat_1": dict(LATCH, storage=DICE_STORAGE),
-    "nachain_tmrlat_1": dict(LATCH, storage=TMR_STORAGE),
+    "nachain_dicelat_1": dict(LATCH, storage=STORAGE["nachain_dicelat_1"]),
+    "nachain_tmrlat_1": dict(LATCH, storage=STORAGE["nachain_tmrlat_1"]),
     "sky130_fd_sc_hd__maj3_1": VOTER,
     "sky130_fd_sc_hd__dlxtp_1": LATCH,
 }

@@ -13,6 +13,13 @@ from .search import bracket, secant
 
 PORTS = ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q")
 
+# Storage nodes of our latches, True where the node holds Q
+STORAGE = {
+    "nachain_dicelat_1": {"X1": True, "X2": False, "X3": True, "X4": False},
+    "nachain_tmrlat_1": {"M1": False, "M2": False, "M3": False, "R1": True, "R2": True,
+                         "R3": True},
+}
+
 PUSH_OUT = 0.10
 SETTLED = 0.10
 TOLERANCE = 0.1e-12

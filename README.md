@@ -111,6 +111,7 @@ and has a row in `signoff/pending`.
 | `nachain/bench/write.py` | the latches' write testbench, run by `signoff` at each corner |
 | `nachain/bench/seu.py` | the SEU testbench, run by `signoff` on the hardened latches and the kit's dlxtp_1 at each corner |
 | `nachain/bench/seu_report.py` | `reports/seu.md` and `reports/seu.csv` from the SEU bench's results |
+| `nachain/bench/constraint_seu.py` | strikes after writes at each setup, hold and GATE pulse width of the Liberty, run by `signoff` on the TMR latch at each corner |
 | `nachain/char/` | the characteriser, which writes the Liberty, the Verilog models and the kit comparison (`doc/characterisation.rst`) |
 | `cells/NAME/` | each cell's CDL, its layout script, which names the search's options and prints the generation line, and its recorded trial, `trial.toml` |
 | `lef/`, `lib/`, `verilog/` | committed views; the LEF and Liberty are generated and compared with the rebuilt ones, and a Verilog model with specify delays is generated from the committed Liberty |
