@@ -288,7 +288,11 @@ S1), so no single node reaches more than one latch. A strike can flip one
 latch, and Q stays right because the voter outvotes it. The flipped latch is
 corrected only at the next write, so the cell tolerates one upset between
 writes, and it is held to the same bound as the DICE latches. The SEU bench
-gives the charge that flips one latch (Single-event upsets).
+gives the charge that flips one latch (Single-event upsets). The Liberty's
+setup, hold and GATE pulse width are those at which all three latches are
+written, not Q alone, because the voter hides a latch that a write missed.
+Latch 1, whose M1 and GN1 carry the most capacitance, is written last
+(Writes at the Liberty's constraints).
 
 .. list-table::
    :header-rows: 1
@@ -574,6 +578,53 @@ The figures come from ``make seu`` at commit a998688 on 2026-12-20 and the
 cut DICE's from ``signoff run`` of its fault at commit a1a2374. The bench
 times are in the Generator document, Budget.
 
+Writes at the Liberty's constraints
+-----------------------------------
+
+A block that meets the Liberty's setup, hold and GATE pulse width must get a
+latch that is as hard as after a long write. The constraint testbench
+(nachain/bench/constraint_seu.py) is a ``signoff`` bench of nachain_tmrlat_1
+at both corners that checks this. It reads the setup, hold and pulse-width
+tables of the committed Liberty and writes or holds a value at every point of
+them, 5% past the table on the safe side. D and GATE are straight ramps of the
+table's slews, and Q carries the middle load of the delay table, as in the
+characteriser's runs. Two nanoseconds after the last edge it strikes M1, M2
+and M3 in turn at the specification's 414 fC, each in the sense that would
+flip its latch, and asks whether Q is still right 2 ns later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Rule
+   * - Cases
+     - each GATE slew of the pulse-width table writing 1 over 0 and 0 over
+       1, and each of the 3 by 3 setup and hold points for D rising and
+       falling, 42 in all
+   * - Strikes
+     - M1 to M3, an n diffusion strike on a node at 1 and a p diffusion
+       strike on a node at 0, at 414 fC, 126 in all
+   * - Upset
+     - Q is not past 90% of VDD for a 1, or 10% for a 0, 2 ns after the
+       strike
+   * - Figure
+     - the number of strikes that upset Q, whose limit is 0, and beside it
+       the number of cases that left a storage node unwritten before the
+       strike
+   * - Time step
+     - the characteriser's 10 ps during the write, and 2 ps at most from the
+       strike on, as in the SEU bench
+   * - Charge
+     - each strike's current integrated over its 2 ns must lie within 1% of
+       the charge due
+
+A strike of 414 fC on a written latch flips that latch, since one latch
+flips from 8.74 fC (Single-event upsets), so Q upsets only where the write
+left another latch wrong. The other inner nets are struck by the SEU bench
+after a long write. The bench does not run the DICE latch, whose four
+storage nodes the characteriser's searches judge in the same way.
+
 Generation times
 ----------------
 
@@ -617,13 +668,15 @@ Delay is measured at 50% of the swing and slew from 20% to 80%, as in the kit's
 Liberty. The delay and slew tables use the kit's own index points of input slew
 and output load, so we can compare our cells with the kit's point by point.
 
-Setup and hold are searched to 0.1 ps by a bracketed secant, and the passing
-side is reported. A setup point passes only when the stored value is right and
-the D-to-Q delay is within 10% of its value at a long setup (design review
-S3). Without the delay condition the search stops at the metastable edge, where
-Q settles late and a path timed with the table fails. A hold point passes when
-the stored value is right and Q's glitch stays below 10% of the swing (design
-review P4).
+Setup, hold and the GATE pulse width are searched to 0.1 ps by a bracketed
+secant, and the passing side is reported. Each point passes only when Q and
+every storage node end within 10% of VDD of their levels for the value that
+the latch must hold, so that a hardened latch is hard from that point on. A
+setup point also needs the D-to-Q delay within 10% of its value at a long
+setup (design review S3). Without the delay condition the search stops at the
+metastable edge, where Q settles late and a path timed with the table fails.
+A hold point also needs Q's glitch below 10% of the swing (design review
+P4).
 
 The SEU bench strikes every internal net of a cell, including the storage
 nodes and the outputs of the GATE and D inverters, with the stored value at 0

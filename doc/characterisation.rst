@@ -103,8 +103,9 @@ within 10% of the kit's own tt Liberty (tests/test_char_arcs.py).
 
 A setup run drives D and GATE with straight ramps whose 20% to 80% time is
 the slew, and measures D to Q between the 50% points and Q after GATE has
-fallen. It passes when Q ends within 10% of VDD of the new value and D to Q is
-within 10% of its delay with a long setup of 5 ns. The search brackets that
+fallen. It passes when Q and every storage node end within 10% of VDD of the
+new value's level and D to Q is within 10% of its delay with a long setup of
+5 ns. The search brackets that
 boundary from a start point and closes the bracket to 0.1 ps, and the passing
 end is the setup time. Transients use a 10 ps step. On tmrlat_1 at ss a 1 ps
 step moved the setup by 0.02 ps and took seven times as long.
@@ -191,22 +192,34 @@ constraints its 3 by 3 grid, where index_1 is GATE's slew and index_2 is D's.
      - D already at the new value with GATE low, GATE rises (rising_edge)
    * - Setup
      - D moves to the new value before GATE falls. The point passes when Q
-       ends at the new value and D to Q is within 10% of its delay with a
-       5 ns setup (design review S3).
+       and every storage node end at the new value and D to Q is within 10%
+       of its delay with a 5 ns setup (design review S3).
    * - Hold
      - D leaves the stored value after GATE falls. The point passes when Q
-       ends at the stored value and its glitch stays below 10% of the swing
-       (design review P4).
+       and every storage node end at the stored value and Q's glitch stays
+       below 10% of the swing (design review P4).
    * - GATE pulse width
      - The least high pulse, 50% to 50%, that writes either value over the
-       other. A pulse shorter than its two ramps never reaches the rail, so
-       the width is at least the ramp's full time plus 1 ps, as the kit's
-       own widths are.
+       other into Q and every storage node. A pulse shorter than its two
+       ramps never reaches the rail, so the width is at least the ramp's
+       full time plus 1 ps, as the kit's own widths are.
    * - Capacitance
      - Charge over swing, D with GATE high and GATE with D low
    * - Leakage
      - The power that every source delivers at the operating point of each
        D, GATE and Q state
+
+The storage nodes are X1 to X4 of nachain_dicelat_1 and M1 to M3 and R1 to
+R3 of nachain_tmrlat_1, and a node ends right within 10% of VDD of its level.
+Q alone is not enough for the TMR latch, whose voter hides one latch that a
+write missed. Its three latches are not equally fast, because the extracted
+M1 and GN1 carry more capacitance than their copies, so latch 1 is written
+last. At tt and a 0.01 ns GATE slew, Q is written from 0.134 ns and every
+storage node only from 0.164 ns (``python -m nachain.char`` on 2026-12-21,
+by Q alone and by every node). A 0.141 ns pulse leaves latch 1 unwritten,
+and a strike of 10.5 fC on M2 then upsets Q
+(tests/test_bench_constraint_seu.py). We do not know the inner net names of
+the kit's dlxtp_1, so its constraints are judged by Q alone.
 
 With GATE low a latch is bistable, and an operating point alone may settle
 between the rails or with the TMR latch's copies in contention. We saw Q at

@@ -693,3 +693,9 @@ were not run again here, except where the row names a run of ours.
        test_skipped_iteration_out_of_order_is_refused and
        test_resume_reads_finished_runs_again_and_runs_the_rest cover the
        rest.
+   * - K1
+     - The TMR latch's setup, hold and pulse width were judged by Q alone.
+       Writes there left one latch unwritten, and 9.6 fC then upset Q.
+     - high
+     - Constraint runs pass only with every storage node written.
+     - signoff row tmrlat_1_constraint_writes

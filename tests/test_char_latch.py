@@ -13,7 +13,7 @@ import pytest
 
 from nachain.char import seq, verilog
 from nachain.char.corners import corner
-from nachain.char.latch import PORTS, ramp
+from nachain.char.latch import PORTS, ramp, written
 from nachain.char.liberty import library
 from nachain.char.read_liberty import read, table
 from nachain.char.search import SearchError
@@ -41,6 +41,167 @@ def test_hold_rule(kept):
     assert seq.hold_verdict(level(0.09), level(0.09), kept, VDD) <= 0
     assert seq.hold_verdict(level(0.50), level(0.11), kept, VDD) is None
     assert seq.hold_verdict(level(1.00), level(1.00), kept, VDD) is None
+
+
+# Storage nodes in the constraint runs
+
+TMR = {"M1": False, "M2": False, "M3": False, "R1": True, "R2": True, "R3": True}
+
+
+def node_levels(value, late=None, late_value=None):
+    """NODE_end values of the TMR latch holding value, with one node at late_value's level."""
+    levels = {f"{node.lower()}_end": VDD * (value if follows else 1 - value)
+              for node, follows in TMR.items()}
+    if late:
+        levels[f"{late.lower()}_end"] = VDD * (late_value if TMR[late] else 1 - late_value)
+    return levels
+
+
+@pytest.mark.parametrize("value", (0, 1))
+def test_written_rule(value):
+    assert written(node_levels(value), TMR, value, VDD)
+    assert not written(node_levels(value), TMR, 1 - value, VDD)
+    assert written({}, None, value, VDD)
+
+    # 10% of VDD from the level passes, just past it fails
+    for node, follows in TMR.items():
+        level = VDD * (value if follows else 1 - value)
+        inward = -1 if level else 1
+        at = node_levels(value) | {f"{node.lower()}_end": level + inward * 0.1 * VDD}
+        past = node_levels(value) | {f"{node.lower()}_end": level + inward * (0.1 * VDD + 1e-4)}
+        assert written(at, TMR, value, VDD), node
+        assert not written(past, TMR, value, VDD), node
+
+
+class Stand:
+    """Stands in for an ngspice session, answering each transient with model(parameters, rising).
+
+    rising tells a deck of D rising from one of D falling, by its title or label.
+    """
+
+    def __init__(self, model):
+        self.model = model
+        self.transients = 0
+        self.label = "stand-in"
+        self.rising = None
+
+    def __call__(self, deck, folder, label):
+        title = deck.splitlines()[0] + label
+        self.rising = "rising" in title if "rising" in title or "falling" in title else None
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+    def close(self):
+        pass
+
+    def transient(self, parameters, step, stop, measures, what, optional=()):
+        self.transients += 1
+        values = self.model(parameters, self.rising)
+        assert set(values) >= {name for name in measures if name not in optional}, what
+        return values
+
+
+LATE = 0.3e-9
+EARLY = 0.2e-9
+
+
+def stand_in(monkeypatch, model):
+    from nachain.char import latch
+    session = Stand(model)
+    for module in (seq, latch):
+        monkeypatch.setattr(module, "Session", session)
+        monkeypatch.setattr(module, "header", lambda corner: "* models\n")
+    return session
+
+
+@pytest.mark.parametrize("storage, expected", ((TMR, LATE), (None, EARLY)),
+                         ids=("every_node", "q_alone"))
+def test_pulse_waits_for_every_node(storage, expected, monkeypatch, tmp_path):
+    # Q is written from 0.2 ns and M1 from 0.3 ns
+    def model(parameters, rising):
+        d0, d1, width = parameters["d0"], parameters["d1"], parameters["width"]
+        return {"qend": VDD * (d1 if width >= EARLY else d0)} | node_levels(
+            d1, "M1", d1 if width >= LATE else d0)
+
+    stand_in(monkeypatch, model)
+    found, _ = seq.pulse_table(TT, "latch.spice", CELL, (0.01e-9,), 9e-15, tmp_path, storage)
+    assert expected <= found[0] <= expected + 0.1e-12
+
+
+@pytest.mark.parametrize("storage, expected", ((TMR, LATE), (None, EARLY)),
+                         ids=("every_node", "q_alone"))
+def test_hold_waits_for_every_node(storage, expected, monkeypatch, tmp_path):
+    # Q keeps the value from a hold of 0.2 ns and M2 from 0.3 ns
+    def model(parameters, rising):
+        hold = parameters["td"] - parameters["tg"]
+        kept = 0 if rising else 1
+        glitch = 0.0 if hold >= EARLY else 0.5
+        return {"extreme": VDD * abs(kept - glitch), "qend": VDD * kept} | node_levels(
+            kept, "M2", kept if hold >= LATE else 1 - kept)
+
+    stand_in(monkeypatch, model)
+    found, _ = seq.hold_table(TT, "latch.spice", CELL, (0.01e-9,), 9e-15, tmp_path, storage)
+    for edge in ("rise", "fall"):
+        assert expected - 1e-15 <= found[(edge, 0, 0)] <= expected + 0.1e-12, edge
+
+
+@pytest.mark.parametrize("storage, expected", ((TMR, LATE), (None, EARLY)),
+                         ids=("every_node", "q_alone"))
+def test_setup_waits_for_every_node(storage, expected, monkeypatch, tmp_path):
+    # D to Q pushes out below a setup of 0.2 ns and R3 is stored from 0.3 ns
+    def model(parameters, rising):
+        setup = parameters["tsetup"]
+        value = 1 if rising else 0
+        return {"dq": 100e-12 if setup >= EARLY else 150e-12, "qend": VDD * value} | \
+            node_levels(value, "R3", value if setup >= LATE else 1 - value)
+
+    stand_in(monkeypatch, model)
+    found, _ = seq.setup_table(TT, "latch.spice", CELL, (0.01e-9,), 9e-15, tmp_path, storage)
+    for edge in ("rise", "fall"):
+        assert expected <= found[(edge, 0, 0)] <= expected + 0.1e-12, edge
+
+
+def test_characterise_hands_the_storage_nodes_to_each_constraint(monkeypatch, tmp_path):
+    given = {}
+
+    def table(name):
+        def run(*arguments):
+            given[name] = arguments[-1]
+            return {}, 0
+        return run
+
+    for name in ("setup_table", "hold_table", "pulse_table"):
+        monkeypatch.setattr(seq, name, table(name))
+    for name in ("capacitance", "d_to_q", "gate_to_q"):
+        monkeypatch.setattr(seq, name, lambda *arguments: ({}, 0))
+    monkeypatch.setattr(seq, "leakage", lambda *arguments: {})
+    seq.characterise(TT, "latch.spice", CELL, (1e-10,), (1e-15, 2e-15, 4e-15), (1e-11,),
+                     tmp_path, TMR)
+    assert given == {"setup_table": TMR, "hold_table": TMR, "pulse_table": TMR}
+
+
+def test_pulse_of_the_extracted_tmr_latch(tmp_path):
+    """The least GATE pulse at a 0.01 ns slew and tt, by Q alone and by every storage node.
+
+    The Repair issue's simulation, with Q loaded by 13.07 fF, wrote Q from
+    0.134 ns and every storage node only from 0.1624 ns, because latch 1
+    carries the most capacitance and is written last. Here Q is loaded by
+    8.95 fF, the middle load at tt, and both widths are held within 5%.
+    """
+    extracted = ROOT / "build" / "extracted" / "nachain_tmrlat_1.spice"
+    assert extracted.is_file(), f"{extracted} is missing; make builds it"
+    widths = {}
+    for name, storage in (("q_alone", None), ("every_node", TMR)):
+        found, _ = seq.pulse_table(TT, extracted, "nachain_tmrlat_1", (0.01e-9,), 8.95062e-15,
+                                   tmp_path / name, storage)
+        widths[name] = found[0]
+    assert widths["q_alone"] == pytest.approx(0.134e-9, rel=0.05)
+    assert widths["every_node"] == pytest.approx(0.1624e-9, rel=0.05)
 
 
 # Committed Verilog against the committed Liberty

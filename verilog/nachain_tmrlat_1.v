@@ -19,7 +19,7 @@ module nachain_tmrlat_1 (Q, D, GATE, VPWR, VGND, VPB, VNB);
     specify
         (D => Q) = (0.4190, 0.5173);
         (posedge GATE => (Q +: D)) = (0.4065, 0.4640);
-        $setuphold (negedge GATE, D, 0.3708, -0.2851);
+        $setuphold (negedge GATE, D, 0.3708, -0.2597);
         $width (posedge GATE, 0.8343);
     endspecify
 endmodule

@@ -1,8 +1,10 @@
 """Setup of a latch's D on the falling edge of GATE, searched by bracketed secant.
 
 A setup point passes only when the latch stores the new value and D to Q is
-within 10% of its delay with a long setup (design review S3). The search runs
-in one ngspice session: each run sets the setup time, resets and simulates.
+within 10% of its delay with a long setup (design review S3). In a latch
+with storage nodes, Q and every node must store it, because a voter hides one
+copy that was not written. The search runs in one ngspice session: each run
+sets the setup time, resets and simulates.
 """
 
 from dataclasses import dataclass
@@ -36,6 +38,22 @@ TAIL = 100e-12
 def ramp(slew):
     """Half the 0% to 100% time of a straight ramp whose 20% to 80% time is slew."""
     return slew / 1.2
+
+
+def storage_measures(storage, at):
+    """Measures of each storage node's voltage at a time, named NODE_end."""
+    return {f"{node.lower()}_end": f"meas tran {node.lower()}_end find v(xdut.{node.lower()}) "
+                                   f"at={at!r}"
+            for node in storage or {}}
+
+
+def written(values, storage, value, vdd):
+    """True when every storage node ends within 10% of VDD of its level for Q = value."""
+    for node, follows in (storage or {}).items():
+        level = vdd * (value if follows else 1 - value)
+        if abs(values[f"{node.lower()}_end"] - level) > SETTLED * vdd:
+            return False
+    return True
 
 
 def setup_deck(corner, netlist, cell, rising, load):
@@ -82,10 +100,12 @@ class SetupPoint:
 class SetupSearch:
     """Setup times of one latch, one corner and one D edge, over slews."""
 
-    def __init__(self, corner, netlist, cell, folder, rising=True, load=5e-15, settle=3e-9):
+    def __init__(self, corner, netlist, cell, folder, rising=True, load=5e-15, settle=3e-9,
+                 storage=None):
         self.corner = corner
         self.rising = rising
         self.settle = settle
+        self.storage = storage
         self.session = Session(setup_deck(corner, netlist, cell, rising, load), folder,
                                f"{cell} at {corner.name}")
         edge = "rise" if rising else "fall"
@@ -96,15 +116,18 @@ class SetupSearch:
         }
 
     def run(self, setup, d_slew, gate_slew):
-        """(D to Q delay or None, True when Q ends at the new value)."""
+        """(D to Q delay or None, True when Q and every storage node end at the new value)."""
         stop = LEAD + ramp(d_slew) + setup + ramp(gate_slew) + self.settle + ramp(d_slew)
         measures = dict(self.measures)
         measures["qend"] = measures["qend"].replace("TSTOP", repr(stop))
+        measures |= storage_measures(self.storage, stop)
         values = self.session.transient({"tsetup": setup, "sd": d_slew, "sg": gate_slew}, STEP,
                                         stop + TAIL, measures, f"setup {setup:.4e} s",
                                         optional=("dq",))
-        target = self.corner.vdd if self.rising else 0
-        stored = abs(values["qend"] - target) <= SETTLED * self.corner.vdd
+        vdd = self.corner.vdd
+        value = 1 if self.rising else 0
+        stored = (abs(values["qend"] - value * vdd) <= SETTLED * vdd
+                  and written(values, self.storage, value, vdd))
         return values["dq"], stored
 
     def point(self, d_slew, gate_slew, start=None):

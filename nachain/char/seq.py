@@ -5,7 +5,9 @@ high, GATE rising to Q, setup and hold of D on the falling edge of GATE, the
 least GATE high pulse, pin capacitance and leakage. Every transient starts
 with GATE high or writes the old value first, so the latch starts from a
 known state. Constraints are searched by bracket and secant (search.py), each
-grid point bracketed from its neighbour's result.
+grid point bracketed from its neighbour's result. Where the latch's storage
+nodes are given, a setup, hold or pulse-width run passes only when Q and
+every storage node end at the right value.
 """
 
 import time
@@ -13,7 +15,8 @@ from dataclasses import dataclass, field
 
 from .comb import SETTLE_PER_PF, supply_energy, timing_measures
 from .corners import header
-from .latch import BRACKET_STEP, LIMIT, PORTS, STEP, TAIL, TOLERANCE, SetupSearch, ramp
+from .latch import (BRACKET_STEP, LIMIT, PORTS, STEP, TAIL, TOLERANCE, SetupSearch, ramp,
+                    storage_measures, written)
 from .ngspice import VALUES, Session, read_printed
 from .search import SearchError, bracket, secant
 
@@ -136,13 +139,13 @@ def gate_to_q(corner, netlist, cell, slews, loads, leakage, folder):
         return tables, session.transients
 
 
-def setup_table(corner, netlist, cell, slews, load, folder):
+def setup_table(corner, netlist, cell, slews, load, folder, storage=None):
     """Setup of D rising and falling on GATE falling: {(edge, gate index, d index): s}."""
     found = {}
     transients = 0
     for rising in (True, False):
         search = SetupSearch(corner, netlist, cell, f"{folder}.{'rise' if rising else 'fall'}",
-                             rising=rising, load=load)
+                             rising=rising, load=load, storage=storage)
         try:
             start = None
             for i, gate_slew in enumerate(slews):
@@ -175,10 +178,11 @@ def hold_verdict(extreme, end, kept, vdd):
 class HoldSearch:
     """Hold of D on GATE falling: D leaves the stored value hold seconds after GATE falls."""
 
-    def __init__(self, corner, netlist, cell, folder, rising, load):
+    def __init__(self, corner, netlist, cell, folder, rising, load, storage=None):
         vdd = corner.vdd
         self.corner = corner
         self.rising = rising
+        self.storage = storage
         sources = [f"vgate gate 0 pwl(0 {vdd!r} {{tg - sg / 1.2}} {vdd!r} {{tg + sg / 1.2}} 0)",
                    f"vd d 0 pwl(0 {{d0 * {vdd!r}}} {{td - sd / 1.2}} {{d0 * {vdd!r}}} "
                    f"{{td + sd / 1.2}} {{d1 * {vdd!r}}})"]
@@ -188,10 +192,10 @@ class HoldSearch:
         self.session = Session(_deck(corner, netlist, cell, parameters, sources, "hold"), folder,
                                f"{cell} at {corner.name}, hold of D "
                                f"{'rising' if rising else 'falling'}")
-        self.kept = vdd * d0
+        self.kept = d0
 
     def verdict(self, hold, d_slew, gate_slew):
-        """Glitch over the swing less 10%, or None when the stored value is lost."""
+        """Glitch over the swing less 10%, or None when Q or a storage node loses the value."""
         vdd = self.corner.vdd
         tg = WRITE + ramp(gate_slew) + max(0.0, -hold) + ramp(d_slew)
         td = tg + hold
@@ -203,20 +207,23 @@ class HoldSearch:
         worst = "max" if self.kept == 0 else "min"
         measures = {"extreme": f"meas tran extreme {worst} v(q) from={begin!r} to={stop!r}",
                     "qend": f"meas tran qend find v(q) at={stop!r}"}
+        measures |= storage_measures(self.storage, stop)
         values = self.session.transient({"tg": tg, "td": td, "sd": d_slew, "sg": gate_slew},
                                         STEP, stop + TAIL, measures, f"hold {hold:.4e} s")
-        return hold_verdict(values["extreme"], values["qend"], self.kept, vdd)
+        if not written(values, self.storage, self.kept, vdd):
+            return None
+        return hold_verdict(values["extreme"], values["qend"], self.kept * vdd, vdd)
 
     def close(self):
         self.session.close()
 
 
-def hold_table(corner, netlist, cell, slews, load, folder):
+def hold_table(corner, netlist, cell, slews, load, folder, storage=None):
     found = {}
     transients = 0
     for rising in (True, False):
         search = HoldSearch(corner, netlist, cell, f"{folder}.{'rise' if rising else 'fall'}",
-                            rising, load)
+                            rising, load, storage)
         try:
             start = 0.0
             for i, gate_slew in enumerate(slews):
@@ -237,8 +244,8 @@ def hold_table(corner, netlist, cell, slews, load, folder):
     return found, transients
 
 
-def pulse_table(corner, netlist, cell, slews, load, folder):
-    """Least GATE high pulse, 50% to 50%, that writes either value over the other."""
+def pulse_table(corner, netlist, cell, slews, load, folder, storage=None):
+    """Least GATE high pulse, 50% to 50%, that writes either value over Q and every storage node."""
     vdd = corner.vdd
     sources = [
         f"vgate gate 0 pwl(0 {vdd!r} {{tw}} {vdd!r} {{tw + {FAST!r}}} 0 "
@@ -262,11 +269,14 @@ def pulse_table(corner, netlist, cell, slews, load, folder):
                 def verdict(width, d0=d0, d1=d1, tr=tr, slew=slew, floor=floor):
                     width = max(width, floor)
                     stop = tr + width + ramp(slew) + SETTLE
+                    measures = {"qend": f"meas tran qend find v(q) at={stop!r}"}
+                    measures |= storage_measures(storage, stop)
                     values = session.transient(
                         {"d0": d0, "d1": d1, "tr": tr, "sg": slew, "width": width},
-                        STEP, stop + TAIL, {"qend": f"meas tran qend find v(q) at={stop!r}"},
-                        f"GATE pulse {width:.4e} s")
-                    return -1.0 if abs(values["qend"] - d1 * vdd) <= GLITCH * vdd else None
+                        STEP, stop + TAIL, measures, f"GATE pulse {width:.4e} s")
+                    if abs(values["qend"] - d1 * vdd) > GLITCH * vdd:
+                        return None
+                    return -1.0 if written(values, storage, d1, vdd) else None
 
                 # A pulse shorter than its own ramps never reaches the rail, so the
                 # search starts at that floor, as the kit's own widths do
@@ -365,11 +375,11 @@ def characterise(corner, netlist, cell, slews, loads, constraint_slews, folder, 
         ("gate_to_q", lambda: gate_to_q(corner, netlist, cell, slews, loads, result.leakage,
                                         f"{folder}/gate_to_q")),
         ("setup", lambda: setup_table(corner, netlist, cell, constraint_slews, load,
-                                      f"{folder}/setup")),
+                                      f"{folder}/setup", storage)),
         ("hold", lambda: hold_table(corner, netlist, cell, constraint_slews, load,
-                                    f"{folder}/hold")),
+                                    f"{folder}/hold", storage)),
         ("pulse", lambda: pulse_table(corner, netlist, cell, constraint_slews, load,
-                                      f"{folder}/pulse")),
+                                      f"{folder}/pulse", storage)),
     )
     result.leakage = leakage(corner, netlist, cell, f"{folder}/leakage", storage)
     for name, step in steps:

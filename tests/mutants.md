@@ -54,6 +54,7 @@ and does not fail CI.
 | char_garbled_as_zero | a number that ngspice printed garbled is read as 0.0 | nachain/char/ngspice.py:48 | `tests/test_char.py::test_garbled_number` |
 | char_header_relative_paths | the header keeps the include paths relative, as the library file writes them | nachain/char/corners.py:71 | `tests/test_char.py::test_header_from_a_fake_kit` |
 | char_hold_glitch_twenty | hold_verdict passes a glitch of up to 20% of VDD instead of 10% | nachain/char/seq.py:179 | `tests/test_char_latch.py::test_hold_rule` |
+| char_hold_storage_ignored | a hold point passes on Q alone, whatever the storage nodes hold | nachain/char/seq.py:213 | `tests/test_char_latch.py::test_hold_waits_for_every_node[every_node]` |
 | char_hold_value_ignored | hold_verdict never returns None, so a run whose Q ends away from the kept value is judged by its glitch alone | nachain/char/seq.py:177 | `tests/test_char_latch.py::test_hold_rule` |
 | char_latch_index_swapped | latch_cell writes the setup and hold tables transposed, with rows by the D slew instead of the GATE slew | nachain/char/liberty.py:222 | `tests/test_char_latch.py::test_latch_liberty_read_back` |
 | char_leakage_nodeset_inverted | the leakage nodesets put every storage node at the opposite level of its state | nachain/char/seq.py:351 | `tests/test_char_latch.py::test_leakage_in_every_state_of_our_latches[nachain_tmrlat_1]` |
@@ -61,12 +62,16 @@ and does not fail CI.
 | char_liberty_pf_as_ff | capacitances are written in fF, scaled by 1e15 instead of 1e12 | nachain/char/liberty.py:9 | `tests/test_char_arcs.py::test_liberty_tables_read_back` |
 | char_optional_swallows_all | failures() skips every failure line when any measure is optional | nachain/char/ngspice.py:66 | `tests/test_char.py::test_other_measure_fails_beside_an_optional_one` |
 | char_pulse_no_floor | when the shortest pulse its ramps allow already writes, pulse_table does not count that floor, so a slew where both edges write at the floor gets a width of 0 | nachain/char/seq.py:281 | `tests/test_char_latch.py::test_pulse_floor_of_the_kit_latch` |
+| char_pulse_storage_ignored | a GATE pulse passes once Q is written, whatever the storage nodes hold | nachain/char/seq.py:279 | `tests/test_char_latch.py::test_pulse_waits_for_every_node[every_node]` |
 | char_push_out_twenty | the setup verdict allows a push-out of 20% instead of 10% | nachain/char/latch.py:16 | `tests/test_char.py::test_setup_rule` |
 | char_secant_no_limit | the secant search allows a hundred runs past its count limit | nachain/char/search.py:51 | `tests/test_char.py::test_searches_stop_at_their_count` |
+| char_setup_storage_ignored | a setup point stores the value once Q holds it, whatever the storage nodes hold | nachain/char/latch.py:129 | `tests/test_char_latch.py::test_setup_waits_for_every_node[every_node]` |
 | char_setup_stored_ignored | the setup verdict passes every run that stores the new value, whatever its D to Q delay | nachain/char/latch.py:63 | `tests/test_char.py::test_setup_rule` |
 | char_setuphold_fall_only | constraint_middle returns the fall constraint instead of the larger of rise and fall | nachain/char/verilog.py:58 | `tests/test_char_latch.py::test_models_made_again_from_the_liberty` |
 | char_sizing_row_not_needed | a ratio above 1.00 passes the sizing rule without its pending row | nachain/char/compare.py:165 | `tests/test_char_compare.py::test_a_ratio_above_one_needs_its_row` |
 | char_specify_wrong_index | the specify delays are taken from table index [2][3], not [3][3] | nachain/char/verilog.py:40 | `tests/test_char_arcs.py::test_verilog_reproduced` |
+| char_storage_complement_as_q | every storage node is judged at Q's level, the complement nodes too | nachain/char/latch.py:53 | `tests/test_char_latch.py::test_written_rule[0]` |
+| char_storage_not_handed_on | the pulse-width search of a characterised latch is not given its storage nodes | nachain/char/seq.py:382 | `tests/test_char_latch.py::test_characterise_hands_the_storage_nodes_to_each_constraint` |
 | char_transition_ten_ninety | the output transition is measured from 10% to 90% of VDD | nachain/char/comb.py:168 | `tests/test_char_arcs.py::test_delay_line_by_hand` |
 | char_values_marker_doubled | the printed values are read after the first of two values markers | nachain/char/ngspice.py:182 | `tests/test_char.py::test_printed_values_by_hand` |
 | contacts_p_spacing_licon14_only | a P diffusion is held to licon.14 alone, without licon.9 and psdm.5a | nachain/contacts.py:42 | `tests/test_contacts.py` |
@@ -246,10 +251,11 @@ and does not fail CI.
 | table_gate_contact_near_p_row | the gate-contact channel top raised to 1.295 um, 0.19 um from the P row | tech/sky130A.toml:105 | `tests/test_rules.py::test_table_loads_in_whole_nm` |
 | table_li_spacing_narrow | the rule table's li.3 set to 0.10 um, which the template checks do not see | tech/sky130A.toml:68 | `tests/test_rule_decks.py::test_table_matches_decks` |
 | table_model_width_below_kit | the rule table's model.width lowered to 0.36 um, where the kit has no model | tech/sky130A.toml:44 | `tests/test_model_width.py::test_model_at_model_width[sky130_fd_pr__nfet_01v8]` |
+| tmr_liberty_pulse_by_q_alone | the TMR latch's tt Liberty states 0.134 ns, the GATE pulse width that writes Q alone, at a 0.01 ns slew | lib/nachain__tt_025C_1v80.lib:743 | `signoff spec:tmrlat_1_constraint_writes` |
 | tracks_decimal_rounding | micrometres are scaled with Decimal arithmetic, which rounds past 28 digits | nachain/tracks.py:36 | `tests/test_pinaccess_tracks.py::test_micrometres_that_are_not_whole_nanometres_fail[0.17000000000000000000000000001]` |
 | tracks_total_minus_off | a pin's total of access points subtracts its off-grid points | nachain/tracks.py:140 | `tests/test_pinaccess_tracks.py::test_total_counts_every_point_on_and_off_the_grid` |
 
-236 of 236 planted faults are caught.
+242 of 242 planted faults are caught.
 
 One known weakness has a test but no patch, because it is in what a check
 accepts rather than in its code. nachain/decks.py accepts any value that a
