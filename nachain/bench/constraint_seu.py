@@ -19,22 +19,17 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..char.corners import CornerError, corner as named_corner, header as corner_header
-from ..char.latch import STORAGE, ramp
+from ..char.latch import LEAD, STORAGE, ramp
 from ..char.ngspice import Session, SimulationError
 from ..char.read_liberty import LibertyError, read, table
 from . import BenchError, positive, require, settings
 from ..char.latch import STEP as WRITE_STEP
+from ..char.seq import FAST, SETTLE, WRITE
 from .seu import (HARDENED_FIRST, PRINT_STEP, STEP, TAIL, WINDOW, _parameter,
                   delivered_fraction, read_netlist, right, struck_text)
 
 # Share of a constraint added on its safe side
 MARGIN = 0.05
-
-# Times of a case, in seconds. The characteriser's runs use the same.
-WRITE = 1e-9
-FAST = 20e-12
-LEAD = 1e-9
-SETTLE = 2e-9
 
 CHARGE_TOLERANCE = 0.01
 
@@ -207,7 +202,7 @@ def waveforms(case):
 
 
 def padded(points, count, vdd):
-    """Parameters of a source's points, the last level repeated a nanosecond apart."""
+    """A source's points in volts, its last level repeated a nanosecond apart up to count."""
     points = list(points)
     while len(points) < count:
         points.append((points[-1][0] + 1e-9, points[-1][1]))

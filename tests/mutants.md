@@ -12,14 +12,14 @@ and does not fail CI.
 
 | patch | fault | file and line | caught by |
 |---|---|---|---|
-| bench_constraint_hold_from_ramp_start | D's move in a hold case is timed from the start of its ramp | nachain/bench/constraint_seu.py:200 | `tests/test_bench_constraint_seu.py::test_hold_waveform[negative]` |
-| bench_constraint_hold_new_value | a hold case expects D's new value in place of the kept one | nachain/bench/constraint_seu.py:171 | `tests/test_bench_constraint_seu.py::test_every_constraint_is_a_case` |
-| bench_constraint_indices_swapped | the constraint tables are read with GATE's and D's slews swapped | nachain/bench/constraint_seu.py:151 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
-| bench_constraint_lightest_load | Q is loaded by the lightest load of the delay table | nachain/bench/constraint_seu.py:120 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
-| bench_constraint_margin_unsafe_side | the 5% margin is taken off the constraint, on the side that fails | nachain/bench/constraint_seu.py:64 | `tests/test_bench_constraint_seu.py::test_margin_on_the_safe_side[positive]` |
-| bench_constraint_no_step_grid | the strike runs at the characteriser's 10 ps step | nachain/bench/constraint_seu.py:247 | `tests/test_bench_constraint_seu.py::test_full_pulse_holds_at_the_bound` |
-| bench_constraint_q_before_judged | an upset is judged by Q before the strike | nachain/bench/constraint_seu.py:287 | `tests/test_bench_constraint_seu.py::test_q_after_not_before_decides` |
-| bench_constraint_sense_toward_level | each node is struck in the sense that pushes it further toward its level | nachain/bench/constraint_seu.py:262 | `tests/test_bench_constraint_seu.py::test_storage_levels_and_senses` |
+| bench_constraint_hold_from_ramp_start | D's move in a hold case is timed from the start of its ramp | nachain/bench/constraint_seu.py:195 | `tests/test_bench_constraint_seu.py::test_hold_waveform[negative]` |
+| bench_constraint_hold_new_value | a hold case expects D's new value in place of the kept one | nachain/bench/constraint_seu.py:166 | `tests/test_bench_constraint_seu.py::test_every_constraint_is_a_case` |
+| bench_constraint_indices_swapped | the constraint tables are read with GATE's and D's slews swapped | nachain/bench/constraint_seu.py:146 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
+| bench_constraint_lightest_load | Q is loaded by the lightest load of the delay table | nachain/bench/constraint_seu.py:115 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
+| bench_constraint_margin_unsafe_side | the 5% margin is taken off the constraint, on the side that fails | nachain/bench/constraint_seu.py:59 | `tests/test_bench_constraint_seu.py::test_margin_on_the_safe_side[positive]` |
+| bench_constraint_no_step_grid | the strike runs at the characteriser's 10 ps step | nachain/bench/constraint_seu.py:242 | `tests/test_bench_constraint_seu.py::test_full_pulse_holds_at_the_bound` |
+| bench_constraint_q_before_judged | an upset is judged by Q before the strike | nachain/bench/constraint_seu.py:282 | `tests/test_bench_constraint_seu.py::test_q_after_not_before_decides` |
+| bench_constraint_sense_toward_level | each node is struck in the sense that pushes it further toward its level | nachain/bench/constraint_seu.py:257 | `tests/test_bench_constraint_seu.py::test_storage_levels_and_senses` |
 | bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:208 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
 | bench_write_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/bench/write.py:35 | `tests/test_bench_write.py::test_judge_threshold[short-Q-one_over_zero]` |
 | chain_breaks_count_subchains | a chaining's break count is its subchain count | nachain/chain.py:68 | `tests/test_chain.py::test_figure_5_by_hand` |
