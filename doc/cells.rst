@@ -619,6 +619,26 @@ flip its latch, and asks whether Q is still right 2 ns later.
      - each strike's current integrated over its 2 ns must lie within 1% of
        the charge due
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - Strikes that upset Q, of 126 (limit 0)
+     - 0
+     - 0
+   * - Cases with a storage node unwritten, of 42
+     - 0
+     - 0
+   * - Bench time (s)
+     - 69
+     - 121
+
+The figures come from ``make check`` at commit 7bdb3d7 on 2026-12-21, on 8
+cores with the other benches beside it.
+
 A strike of 414 fC on a written latch flips that latch, since one latch
 flips from 8.74 fC (Single-event upsets), so Q upsets only where the write
 left another latch wrong. The other inner nets are struck by the SEU bench

@@ -37,7 +37,8 @@ setup and hold searches are ordinary functions with tests.
        each with a count limit
    * - ``latch.py``
      - The setup of a latch's D on the falling edge of GATE, with the rule of
-       design review S3
+       design review S3, and the storage nodes of our latches with the check
+       that every one of them ends at its level
    * - ``seq.py``
      - A latch's D to Q and GATE to Q tables, setup and hold tables, GATE
        pulse width, pin capacitance and leakage
