@@ -418,16 +418,19 @@ Latch writes
 The write testbench (nachain/bench/write.py) is a ``signoff`` bench of both
 latches at both corners, on their extracted netlists. The kit's
 sky130_fd_sc_hd__nor4_1 drives D from its input A with B, C and D low, which
-is its slowest rising output, and GATE is high for the shortest pulse we
-claim, 0.40 ns between its 50% points. That is the GATE pulse width that
-sky130_fd_sc_hd__dlxtp_1 states at ss_100C_1v60. One transient writes 0 with
-a long pulse, moves D to 1, lets it settle and writes 1 with the short pulse,
-then does the same for 0 over 1. Two nanoseconds after GATE falls, Q and
-every storage node (X1 to X4, or M1 to M3 and R1 to R3) must lie above 90% of
-VDD for a 1 and below 10% for a 0. The figure is the least distance past
-those levels, in percent of VDD, and its limit is 0. ngspice runs the
-transient with a 1 ps step through the characteriser's session
-(nachain/char/ngspice.py), so both read the simulator's output the same way.
+is its slowest rising output, and GATE gets a 0.40 ns GATE pulse between its
+50% points, the width that sky130_fd_sc_hd__dlxtp_1 states at ss_100C_1v60.
+Our Liberty's min_pulse_width at a 0.01 ns GATE slew is shorter, for both
+latches at both corners, for example 0.3012 ns for nachain_tmrlat_1 at
+ss_100C_1v60 in the Liberty of commit 7bdb3d7, so this bench does not cover
+every pulse that the Liberty allows. One transient writes 0 with a long pulse,
+moves D to 1, lets it settle and writes 1 with the short pulse, then does the
+same for 0 over 1. Two nanoseconds after GATE falls, Q and every storage node
+(X1 to X4, or M1 to M3 and R1 to R3) must lie above 90% of VDD for a 1 and
+below 10% for a 0. The figure is the least distance past those levels, in
+percent of VDD, and its limit is 0. ngspice runs the transient with a 1 ps
+step through the characteriser's session (nachain/char/ngspice.py), so both
+read the simulator's output the same way.
 
 .. list-table::
    :header-rows: 1

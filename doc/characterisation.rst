@@ -210,6 +210,10 @@ constraints its 3 by 3 grid, where index_1 is GATE's slew and index_2 is D's.
      - The power that every source delivers at the operating point of each
        D, GATE and Q state
 
+Setup, hold and pulse-width runs load Q with the middle load of the delay
+tables, 0.00895 pF at tt_025C_1v80 and 0.0131 pF at ss_100C_1v60. With a
+lighter load, Q's glitch at the stated hold is larger.
+
 The storage nodes are X1 to X4 of nachain_dicelat_1 and M1 to M3 and R1 to
 R3 of nachain_tmrlat_1, and a node ends right within 10% of VDD of its level.
 Q alone is not enough for the TMR latch, whose voter hides one latch that a

@@ -174,7 +174,7 @@ def test_input_ramps_centred_on_the_move():
     assert ramps == [RAMP_PS] * len(CASES)
 
     # D moves LEAD_PS after the long pulse falls and SETTLE_PS before the
-    # claimed pulse rises, to the value that the case writes
+    # short pulse rises, to the value that the case writes
     gate = crossings(gate_points, VDD)
     moves = crossings(a_points, VDD)
     assert len(gate) == 4 * len(CASES) and len(moves) == len(CASES)

@@ -2,7 +2,9 @@
 
 The kit's sky130_fd_sc_hd__nor4_1 drives the latch's D pin, and an ideal
 source drives GATE. One transient writes each value with a long pulse, moves D
-to the opposite value and writes it with the claimed shortest pulse. Two
+to the opposite value and writes it with a 0.40 ns GATE pulse, the width
+that sky130_fd_sc_hd__dlxtp_1 states at ss_100C_1v60. Our Liberty's
+min_pulse_width at a 0.01 ns GATE slew is shorter. Two
 nanoseconds after GATE falls we read the output and the storage nodes, and the
 least margin past the 90% and 10% levels of VDD is the figure. ngspice runs
 the transient in the shared session of nachain.char.ngspice.
@@ -20,8 +22,8 @@ from ..netlist import read_cell
 from ..tracks import format_um
 from . import VARIABLES, BenchError, positive, require, settings
 
-# Claimed shortest GATE pulse between the 50% points. The kit's dlxtp_1 states
-# 0.398 ns as GATE's min_pulse_width at ss_100C_1v60.
+# GATE pulse between the 50% points, the width that sky130_fd_sc_hd__dlxtp_1
+# states at ss_100C_1v60 (0.398 ns)
 PULSE_PS = 400
 
 PORTS = ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q")
@@ -55,7 +57,7 @@ class Case:
     value: int
 
 
-# Each case writes the opposite value first, so the claimed pulse must flip the latch
+# Each case writes the opposite value first, so the short pulse must flip the latch
 CASES = (Case("1 over 0", "one_over_zero", 1), Case("0 over 1", "zero_over_one", 0))
 
 
@@ -196,7 +198,7 @@ def waveforms(vdd, pulse_ps):
 
     D is the complement of A. Each case holds D at the opposite value through
     a long pulse, moves it, waits until it has settled and then applies the
-    claimed pulse.
+    short pulse.
     """
     half = RAMP_PS / 2
     a_points, gate_points, measures = [(0, vdd * CASES[0].value)], [(0, 0)], {}
@@ -275,7 +277,7 @@ def run(cell, netlist, header, corner, vdd, folder, pulse_ps=PULSE_PS, pdk_root=
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nachain.bench.write",
-        description="Write each value into a latch through a nor4_1 and the claimed shortest "
+        description="Write each value into a latch through a nor4_1 and a short "
                     "GATE pulse, and print the least margin in percent of VDD.")
     parser.add_argument("--netlist", help="the cell's netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--header",

@@ -20,8 +20,8 @@ and does not fail CI.
 | bench_constraint_no_step_grid | the strike runs at the characteriser's 10 ps step | nachain/bench/constraint_seu.py:242 | `tests/test_bench_constraint_seu.py::test_full_pulse_holds_at_the_bound` |
 | bench_constraint_q_before_judged | an upset is judged by Q before the strike | nachain/bench/constraint_seu.py:282 | `tests/test_bench_constraint_seu.py::test_q_after_not_before_decides` |
 | bench_constraint_sense_toward_level | each node is struck in the sense that pushes it further toward its level | nachain/bench/constraint_seu.py:257 | `tests/test_bench_constraint_seu.py::test_storage_levels_and_senses` |
-| bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:208 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
-| bench_write_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/bench/write.py:35 | `tests/test_bench_write.py::test_judge_threshold[short-Q-one_over_zero]` |
+| bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:210 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
+| bench_write_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/bench/write.py:37 | `tests/test_bench_write.py::test_judge_threshold[short-Q-one_over_zero]` |
 | chain_breaks_count_subchains | a chaining's break count is its subchain count | nachain/chain.py:68 | `tests/test_chain.py::test_figure_5_by_hand` |
 | chain_brute_force_no_flip | the brute-force reference never flips a transistor | nachain/chain.py:643 | `tests/test_chain.py::test_small_cases_by_hand` |
 | chain_brute_force_stops_at_one | the brute-force search stops at the first order with one break | nachain/chain.py:650 | `tests/test_chain.py::test_brute_force_finds_the_best_order_in_either_listing` |
