@@ -102,14 +102,14 @@ both corners in ``make check``. As a second calculation, maj3_1's A to X fall
 delay at 0.122 ns and 0.0088 pF in lib/kit_reference__tt_025C_1v80.lib is
 within 10% of the kit's own tt Liberty (tests/test_char_arcs.py).
 
-A setup run drives D and GATE with straight ramps whose 20% to 80% time is
-the slew, and measures D to Q between the 50% points and Q after GATE has
-fallen. It passes when Q and every storage node end within 10% of VDD of the
-new value's level and D to Q is within 10% of its delay with a long setup of
-5 ns. The search brackets that
-boundary from a start point and closes the bracket to 0.1 ps, and the passing
-end is the setup time. Transients use a 10 ps step. On tmrlat_1 at ss a 1 ps
-step moved the setup by 0.02 ps and took seven times as long.
+A setup run drives D and GATE with straight ramps whose 20% to 80% time is the
+slew, and measures D to Q between the 50% points and Q after GATE has fallen.
+It passes when Q and every storage node end within 10% of VDD of the new
+value's level and D to Q is within 10% of its delay with a long setup of 5 ns.
+The search brackets that boundary from a start point and closes the bracket to
+0.1 ps, and the passing end is the setup time. Transients use a 10 ps step. On
+tmrlat_1 at ss a 1 ps step moved the setup by 0.02 ps and took seven times as
+long.
 
 First step
 ----------
@@ -214,15 +214,16 @@ Setup, hold and pulse-width runs load Q with the middle load of the delay
 tables, 0.00895 pF at tt_025C_1v80 and 0.0131 pF at ss_100C_1v60. With a
 lighter load, Q's glitch at the stated hold is larger.
 
-The storage nodes are X1 to X4 of nachain_dicelat_1 and M1 to M3 and R1 to
-R3 of nachain_tmrlat_1, and a node ends right within 10% of VDD of its level.
-Q alone is not enough for the TMR latch, whose voter hides one latch that a
-write missed. Its three latches are not equally fast, because the extracted
-M1 and GN1 carry more capacitance than their copies, so latch 1 is written
-last. At tt and a 0.01 ns GATE slew, Q is written from 0.134 ns and every
-storage node only from 0.164 ns (``python -m nachain.char`` on 2026-12-21,
-by Q alone and by every node). A 0.141 ns pulse leaves latch 1 unwritten,
-and a strike of 10.5 fC on M2 then upsets Q
+The storage nodes are X1 to X4 of nachain_dicelat_1 and M1 to M3 and R1 to R3
+of nachain_tmrlat_1, and a node ends right within 10% of VDD of its level. Q
+alone is not enough for the TMR latch, whose voter hides one latch that a
+write missed. Its three latches are not equally fast. In the netlist that
+``signoff extract`` writes, M1 and GN1 carry 2.28 and 2.53 fF, where their
+copies carry 1.11 to 1.68 fF (the sum of each net's capacitor cards), so latch
+1 is written last. At tt and a 0.01 ns GATE slew, Q is written from 0.134 ns
+and every storage node only from 0.164 ns (``python -m nachain.char`` on
+2026-12-21, by Q alone and by every node). A 0.141 ns pulse leaves latch 1
+unwritten, and a strike of 10.5 fC on M2 then upsets Q
 (tests/test_bench_constraint_seu.py). We do not know the inner net names of
 the kit's dlxtp_1, so its constraints are judged by Q alone.
 
@@ -270,13 +271,14 @@ Characterisation times
 ``make check`` characterises every cell at both corners in one pool of
 workers, one cell and corner each, and the pool has as many workers as the
 processors the command may run on. The times below are the characteriser's
-own lines for each cell and corner. The 8-core column is ``make check`` at
-commit d7309de on 2026-12-20, with the ten jobs side by side, so the slowest
-job, 190.5 s, set the step's time. The 2-core column is ``.ci/run`` on a clean
-clone of commit d5c81fa under ``taskset -c 0,1`` on the same day, where two
-jobs ran at a time and the jobs' times add up to 926 s, about 7.7 minutes of
-wall time for the step. The Liberty files that the 2-core run built are the
-same byte for byte as the committed ones.
+own lines for each cell and corner. The 8-core column is ``.ci/run`` on a
+clean clone of commit 7bdb3d7 on 2026-12-21, with the ten jobs side by side,
+so the slowest job, 596.0 s, set the step's time. The 2-core column is
+``.ci/run`` on a clean clone of commit 32cd501 under ``taskset -c 0,1`` on the
+same day, with nothing else running, where two jobs ran at a time and the
+jobs' times add up to 2808 s. The step took 1,572 s of wall time there. Both
+commits have the same characteriser, and the Liberty files that the 2-core
+run built are the same byte for byte as the committed ones.
 
 .. list-table::
    :header-rows: 1
@@ -290,58 +292,58 @@ same byte for byte as the committed ones.
    * - nachain_maj3m_1
      - tt
      - 594
-     - 79.2
-     - 87.9
+     - 260.0
+     - 264.2
    * - nachain_maj3m_1
      - ss
      - 594
-     - 109.9
-     - 117.1
+     - 354.4
+     - 363.6
    * - nachain_dicelat_1
      - tt
-     - 718
-     - 95.7
-     - 96.9
+     - 719
+     - 293.1
+     - 308.8
    * - nachain_dicelat_1
      - ss
-     - 801
-     - 156.6
-     - 164.1
+     - 790
+     - 454.5
+     - 489.7
    * - nachain_tmrlat_1
      - tt
-     - 720
-     - 118.5
-     - 125.3
+     - 700
+     - 361.9
+     - 390.7
    * - nachain_tmrlat_1
      - ss
-     - 789
-     - 190.5
-     - 198.3
+     - 784
+     - 596.0
+     - 635.2
    * - sky130_fd_sc_hd__maj3_1
      - tt
      - 114
-     - 14.3
-     - 13.9
+     - 42.1
+     - 28.8
    * - sky130_fd_sc_hd__maj3_1
      - ss
      - 114
-     - 19.4
-     - 18.0
+     - 57.1
+     - 47.5
    * - sky130_fd_sc_hd__dlxtp_1
      - tt
      - 573
-     - 41.4
-     - 40.8
+     - 119.2
+     - 96.7
    * - sky130_fd_sc_hd__dlxtp_1
      - ss
      - 622
-     - 63.6
-     - 63.8
+     - 186.9
+     - 182.5
 
-A latch transient took 0.13 to 0.24 s and a voter transient 0.13 to 0.19 s.
-Of a latch's 718 to 801 transients, all but about 200 went to the setup, hold
-and pulse-width searches, about 14 for each of the 36 constraint points,
-counting each setup point's long-setup run.
+A latch transient took 0.41 to 0.81 s and a voter transient 0.44 to 0.61 s.
+Of a latch's 700 to 790 transients, all but 200 went to the setup, hold and
+pulse-width searches, about 14 for each of the 39 constraint and pulse-width
+points, counting each setup point's long-setup run.
 
 Budget, restated
 ----------------

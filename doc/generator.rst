@@ -776,14 +776,17 @@ first upset and then bisects each net. On 8 cores the wall time is that of
 the TMR latch at tt, about 5 minutes as the architecture planned. On 2
 cores it is 9.5 minutes against the architecture's 12.
 
-The runs below are ``.ci/run`` on a clean clone with an empty HOME, CI=true
-and a read-only copy of shared/ beside it, on 2026-12-20 and 2026-12-21. The
-first column is commit f65d409 on 8 cores, with the study's job stopped
-(SIGSTOP) for the whole run. The second is commit 9c06fc0 under ``taskset``
-to cores 0 and 1, while the study's job ran its eight one-core runs on cores
-2 to 7. The third is commit 7f619d3 on 2 cores with nothing beside it, and the
-last the 2-core run of commit 9912e34, before the SEU bench. Each step is
-timed from the first line it printed.
+The runs below are ``.ci/run`` on a clean clone with an empty HOME, on
+2026-12-20 and 2026-12-21. The first column is commit f65d409 on 8 cores,
+with the study's job stopped (SIGSTOP) for the whole run. The second is
+commit 9c06fc0 under ``taskset`` to cores 0 and 1, while the study's job ran
+its eight one-core runs on cores 2 to 7. The third is commit 32cd501 under
+``taskset`` to cores 0 and 1 with nothing beside it, after the constraint
+bench of the TMR latch, and the last the 2-core run of commit 9912e34,
+before the SEU bench. The first, second and last ran with CI=true and a
+read-only copy of shared/ beside the clone, and each of their steps is timed
+from the first line it printed. Each step of the third is timed from the
+files it wrote.
 
 .. list-table::
    :header-rows: 1
@@ -792,49 +795,49 @@ timed from the first line it printed.
    * - Step
      - 8 cores, f65d409
      - 2 cores beside the study, 9c06fc0
-     - 2 cores, 7f619d3
+     - 2 cores, 32cd501
      - 2 cores, 9912e34
      - Architecture, 2 cores
    * - install and replay the cells
      - 75 s
      - 101 s
-     - 84 s
+     - 72 s
      - 53 s
      - 6 min
    * - LEF, extraction and characterisation
      - 611 s
      - 1,712 s
-     - 1,486 s
+     - 1,581 s
      - 1,004 s
      - 18 min
    * - unit tests and chains
      - 226 s
      - 305 s
-     - 246 s
+     - 305 s
      - 180 s
      - 4 min
    * - pin access
      - 321 s
      - 370 s
-     - 274 s
+     - 353 s
      - 234 s
      - 4 min, with the showcase
    * - showcase block
      - 109 s
      - 131 s
-     - 108 s
+     - 111 s
      - 103 s
      -
    * - ``signoff run``, with the SEU benches and the planted faults
      - 916 s (228 faults)
      - 1,746 s (226 faults)
-     - 1,276 s (213 faults)
+     - 1,760 s (242 faults)
      - 458 s
      - 12 min, and 12 for the SEU bench
    * - total
      - 2,258 s
      - 4,365 s
-     - 3,474 s
+     - 4,183 s
      - 2,032 s
      - 60 min
 
@@ -842,15 +845,17 @@ All four ended SIGNOFF OPEN with only the row dicelat_2_single_node open,
 whose cell is not built. At f65d409, 945 unit tests passed with the one
 expected failure, the listed miss
 tests/test_rule_decks.py::test_value_of_another_context, and every planted
-fault was caught.
+fault was caught. At 32cd501, 987 unit tests passed with the same listed
+miss, and all 242 planted faults were caught.
 
-The 2-core run of 7f619d3 took 57.9 minutes, inside the 60 but past the 50
-at which the architecture's Budgets apply the characterisation fallback. The
-machine was slower than for 9912e34: the same characterisation took 1,486 s
-against 1,004 s and the replays 58 s against 31 s. The 2-core run of 9c06fc0
-took 72.8 minutes, past the 60, with the study's runs on the other six cores,
-which use up to 1.1 GB each in detailed routing. No 2-core run of the study's
-commits has been made with nothing beside it. The fallback, delay tables at 5
-of the kit's 7 index points, is not applied, because the kit comparison
-takes its worst ratios over indices 2, 4 and 6. That is a row of
-signoff/pending.
+The 2-core run of 32cd501 took 69.7 minutes, past the 60 and past the 50 at
+which the architecture's Budgets apply the characterisation fallback. Its
+characterisation took 1,581 s, its ``signoff run`` 1,760 s, of which the
+planted faults took 959 s and the specification rows with their benches 797 s,
+side by side with the other checks, and the constraint bench of the TMR latch
+66 s at tt and 96 s at ss. On 8 cores, ``.ci/run`` of 7bdb3d7, which has the
+same characteriser and benches, took 2,573 s. The 2-core run of 9c06fc0 took
+72.8 minutes, past the 60, with the study's runs on the other six cores, which
+use up to 1.1 GB each in detailed routing. The fallback, delay tables at 5 of
+the kit's 7 index points, is not applied, because the kit comparison takes its
+worst ratios over indices 2, 4 and 6. That is a row of signoff/pending.
