@@ -18,20 +18,19 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from ..char.corners import CornerError, corner as named_corner, header as corner_header
+from ..char.corners import CornerError, corner as named_corner
 from ..char.latch import LEAD, STORAGE, ramp
+from ..char.latch import STEP as WRITE_STEP
 from ..char.ngspice import Session, SimulationError
 from ..char.read_liberty import LibertyError, read, table
-from . import BenchError, positive, require, settings
-from ..char.latch import STEP as WRITE_STEP
 from ..char.seq import FAST, SETTLE, WRITE
-from .seu import (HARDENED_FIRST, PRINT_STEP, STEP, TAIL, WINDOW, _parameter,
-                  delivered_fraction, read_netlist, right, struck_text)
+from . import BenchError, positive, require, settings
+from .seu import (HARDENED_FIRST, PRINT_STEP, STEP, TAIL, WINDOW, _parameter, check_delivered,
+                  header_file, netlist_file, right, struck_text)
+from .seu import node as probe
 
 # Share of a constraint added on its safe side
 MARGIN = 0.05
-
-CHARGE_TOLERANCE = 0.01
 
 # Points of the GATE and D sources; shorter waveforms are padded
 GATE_POINTS = 7
@@ -271,19 +270,12 @@ class Strike:
 
 def judge(values, case, node, sense, storage, vdd, charge, where):
     """A Strike from one run's measures, after the check of the delivered charge."""
-    nominal = charge * 1e-15 * delivered_fraction(WINDOW)
-    if abs(values["delivered"] - nominal) > CHARGE_TOLERANCE * nominal:
-        raise BenchError(f"{where}: the source delivered {values['delivered'] * 1e15:.6g} fC "
-                         f"where {nominal * 1e15:.6g} fC is due")
+    check_delivered(values["delivered"], charge, where)
     unwritten = tuple(name for name, follows in storage.items()
                       if not right(values[f"{name.lower()}_before"],
                                    intended(follows, case.value), vdd))
     return Strike(case.name, node, sense, charge, values["q_before"], values["q_after"],
                   unwritten, not right(values["q_after"], case.value, vdd))
-
-
-def probe(net):
-    return f"v(xdut.{net.lower()})"
 
 
 class Bench:
@@ -342,7 +334,7 @@ class Bench:
         }
         for name in self.storage:
             key = f"{name.lower()}_before"
-            measures[key] = f"meas tran {key} find {probe(name)} at={strike - PRINT_STEP!r}"
+            measures[key] = f"meas tran {key} find {probe(name.lower())} at={strike - PRINT_STEP!r}"
         try:
             values = self.session.transient(parameters, WRITE_STEP, end + TAIL, measures, where,
                                             maximum=WRITE_STEP)
@@ -356,9 +348,10 @@ def run(netlist, corner, vdd, header, folder, tables, charge=HARDENED_FIRST):
     """Every case and storage node of one latch at one corner. Returns a dict."""
     started = time.monotonic()
     bench = Bench(netlist, corner, vdd, header, folder, tables.load)
+    planned = cases(tables)
     strikes = []
     try:
-        for case in cases(tables):
+        for case in planned:
             for name in STRUCK[netlist.name]:
                 sense = flipping_sense(intended(bench.storage[name], case.value))
                 if sense not in bench.nets[name.lower()]:
@@ -376,7 +369,7 @@ def run(netlist, corner, vdd, header, folder, tables, charge=HARDENED_FIRST):
         "charge_fc": charge,
         "load_pf": tables.load * 1e12,
         "margin": MARGIN,
-        "cases": len(cases(tables)),
+        "cases": len(planned),
         "upsets": len(upsets),
         "partial_writes": len(partial),
         "strikes": [asdict(strike) for strike in strikes],
@@ -409,12 +402,7 @@ def main(argv=None):
     try:
         require(given, ("netlist", "corner", "out_dir"))
         vdd = positive(given["vdd"], "VDD") if given["vdd"] else named_corner(corner).vdd
-        path = Path(given["netlist"])
-        try:
-            text = path.read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise BenchError(f"cannot read the netlist {path}: {error}") from None
-        netlist = read_netlist(text, str(path))
+        netlist = netlist_file(given["netlist"])
         cell = netlist.name
 
         liberty = Path(arguments.liberty or LIBERTY.format(corner=corner))
@@ -426,12 +414,7 @@ def main(argv=None):
 
         folder = Path(given["out_dir"])
         folder.mkdir(parents=True, exist_ok=True)
-        header = given["header"]
-        if not header:
-            header = folder / "header.spice"
-            header.write_text(corner_header(named_corner(corner)))
-        elif not Path(header).is_file():
-            raise BenchError(f"no header file {header}")
+        header = header_file(folder, given["header"], corner)
 
         result = run(netlist, corner, vdd, header, folder, tables)
     except (BenchError, CornerError, OSError) as error:

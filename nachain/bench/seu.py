@@ -450,6 +450,14 @@ class Bench:
         return result
 
 
+def check_delivered(delivered, charge, where):
+    """BenchError unless the strike delivered its charge in fC, within 1%, over the window."""
+    nominal = charge * 1e-15 * delivered_fraction(WINDOW)
+    if abs(delivered - nominal) > CHARGE_TOLERANCE * nominal:
+        raise BenchError(f"{where}: the source delivered {delivered * 1e15:.6g} fC where "
+                         f"{nominal * 1e15:.6g} fC is due")
+
+
 def judge(values, case, vdd, latches, charge, where):
     """A Strike from one run's measures, after the checks of its setup and charge."""
     if not right(values["q_before"], case.stored, vdd):
@@ -460,11 +468,8 @@ def judge(values, case, vdd, latches, charge, where):
             raise BenchError(f"{where}: {latch.upper()} is {values[f'{latch}_before']:.4g} V "
                              f"before the strike")
 
-    nominal = charge * 1e-15 * delivered_fraction(WINDOW)
     delivered = values["delivered"]
-    if abs(delivered - nominal) > CHARGE_TOLERANCE * nominal:
-        raise BenchError(f"{where}: the source delivered {delivered * 1e15:.6g} fC where "
-                         f"{nominal * 1e15:.6g} fC is due")
+    check_delivered(delivered, charge, where)
 
     upset = not right(values["q_after"], case.stored, vdd)
     flipped = any(not right(values[f"{latch}_after"], case.stored, vdd) for latch in latches)
@@ -610,6 +615,26 @@ def second_simulation(bench, worst):
 
 # Command
 
+def netlist_file(path):
+    """The Netlist of a file, or BenchError."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read the netlist {path}: {error}") from None
+    return read_netlist(text, str(path))
+
+
+def header_file(folder, header, corner):
+    """The given models header, or one written in folder from the named corner's models."""
+    if not header:
+        header = folder / "header.spice"
+        header.write_text(corner_header(named_corner(corner)))
+    elif not Path(header).is_file():
+        raise BenchError(f"no header file {header}")
+    return header
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m nachain.bench.seu",
@@ -635,22 +660,12 @@ def main(argv=None):
 
         # Outside signoff the kit's corner gives the supply and the models
         vdd = positive(given["vdd"], "VDD") if given["vdd"] else named_corner(corner).vdd
-        path = Path(given["netlist"])
-        try:
-            text = path.read_text()
-        except (OSError, UnicodeDecodeError) as error:
-            raise BenchError(f"cannot read the netlist {path}: {error}") from None
-        netlist = read_netlist(text, str(path))
+        netlist = netlist_file(given["netlist"])
         cell = netlist.name
 
         folder = Path(given["out_dir"])
         folder.mkdir(parents=True, exist_ok=True)
-        header = given["header"]
-        if not header:
-            header = folder / "header.spice"
-            header.write_text(corner_header(named_corner(corner)))
-        elif not Path(header).is_file():
-            raise BenchError(f"no header file {header}")
+        header = header_file(folder, given["header"], corner)
 
         only = [net.lower() for net in arguments.nets] if arguments.nets else None
         result = run(netlist, corner, vdd, header, folder, only)

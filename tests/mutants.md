@@ -12,14 +12,14 @@ and does not fail CI.
 
 | patch | fault | file and line | caught by |
 |---|---|---|---|
-| bench_constraint_hold_from_ramp_start | D's move in a hold case is timed from the start of its ramp | nachain/bench/constraint_seu.py:195 | `tests/test_bench_constraint_seu.py::test_hold_waveform[negative]` |
-| bench_constraint_hold_new_value | a hold case expects D's new value in place of the kept one | nachain/bench/constraint_seu.py:166 | `tests/test_bench_constraint_seu.py::test_every_constraint_is_a_case` |
-| bench_constraint_indices_swapped | the constraint tables are read with GATE's and D's slews swapped | nachain/bench/constraint_seu.py:146 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
-| bench_constraint_lightest_load | Q is loaded by the lightest load of the delay table | nachain/bench/constraint_seu.py:115 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
-| bench_constraint_margin_unsafe_side | the 5% margin is taken off the constraint, on the side that fails | nachain/bench/constraint_seu.py:59 | `tests/test_bench_constraint_seu.py::test_margin_on_the_safe_side[positive]` |
-| bench_constraint_no_step_grid | the strike runs at the characteriser's 10 ps step | nachain/bench/constraint_seu.py:242 | `tests/test_bench_constraint_seu.py::test_full_pulse_holds_at_the_bound` |
-| bench_constraint_q_before_judged | an upset is judged by Q before the strike | nachain/bench/constraint_seu.py:282 | `tests/test_bench_constraint_seu.py::test_q_after_not_before_decides` |
-| bench_constraint_sense_toward_level | each node is struck in the sense that pushes it further toward its level | nachain/bench/constraint_seu.py:257 | `tests/test_bench_constraint_seu.py::test_storage_levels_and_senses` |
+| bench_constraint_hold_from_ramp_start | D's move in a hold case is timed from the start of its ramp | nachain/bench/constraint_seu.py:194 | `tests/test_bench_constraint_seu.py::test_hold_waveform[negative]` |
+| bench_constraint_hold_new_value | a hold case expects D's new value in place of the kept one | nachain/bench/constraint_seu.py:165 | `tests/test_bench_constraint_seu.py::test_every_constraint_is_a_case` |
+| bench_constraint_indices_swapped | the constraint tables are read with GATE's and D's slews swapped | nachain/bench/constraint_seu.py:145 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
+| bench_constraint_lightest_load | Q is loaded by the lightest load of the delay table | nachain/bench/constraint_seu.py:114 | `tests/test_bench_constraint_seu.py::test_tables_from_a_hand_liberty` |
+| bench_constraint_margin_unsafe_side | the 5% margin is taken off the constraint, on the side that fails | nachain/bench/constraint_seu.py:58 | `tests/test_bench_constraint_seu.py::test_margin_on_the_safe_side[positive]` |
+| bench_constraint_no_step_grid | the strike runs at the characteriser's 10 ps step | nachain/bench/constraint_seu.py:241 | `tests/test_bench_constraint_seu.py::test_full_pulse_holds_at_the_bound` |
+| bench_constraint_q_before_judged | an upset is judged by Q before the strike | nachain/bench/constraint_seu.py:278 | `tests/test_bench_constraint_seu.py::test_q_after_not_before_decides` |
+| bench_constraint_sense_toward_level | each node is struck in the sense that pushes it further toward its level | nachain/bench/constraint_seu.py:256 | `tests/test_bench_constraint_seu.py::test_storage_levels_and_senses` |
 | bench_write_input_step_late | the nor4_1 input A steps at once, half a ramp after the time D is said to move | nachain/bench/write.py:210 | `tests/test_bench_write.py::test_input_ramps_centred_on_the_move` |
 | bench_write_threshold_at_half | the write bench judges both levels against 50% of VDD | nachain/bench/write.py:37 | `tests/test_bench_write.py::test_judge_threshold[short-Q-one_over_zero]` |
 | chain_breaks_count_subchains | a chaining's break count is its subchain count | nachain/chain.py:68 | `tests/test_chain.py::test_figure_5_by_hand` |
@@ -223,7 +223,7 @@ and does not fail CI.
 | seu_bracket_skips_the_last_level | a hardened cell is never struck at the ceiling | nachain/bench/seu.py:228 | `tests/test_bench_seu.py::test_search_finds_each_edge[999-hardened]` |
 | seu_charge_unchecked | the delivered charge is checked to 10% in place of 1% | nachain/bench/seu.py:40 | `tests/test_bench_seu.py::test_delivered_charge_within_one_percent[over]` |
 | seu_floor_trusted | the floor of a bracket is trusted without a strike | nachain/bench/seu.py:239 | `tests/test_bench_seu.py::test_floor_is_struck_before_it_is_trusted` |
-| seu_latch_flip_with_q_wrong | a latch flip counts for the one-latch figure even where Q is wrong | nachain/bench/seu.py:472 | `tests/test_bench_seu.py::test_one_latch_flipped_while_q_holds` |
+| seu_latch_flip_with_q_wrong | a latch flip counts for the one-latch figure even where Q is wrong | nachain/bench/seu.py:477 | `tests/test_bench_seu.py::test_one_latch_flipped_while_q_holds` |
 | seu_least_keeps_the_greatest | the least over options keeps the greater charge | nachain/bench/seu.py:268 | `tests/test_bench_seu.py::test_least_over_options_in_both_orders[values0]` |
 | seu_one_latch_keeps_the_first | the one-latch search keeps the first option of the group at 414 fC | nachain/bench/seu.py:289 | `tests/test_bench_seu.py::test_least_below_in_both_orders[values0]` |
 | seu_p_strike_from_vgnd | a p strike drives its charge from VGND in place of VPWR | nachain/bench/seu.py:338 | `tests/test_bench_seu.py::test_sense_follows_the_diffusion` |
@@ -232,7 +232,7 @@ and does not fail CI.
 | seu_source_times_swapped | the strike source's rise and fall times are swapped | nachain/bench/seu.py:332 | `tests/test_bench_seu.py::test_strike_source_in_ngspice` |
 | seu_threshold_at_half | a strike is judged against half of VDD | nachain/bench/seu.py:51 | `tests/test_bench_seu.py::test_upset_past_the_level[just_below]` |
 | seu_unknown_card_skipped | a card the bench cannot read inside the subcircuit is skipped | nachain/bench/seu.py:174 | `tests/test_bench_seu.py::test_bad_netlist[change0-cannot read the card]` |
-| seu_worst_net_greatest | the cell's figure is the greatest over nets | nachain/bench/seu.py:570 | `tests/test_bench_seu.py::test_worst_net_in_both_orders[charges0]` |
+| seu_worst_net_greatest | the cell's figure is the greatest over nets | nachain/bench/seu.py:575 | `tests/test_bench_seu.py::test_worst_net_in_both_orders[charges0]` |
 | study_addon_off_one_step_late | the density addon stays at 0.2 at 86%, one step past where it goes to 0 | nachain/study/plan.py:16 | `tests/test_study.py::test_density_addon_is_off_from_86` |
 | study_failed_stage_without_error_accepted | a stage that failed without an error message is reported as failed with no code | nachain/study/log.py:246 | `tests/test_study.py::test_log_whose_end_does_not_agree_is_refused` |
 | study_grt_usage_unchecked | a layer's usage is taken as printed, without checking it against demand over resource | nachain/study/log.py:180 | `tests/test_study.py::test_garbled_synthetic_log_fails_with_its_line` |
